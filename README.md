@@ -41,9 +41,9 @@ deck rerun with its undecided-margin rule (`signoff sim`, same day). CI's run pr
 | tr_on_off_skew (project row) | at most 6 ps | 19.1 ps (tt), 12.8 (ff) | schematic, run 3 | pending |
 | model_sndr, model_agreement, logic_* | see the specification | not built | none | pending |
 
-![sine at typical](docs/sine_tt.png)
+![sine at typical](doc/sine_tt.png)
 
-The whole circuit playing its sine at tt_27C_1v80 against the ideal path (docs/sine_tt.png, written
+The whole circuit playing its sine at tt_27C_1v80 against the ideal path (doc/sine_tt.png, written
 by benches/plot_sine.py from run 3's sine bench; `make sim` writes the same plot to build/sim/).
 
 Op-amp alone (block bench opamp_ol, schematic, tt_27C_1v80, `make block B=opamp_ol`, same day):
@@ -77,4 +77,4 @@ signed off; `SIGNOFF OPEN` means every failure stands on the pending list.
 | benches/ | the sign-off benches (plain ngspice decks), their measurement code (pacel_meas.py), the block benches and their configuration (blocks.toml), the cosim top (cosim/) |
 | tests/ | tests of the measurement code; tests/cases holds inputs the project wrote |
 | signoff/ | the configuration, the locked limits and the pending list |
-| docs/ | review table, design notes (docs/notes), attempts at missed limits (docs/attempts) |
+| doc/ | review table, design notes (doc/notes), attempts at missed limits (doc/attempts) |
