@@ -1,6 +1,7 @@
 # PACEL: segmented current-steering delta-sigma DAC macro (SKY130).
 # make netlist   leaf schematics (xschem) -> build/netlist/CELL.spice
 # make cosim     encoder and host modulator -> build/cosim/pacel_cosim.so (Verilator, for d_cosim)
+# make layout    the drawn array (Magic) -> build/layout/pacel_array.gds, and its LVS schematic
 # make sim       the whole circuit plays its sine at typical; writes build/sim/sine.png
 # make test      what CI runs: unit tests, then signoff run on each configuration in signoff/
 # make block B=opamp_ol [C=tt_27C_1v80]   one block bench (benches/blocks.toml), a design aid
@@ -11,9 +12,9 @@ XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES     := pacel_unit pacel_latch pacel_clkdrv pacel_bias pacel_opamp pacel_fbnet
 NETLISTS   := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlist cosim sim test block clean
+.PHONY: all netlist cosim layout sim test block clean
 .NOTPARALLEL:
-all: netlist cosim
+all: netlist cosim layout
 
 netlist: $(NETLISTS)
 
@@ -23,6 +24,22 @@ build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# The array's schematic for LVS and for the schematic view: the unit cell's xschem netlist, whose
+# .subckt lines xschem writes commented for a top cell, and the hand-written array above it.
+build/netlist/pacel_array.spice: build/netlist/pacel_unit.spice spice/pacel_array.spice
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
+	cat spice/pacel_array.spice >> $@
+
+# The drawn array: one Magic Tcl script, run in batch with the kit's set-up.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/pacel_array.gds build/netlist/pacel_array.spice
+
+build/layout/pacel_array.gds: layout/pacel_array.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/magic.log 2>&1 < /dev/null \
+	  || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "magic wrote no $@"; exit 1; }
 
 cosim: build/cosim/pacel_cosim.so
 

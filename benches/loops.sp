@@ -18,7 +18,9 @@ PACEL loops: loop gain of the current-to-voltage stage (differential and common-
 * in a modified copy of the netlist: within 0.2 deg and 0.1 dB; PACEL notes, op-amp common-mode loop).
 * Figures: pm_dm_deg and pm_cm_deg, the worst (lowest) of the three codes, and for each code
 * (_c0, _c32, _c63): pm_dm_deg, ugf_dm_mhz, a0_dm_db (loop gain at 10 Hz), pm_cm_deg, ugf_cm_mhz,
-* and v_sump (summing node, V) from the operating point; the measures print ugf_dm_hz, ph_dm,
+* and v_sump (summing node, V) and vout (OUTP - OUTN, V) from the operating point; fs_err_pct, full
+* scale (vout at D = 63 minus D = 0) against 63/64 V in %; vsum_ocm_mv, the summing nodes' largest
+* distance from VOCM; the measures print ugf_dm_hz, ph_dm,
 * ugf_cm_hz, ph_cm (Hz, deg) on the way. A margin outside 0-180 deg at any code is undecided:
 * undecided_dm and undecided_cm count them, and the loop's worst figure (pm_dm_deg or pm_cm_deg) is
 * then not printed, so its row fails for want of a value. The common-mode figure's phase at DC is not
@@ -117,6 +119,7 @@ clp63 OUTP63 0 5p
 cln63 OUTN63 0 5p
 rl63 OUTP63 OUTN63 20k
 
+.save v(VOCM0) v(VOCM32) v(VOCM63)
 .save v(OAP0) v(OAN0) v(OUTP0) v(OUTN0) v(INP0) v(INN0) v(SUMP0) v(SUMN0) v(xoa0.vcms) v(xoa0.cmn)
 .save i(vzp0) i(vzn0) i(vip0) i(vin0)
 .save v(OAP32) v(OAN32) v(OUTP32) v(OUTN32) v(INP32) v(INN32) v(SUMP32) v(SUMN32) v(xoa32.vcms) v(xoa32.cmn)
@@ -130,7 +133,26 @@ op
 foreach c 0 32 63
   let vs = v(SUMP$c)
   echo "v_sump_c$c = $&vs"
+  let vo = v(OUTP$c) - v(OUTN$c)
+  echo "vout_c$c = $&vo"
 end
+* full scale: OUTP - OUTN at D = 63 minus D = 0 against 63/64 V (an LSB of 15.625 mV)
+let fs_err_pct = 100*((v(OUTP63) - v(OUTN63) - v(OUTP0) + v(OUTN0))/(63/64) - 1)
+echo "fs_err_pct = $&fs_err_pct"
+* the summing nodes against VOCM, worst of both sides and the three codes
+let vso = 0
+foreach c 0 32 63
+  let dp = abs(v(SUMP$c) - v(VOCM$c))
+  let dn = abs(v(SUMN$c) - v(VOCM$c))
+  if dp > vso
+    let vso = dp
+  end
+  if dn > vso
+    let vso = dn
+  end
+end
+let vsum_ocm_mv = vso*1e3
+echo "vsum_ocm_mv = $&vsum_ocm_mv"
 * ac1: differential voltage injection at the output pins
 foreach c 0 32 63
   alter vzp$c acmag=0.5

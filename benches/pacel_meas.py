@@ -5,17 +5,20 @@ Each sub-command reads one wrdata file from the run folder and prints "name = va
 signoff reads as the bench's figures. A missing, empty, short or garbled file, a window with no
 samples, or a signal that never settles is an error (exit status 1), never a figure.
 
-    pacel_meas.py sine   FILE --t0 T0 --t1 T1 [--level V] [--fs-v 1.0]
+    pacel_meas.py sine   FILE --t0 T0 --t1 T1 --edges N [--level V] [--fs-v 1.0]
         FILE columns: t clk t vout t videal (wrdata pairs). Error vout - videal read at every rising
-        clock edge in [T0, T1]; prints err_pct_fs (largest |error| in % of full scale) and
-        err_rms_mv.
-    pacel_meas.py settle FILE --t-edge T --band B --final-from TF [--name N] [--scale S]
-        FILE columns: t y. Prints N (default t_settle) = time after T until y stays within B of its
-        final value (mean of y from TF to the end), times S (default 1e9, ns).
-    pacel_meas.py steps  FILE --t0 T0 --t1 T1 --band-rel R --settle-window W [--level V] [--scale S]
-                         [--stride N] [--pairs 1]
+        clock edge in [T0, T1], which must hold exactly N edges; prints err_pct_fs (largest |error|
+        in % of full scale) and err_rms_mv.
+    pacel_meas.py settle FILE --t-edge T --band B --final-from TF [--signals K] [--name N] [--scale S]
+        FILE columns: t y1 [t y2 ...] (K signals). For each signal, the time after T until it stays
+        within B of its own final value (its mean from TF to the end); prints N (default t_settle),
+        the latest of them, times S (default 1e9, ns). If no signal was ever outside its band after
+        T, nothing was measured, and that is an error.
+    pacel_meas.py steps  FILE --t0 T0 --t1 T1 --band-rel R --settle-window W --expect N [--level V]
+                         [--scale S] [--stride N] [--pairs 1]
         FILE columns: t clk t y. A step of y follows every N-th falling clock edge in [T0, T1]
-        (N = 1 by default; the first edge in the window is the first step's); each
+        (N = 1 by default; the first edge in the window is the first step's), and there must be
+        exactly --expect steps; each
         step is y's mean over [edge + W, next edge) minus its mean over the stretch before the
         edge. Prints t_settle_ns of the slowest step (time from its edge until y stays within R of
         the step), worst_step (its index) and steps (how many were measured).
@@ -84,8 +87,15 @@ def sample(t, y, at):
     return np.interp(at, t, y)
 
 
+def check_window(t, t0, t1):
+    """The window [t0, t1] must lie inside the record."""
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise MeasureError(f"window [{t0:g}, {t1:g}] is not inside the record [{t[0]:g}, {t[-1]:g}]")
+
+
 def edge_errors(t, clk, y, yref, level, t0, t1):
     """Error y - yref at every rising edge of clk in [t0, t1]."""
+    check_window(t, t0, t1)
     edges = crossings(t, clk, level, "rise")
     edges = edges[(edges >= t0) & (edges <= t1)]
     if edges.size == 0:
@@ -94,7 +104,9 @@ def edge_errors(t, clk, y, yref, level, t0, t1):
 
 
 def settle_time(t, y, t_edge, band, final_from):
-    """Time after t_edge until y stays within band of its final value (mean of y from final_from)."""
+    """Time after t_edge until y stays within band of its final value (mean of y from final_from).
+
+    Returns (time, final); time is None when y never left the band after t_edge."""
     if not t[0] <= t_edge < final_from < t[-1]:
         raise MeasureError("need t_start <= t_edge < final_from < t_end")
     tail = y[t >= final_from]
@@ -107,7 +119,7 @@ def settle_time(t, y, t_edge, band, final_from):
     if outside[-1]:
         raise MeasureError("still outside the band at the end of the record")
     if not outside.any():
-        return 0.0, final
+        return None, final
     k = np.nonzero(outside)[0][-1]
     # interpolate the last exit from the band between samples k and k+1
     lim = final + band if ya[k] > final else final - band
@@ -189,27 +201,43 @@ def worst(values, kind):
     raise MeasureError(f"unknown kind {kind!r}")
 
 
+def latest_settling(t, ys, t_edge, band, final_from):
+    """The latest settling time of several signals, each against its own final value. A signal
+    that never left its band after t_edge counts as settled at t_edge, but at least one must have
+    left it: otherwise nothing was measured."""
+    times = [settle_time(t, y, t_edge, band, final_from)[0] for y in ys]
+    moved = [ts for ts in times if ts is not None]
+    if not moved:
+        raise MeasureError("no signal was outside its band after the edge: nothing to measure")
+    return worst(moved, "max")
+
+
 def _cmd_sine(a):
     t, (clk, y, yref) = read_wrdata(a.file, 3)
     edges, err = edge_errors(t, clk, y, yref, a.level, a.t0, a.t1)
+    if edges.size != a.edges:
+        raise MeasureError(f"{edges.size} rising edges in the window, the bench expects {a.edges}")
     print(f"err_pct_fs = {100.0 * np.max(np.abs(err)) / a.fs_v:.4f}")
     print(f"err_rms_mv = {1e3 * np.sqrt(np.mean(err ** 2)):.4f}")
     print(f"err_edges = {edges.size}")
 
 
 def _cmd_settle(a):
-    t, (y,) = read_wrdata(a.file, 1)
-    ts, final = settle_time(t, y, a.t_edge, a.band, a.final_from)
+    t, ys = read_wrdata(a.file, a.signals)
+    ts = latest_settling(t, ys, a.t_edge, a.band, a.final_from)
     print(f"{a.name} = {ts * a.scale:.4f}")
 
 
 def _cmd_steps(a):
     t, (clk, y) = read_wrdata(a.file, 2)
+    check_window(t, a.t0, a.t1)
     edges = crossings(t, clk, a.level, "fall")
     edges = edges[(edges >= a.t0) & (edges <= a.t1)][::a.stride]
     if edges.size < 2:
         raise MeasureError(f"fewer than two falling clock edges in [{a.t0:g}, {a.t1:g}]")
     res = step_settling(t, y, list(edges[:-1]) + [edges[-1]], a.band_rel, a.settle_window)
+    if len(res) != a.expect:
+        raise MeasureError(f"{len(res)} steps in the window, the bench expects {a.expect}")
     times = [r[0] for r in res]
     k = times.index(worst(times, "max"))
     print(f"t_settle_ns = {times[k] * a.scale:.4f}")
@@ -229,13 +257,14 @@ def _cmd_steps(a):
 
 # Sub-commands: name -> (function, [(option, type, default)]); default None means required.
 COMMANDS = {
-    "sine": (_cmd_sine, [("--t0", float, None), ("--t1", float, None), ("--level", float, 0.9),
-                         ("--fs-v", float, 1.0)]),
+    "sine": (_cmd_sine, [("--t0", float, None), ("--t1", float, None), ("--edges", int, None),
+                         ("--level", float, 0.9), ("--fs-v", float, 1.0)]),
     "settle": (_cmd_settle, [("--t-edge", float, None), ("--band", float, None),
-                             ("--final-from", float, None), ("--name", str, "t_settle"),
-                             ("--scale", float, 1e9)]),
+                             ("--final-from", float, None), ("--signals", int, 1),
+                             ("--name", str, "t_settle"), ("--scale", float, 1e9)]),
     "steps": (_cmd_steps, [("--t0", float, None), ("--t1", float, None), ("--level", float, 0.5),
                            ("--band-rel", float, None), ("--settle-window", float, None),
+                           ("--expect", int, None),
                            ("--scale", float, 1e9), ("--pairs", int, 0), ("--stride", int, 1)]),
 }
 

@@ -5,23 +5,28 @@ PACEL powerup: whole circuit (transistors) as VDDA ramps with PD low and the ref
 * so every bias arrives after the supply, the bleed sources and the op-amp in whatever order their
 * own time constants give. Run to 4.5 us (the wake-up at D = 63 takes up to ~1.6 us).
 * Figures (means over 4-4.5 us): ocm_err_mv, |(OUTP + OUTN)/2 - VOCM| (a start-up that latches the
-* op-amp with both outputs high leaves hundreds of mV); vout_v, OUTP - OUTN (R_f * 5 uA * 63 = +0.49 V at D = 63).
+* op-amp with both outputs high leaves hundreds of mV); vout_v, OUTP - OUTN, and vout_err_mv, its
+* distance from the ideal (2D - 63)/128 V = 63/128 V at D = 63 (a dead or latched macro that
+* still holds its common mode fails here); vocm_v, VOCM itself.
 .param mode_hi=1 mode_lo=0 pd_start=0 t_release=1n t_vdda=1u t_iref=1.2u
 .model pacel_cosim d_cosim simulation="$ROOT/build/cosim/pacel_cosim.so"
 .include $ROOT/benches/lib/bench_macro.spice
 
 eout vout 0 OUTP OUTN 1
 ecm vcmerr 0 vol='(v(OUTP) + v(OUTN))/2 - v(xdut.VOCM)'
-.save v(vout) v(vcmerr)
+.save v(vout) v(vcmerr) v(xdut.VOCM)
 .control
 set num_threads=1
 option klu
 tran 20p 4.5u 0 100p
 meas tran cmerr avg v(vcmerr) from=4u to=4.5u
 meas tran vo avg v(vout) from=4u to=4.5u
+meas tran vocm_v avg v(xdut.VOCM) from=4u to=4.5u
 let ocm_err_mv = abs(cmerr)*1e3
 let vout_v = vo
+let vout_err_mv = abs(vo - 63/128)*1e3
 echo "ocm_err_mv = $&ocm_err_mv"
 echo "vout_v = $&vout_v"
+echo "vout_err_mv = $&vout_err_mv"
 .endc
 .end

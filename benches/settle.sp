@@ -25,7 +25,8 @@ vref vref 0 {vdd}
 xiref VDDA vref IREF bench_iref
 vclk clk_src 0 pulse(0 {vddd} 0 100p 100p {tclk/2-100p} {tclk})
 rclk clk_src CLK 50
-vpd PD 0 0
+vpd pd_src 0 0
+rpd pd_src PD 1k
 
 * ---- data from the encoder: one element at a time flips for two clocks and flips back for two ----
 * (element k flips 1 ns after rising edge 4 + 4k and returns 1 ns after rising edge 6 + 4k; 0.15 ns edges)
@@ -76,7 +77,7 @@ reb10 eb10_s EB10 200
 
 * ---- blocks as in pacel_core, with ammeters on the array's outputs ----
 xbias VDDA 0 PD IREF VBN VBC VSWH VOCM SUMP SUMN IBOA pacel_bias
-xdrv VDDA 0 VSWH CLK PD
+xdrv VDDA 0 VSWHL CLK PD
 + EA0 EA1 EA2 EA3 EA4 EA5 EA6 EA7 EA8 EA9 EA10
 + EB0 EB1 EB2 EB3 EB4 EB5 EB6 EB7 EB8 EB9 EB10
 + SWPA0 SWPA1 SWPA2 SWPA3 SWPA4 SWPA5 SWPA6 SWPA7 SWPA8 SWPA9 SWPA10
@@ -84,7 +85,7 @@ xdrv VDDA 0 VSWH CLK PD
 + SWPB0 SWPB1 SWPB2 SWPB3 SWPB4 SWPB5 SWPB6 SWPB7 SWPB8 SWPB9 SWPB10
 + SWNB0 SWNB1 SWNB2 SWNB3 SWNB4 SWNB5 SWNB6 SWNB7 SWNB8 SWNB9 SWNB10
 + pacel_drivers
-xarr 0 VBN VBC
+xarr VSSAR VBNR VBC
 + SWPA0 SWPA1 SWPA2 SWPA3 SWPA4 SWPA5 SWPA6 SWPA7 SWPA8 SWPA9 SWPA10
 + SWNA0 SWNA1 SWNA2 SWNA3 SWNA4 SWNA5 SWNA6 SWNA7 SWNA8 SWNA9 SWNA10
 + SWPB0 SWPB1 SWPB2 SWPB3 SWPB4 SWPB5 SWPB6 SWPB7 SWPB8 SWPB9 SWPB10
@@ -92,8 +93,19 @@ xarr 0 VBN VBC
 + IPA INA pacel_array
 vmp SUMP IPA 0
 vmn SUMN INA 0
-CWSUMP SUMP 0 15f
-CWSUMN SUMN 0 15f
+* pacel_core's estimated wire loads
+CWSUMP SUMP 0 35f
+CWSUMN SUMN 0 35f
+CWVSWH VSWH 0 10f
+RWVSWH VSWH VSWHL 50
+CWVSWHL VSWHL 0 30f
+CWVOCM VOCM 0 20f
+CWIBOA IBOA 0 20f
+RWVBN VBN VBNR 25
+CWVBN VBN 0 20f
+RWVSSA VSSAR 0 1
+CWOUTP OUTP 0 30f
+CWOUTN OUTN 0 30f
 xoa VDDA 0 PD SUMN SUMP OUTP OUTN VOCM IBOA pacel_opamp
 xfb 0 SUMP OUTP SUMN OUTN pacel_fbnet
 cloadp OUTP 0 5p

@@ -6,7 +6,10 @@ PACEL sine: whole circuit (transistors) plays a -1 dBFS sine at fs/128 from the 
 * kit's own R_f || C_f (a second pacel_fbnet) on ideal summing nodes, D' being D through the same
 * two rising-edge registers and one falling-edge register, inside the cosim.
 * Figures: err_pct_fs (largest error in % of 1 V full scale, benches/pacel_meas.py sine),
-* i_vdda_ma (mean VDDA current over the sine), vsum_v and vocm_v (summing node and VOCM).
+* i_vdda_ma (mean VDDA current over the sine), vsum_v and vocm_v (summing node and VOCM),
+* node_x_min_v (the lowest switch-source node X of four units spread over both segments, over the
+* sine, where the switching load follows the code; PACEL design review DR-3) and vswh_ripple_mv
+* (VSWH's peak-to-peak excursion at the latch row, over the sine).
 
 .param mode_hi=0 mode_lo=0 pd_start=0 t_release=1n t_vdda=0 t_iref=0
 .model pacel_cosim d_cosim simulation="$ROOT/build/cosim/pacel_cosim.so"
@@ -25,16 +28,26 @@ eclkn clkn 0 clk_src 0 {1/vddd}
 eout vout 0 OUTP OUTN 1
 eid videal 0 oid_p oid_n 1
 
-.save v(clkn) v(vout) v(videal) i(vdda) v(xdut.VOCM) v(xdut.SUMP)
+.save v(clkn) v(vout) v(videal) i(vdda) v(xdut.VOCM) v(xdut.SUMP) v(xdut.VSWHL)
+.save v(xdut.xarr.xa0.x) v(xdut.xarr.xa10.x) v(xdut.xarr.xb0_0.x) v(xdut.xarr.xb10_5.x)
 .control
 set num_threads=1
 option klu
-tran 20p 3u 0 50p
+tran 50p 3u 0 100p
 meas tran iavg avg i(vdda) from=0.75u to=2.75u
 let i_vdda_ma = -iavg*1e3
 echo "i_vdda_ma = $&i_vdda_ma"
 meas tran vsum_v avg v(xdut.SUMP) from=0.75u to=2.75u
 meas tran vocm_v avg v(xdut.VOCM) from=0.75u to=2.75u
+meas tran xa0 min v(xdut.xarr.xa0.x) from=0.75u to=2.75u
+meas tran xa10 min v(xdut.xarr.xa10.x) from=0.75u to=2.75u
+meas tran xb0 min v(xdut.xarr.xb0_0.x) from=0.75u to=2.75u
+meas tran xb10 min v(xdut.xarr.xb10_5.x) from=0.75u to=2.75u
+let node_x_min_v = min(min(xa0, xa10), min(xb0, xb10))
+echo "node_x_min_v = $&node_x_min_v"
+meas tran vswh_pp pp v(xdut.VSWHL) from=0.75u to=2.75u
+let vswh_ripple_mv = vswh_pp*1e3
+echo "vswh_ripple_mv = $&vswh_ripple_mv"
 wrdata sine.txt v(clkn) v(vout) v(videal)
 .endc
 .end

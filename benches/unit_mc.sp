@@ -1,8 +1,8 @@
 PACEL unit_mc: one unit's current (A element 0) against the array mean, bias and array at DC, fixed-seed mismatch draw
 * pacel_bias and pacel_array at DC. IREF comes from the SoC's PMOS mirror on VDDA (bench_iref: its
 * reference diode on a supply of its own, only the output device on VDDA). The summing nodes are held
-* at 0.65 V, as the I-V stage's virtual ground holds them, through 0 V ammeters on the array's IP and
-* IN; the bleed sources BLP/BLN feed the same nodes. Switch gates from VSWH and VSSA: A element 0
+* at the bias's VOCM, where the I-V stage's common-mode loop puts them at the corner, through 0 V
+* ammeters on the array's IP and IN; the bleed sources BLP/BLN feed the same nodes. Switch gates from VSWH and VSSA: A element 0
 * steers its unit to IP, every other unit steers to IN. IBOA is loaded by a PMOS diode from VDDA, as
 * the op-amp's bias input loads it.
 * Figures: unit_err_pct = 100 * (I_IP - I_mean) / I_mean with I_mean = (I_IP + I_IN) / 77;
@@ -31,9 +31,10 @@ xarr 0 VBN VBC
 + IPA INA pacel_array
 vmp SUMP IPA 0
 vmn SUMN INA 0
-* virtual grounds of the I-V stage
-vsump SUMP 0 0.65
-vsumn SUMN 0 0.65
+* virtual grounds of the I-V stage: VOCM, through 0 V ammeters
+esump SUMG 0 VOCM 0 1
+vsump SUMP SUMG 0
+vsumn SUMN SUMG 0
 * a dummy source for a one-point DC sweep that the .meas lines read
 vdum dum 0 0
 rdum dum 0 1k

@@ -3,7 +3,9 @@
 * all), so each draws its own mismatch. Element A_i steers 5 uA to IP when SWPA_i is high (SWNA_i
 * low), to IN for the reverse; B_i steers 30 uA from SWPB_i/SWNB_i. With D+7 units on IP:
 * I_P - I_N = 5 uA * (2D - 63).
-* Unit names: xa<i> for A_i, xb<i>_<k> for unit k (0..5) of B_i.
+* Unit names: xa<i> for A_i, xb<i>_<k> for unit k (0..5) of B_i. The drawn array
+* (layout/pacel_array.tcl) is extracted into every bench, so its wiring comes from the layout and
+* this netlist carries no wire loads; it is also the array's LVS schematic.
 
 .subckt pacel_array VSSA VBN VBC
 + SWPA0 SWPA1 SWPA2 SWPA3 SWPA4 SWPA5 SWPA6 SWPA7 SWPA8 SWPA9 SWPA10
@@ -93,13 +95,4 @@ xb10_3 VSSA VBN VBC SWPB10 SWNB10 IP IN pacel_unit
 xb10_4 VSSA VBN VBC SWPB10 SWNB10 IP IN pacel_unit
 xb10_5 VSSA VBN VBC SWPB10 SWNB10 IP IN pacel_unit
 
-* estimated wire loads (metal to substrate, 0.1 fF/um for minimum-width met1/met2 with fringe),
-* for a matrix of 77 sources plus a dummy ring, ~130 um square, cascodes and switches beside it:
-* VBN: 11 gate rows of ~130 um plus a ~170 um spine = ~1600 um
-CWVBN VBN VSSA 160f
-* VBC: along 77 cascodes beside the matrix, ~450 um, plus a ~150 um feed = ~600 um
-CWVBC VBC VSSA 60f
-* IP, IN: each along the 77 switch drains, ~450 um, plus ~50 um to the array's edge = ~500 um
-CWIP IP VSSA 50f
-CWIN IN VSSA 50f
 .ends pacel_array

@@ -18,8 +18,8 @@
 * bias: VBN VBC for the cells, VSWH for the switch drivers, VOCM, bleed into the summing nodes
 xbias VDDA VSSA PD IREF VBN VBC VSWH VOCM SUMP SUMN IBOA pacel_bias
 
-* clock driver and the 22 latches
-xdrv VDDA VSSA VSWH CLK PD
+* clock driver and the 22 latches (VSWH reaches them through its wire, RWVSWH)
+xdrv VDDA VSSA VSWHL CLK PD
 + E1_0 E1_1 E1_2 E1_3 E1_4 E1_5 E1_6 E1_7 E1_8 E1_9 E1_10
 + E2_0 E2_1 E2_2 E2_3 E2_4 E2_5 E2_6 E2_7 E2_8 E2_9 E2_10
 + SWPA0 SWPA1 SWPA2 SWPA3 SWPA4 SWPA5 SWPA6 SWPA7 SWPA8 SWPA9 SWPA10
@@ -28,8 +28,9 @@ xdrv VDDA VSSA VSWH CLK PD
 + SWNB0 SWNB1 SWNB2 SWNB3 SWNB4 SWNB5 SWNB6 SWNB7 SWNB8 SWNB9 SWNB10
 + pacel_drivers
 
-* the unit-cell array: A elements of one unit, B elements of six
-xarr VSSA VBN VBC
+* the unit-cell array: A elements of one unit, B elements of six (its VSSA and VBN through their
+* straps, RWVSSA and RWVBN)
+xarr VSSAR VBNR VBC
 + SWPA0 SWPA1 SWPA2 SWPA3 SWPA4 SWPA5 SWPA6 SWPA7 SWPA8 SWPA9 SWPA10
 + SWNA0 SWNA1 SWNA2 SWNA3 SWNA4 SWNA5 SWNA6 SWNA7 SWNA8 SWNA9 SWNA10
 + SWPB0 SWPB1 SWPB2 SWPB3 SWPB4 SWPB5 SWPB6 SWPB7 SWPB8 SWPB9 SWPB10
@@ -40,8 +41,25 @@ xarr VSSA VBN VBC
 xoa VDDA VSSA PD SUMN SUMP OUTP OUTN VOCM IBOA pacel_opamp
 xfb VSSA SUMP OUTP SUMN OUTN pacel_fbnet
 
-* estimated wire loads: summing nodes from the array's edge to the op-amp, ~150 um of met2 at
-* 0.1 fF/um each (the array's own wiring is inside pacel_array)
-CWSUMP SUMP VSSA 15f
-CWSUMN SUMN VSSA 15f
+* estimated wire loads at 0.1 fF/um (met2, with fringe) and 0.125 Ohm/sq; the array's own wiring is
+* inside pacel_array
+* summing nodes: array edge to the op-amp ~150 um, bleed sources to the summing nodes ~200 um
+CWSUMP SUMP VSSA 35f
+CWSUMN SUMN VSSA 35f
+* VSWH: bias to the latch row ~100 um, then along 22 latches ~300 um, 1 um wide
+CWVSWH VSWH VSSA 10f
+RWVSWH VSWH VSWHL 50
+CWVSWHL VSWHL VSSA 30f
+* VOCM and IBOA: bias to the op-amp, ~200 um each
+CWVOCM VOCM VSSA 20f
+CWIBOA IBOA VSSA 20f
+* VBN: bias diode to the array's gate spine, ~200 um of 1 um met2
+RWVBN VBN VBNR 25
+CWVBN VBN VSSA 20f
+* VSSA: the array's 385 uA through its 10 um strap to the macro's ground pin, ~80 squares of met2
+* in parallel with met1; 1 Ohm moves the sources by 0.4 mV
+RWVSSA VSSAR VSSA 1
+* outputs to the macro's pins, ~300 um of 2 um met3 each
+CWOUTP OUTP VSSA 30f
+CWOUTN OUTN VSSA 30f
 .ends pacel_core

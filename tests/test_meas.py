@@ -59,7 +59,8 @@ def sine_case(tmp_path, glitch_at_fall):
 
 
 def test_sine_error_known_offset(tmp_path):
-    rc, figs, _ = run("sine", str(sine_case(tmp_path, True)), "--t0", "15e-9", "--t1", "190e-9")
+    rc, figs, _ = run("sine", str(sine_case(tmp_path, True)), "--t0", "15e-9", "--t1", "190e-9",
+                      "--edges", "9")
     assert rc == 0
     assert figs["err_pct_fs"] == pytest.approx(0.5, abs=1e-3)
     assert figs["err_rms_mv"] == pytest.approx(5.0, abs=1e-3)
@@ -68,7 +69,7 @@ def test_sine_error_known_offset(tmp_path):
 
 def test_sine_error_scales_with_full_scale(tmp_path):
     rc, figs, _ = run("sine", str(sine_case(tmp_path, False)), "--t0", "15e-9", "--t1", "190e-9",
-                      "--fs-v", "2.0")
+                      "--edges", "9", "--fs-v", "2.0")
     assert rc == 0 and figs["err_pct_fs"] == pytest.approx(0.25, abs=1e-3)
 
 
@@ -95,10 +96,14 @@ def test_settle_time_of_an_exponential(tmp_path, sign):
     assert figs["t_wake_us"] == pytest.approx(tau * np.log(100) * 1e6, rel=1e-3)   # 0.4605 us
 
 
-def test_settle_already_inside_is_zero():
+def test_settle_never_outside_is_no_figure(tmp_path):
     t = np.linspace(0, 1, 101)
     ts, final = pm.settle_time(t, np.full_like(t, 0.003), 0.1, 0.01, 0.8)
-    assert ts == 0.0 and final == pytest.approx(0.003)
+    assert ts is None and final == pytest.approx(0.003)
+    f = tmp_path / "w.txt"
+    write_wrdata(f, t, np.full_like(t, 0.003))
+    rc, figs, err = run("settle", str(f), "--t-edge", "0.1", "--band", "0.01", "--final-from", "0.8")
+    assert rc == 1 and not figs and "nothing to measure" in err
 
 
 def test_settle_never_settling_fails():
@@ -140,8 +145,8 @@ def test_steps_cli_reads_the_clock(tmp_path, taus, slow):
     clk = np.where(((t - 10e-9) % 40e-9) >= 20e-9, 1.0, 0.0)
     f = tmp_path / "s.txt"
     write_wrdata(f, t, clk, y)
-    rc, figs, err = run("steps", str(f), "--t0", "5e-9", "--t1", str(t[-1]), "--band-rel", "0.01",
-                        "--settle-window", "20e-9")
+    rc, figs, err = run("steps", str(f), "--t0", "5e-9", "--t1", f"{t[-1] - 1e-12:.6e}", "--band-rel", "0.01",
+                        "--settle-window", "20e-9", "--expect", "2")
     assert rc == 0, err
     assert figs["worst_step"] == slow
     assert figs["steps"] == 2                       # the last edge closes the second step
@@ -189,8 +194,8 @@ def test_on_off_skew_cli_names_the_element_and_sign(tmp_path, skewed):
     clk = np.where(((t - 10e-9) % 40e-9) >= 20e-9, 1.0, 0.0)
     f = tmp_path / "s.txt"
     write_wrdata(f, t, clk, y)
-    rc, figs, err = run("steps", str(f), "--t0", "5e-9", "--t1", str(t[-1]), "--band-rel", "0.01",
-                        "--settle-window", "20e-9", "--pairs", "1")
+    rc, figs, err = run("steps", str(f), "--t0", "5e-9", "--t1", f"{t[-1] - 1e-12:.6e}", "--band-rel", "0.01",
+                        "--settle-window", "20e-9", "--pairs", "1", "--expect", "6")
     assert rc == 0, err
     assert figs["steps"] == 6
     assert figs["skew_element"] == skewed
@@ -205,8 +210,8 @@ def test_stride_takes_every_second_edge(tmp_path):
     clk = np.where(((t - 10e-9) % 20e-9) >= 10e-9, 1.0, 0.0)
     f = tmp_path / "s.txt"
     write_wrdata(f, t, clk, y)
-    args = ["steps", str(f), "--t0", "5e-9", "--t1", str(t[-1]), "--band-rel", "0.01",
-            "--settle-window", "15e-9", "--pairs", "1"]
+    args = ["steps", str(f), "--t0", "5e-9", "--t1", f"{t[-1] - 1e-12:.6e}", "--band-rel", "0.01",
+            "--settle-window", "15e-9", "--pairs", "1", "--expect", "6"]
     rc, figs, err = run(*args, "--stride", "2")
     assert rc == 0, err
     assert figs["steps"] == 6 and figs["skew_element"] == 1
@@ -235,16 +240,150 @@ def test_worst_both_orders():
 
 # ---- missing and garbled input must fail ----
 def test_missing_file_fails(tmp_path):
-    rc, figs, err = run("sine", str(tmp_path / "none.txt"), "--t0", "0", "--t1", "1")
+    rc, figs, err = run("sine", str(tmp_path / "none.txt"), "--t0", "0", "--t1", "1", "--edges", "1")
     assert rc == 1 and not figs and "cannot read" in err
 
 
 @pytest.mark.parametrize("case", ["garbled_wrdata.txt", "short_wrdata.txt"])
 def test_garbled_file_fails(case):
-    rc, figs, _ = run("sine", os.path.join(CASES, case), "--t0", "0", "--t1", "1")
+    rc, figs, _ = run("sine", os.path.join(CASES, case), "--t0", "0", "--t1", "1", "--edges", "1")
     assert rc == 1 and not figs
 
 
 def test_window_without_edges_fails(tmp_path):
-    rc, figs, err = run("sine", str(sine_case(tmp_path, False)), "--t0", "1e-3", "--t1", "2e-3")
+    rc, figs, err = run("sine", str(sine_case(tmp_path, False)), "--t0", "100.5e-9",
+                        "--t1", "101e-9", "--edges", "0")
     assert rc == 1 and "no rising clock edge" in err
+
+
+# ---- the worst error wherever it lies: first, middle or last edge, either sign ----
+@pytest.mark.parametrize("at", [20e-9, 100e-9, 180e-9])
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_sine_error_found_at_any_edge(tmp_path, at, sign):
+    t = np.linspace(0, 200e-9, 200001)
+    clk = np.where((t % 20e-9) < 10e-9, 1.8, 0.0)
+    ref = 0.4 * np.sin(2 * np.pi * t / 200e-9)
+    y = ref + 0.002 + np.where(np.abs(t - at) < 1e-9, sign * 0.03, 0.0)
+    f = tmp_path / "sine.txt"
+    write_wrdata(f, t, clk, y, ref)
+    rc, figs, err = run("sine", str(f), "--t0", "15e-9", "--t1", "190e-9", "--edges", "9")
+    assert rc == 0, err
+    assert figs["err_pct_fs"] == pytest.approx(100 * abs(0.002 + sign * 0.03), abs=1e-3)
+
+
+def test_sine_window_beyond_the_record_fails(tmp_path):
+    rc, figs, err = run("sine", str(sine_case(tmp_path, False)), "--t0", "15e-9", "--t1", "2.95e-6",
+                        "--edges", "9")
+    assert rc == 1 and not figs and "not inside the record" in err
+
+
+@pytest.mark.parametrize("expect", ["8", "10"])
+def test_sine_edge_count_must_match(tmp_path, expect):
+    rc, figs, err = run("sine", str(sine_case(tmp_path, False)), "--t0", "15e-9", "--t1", "190e-9",
+                        "--edges", expect)
+    assert rc == 1 and not figs and "expects" in err
+
+
+# ---- settling: a ringing signal leaves the band after first entering it ----
+def ringing(t, t_edge, sign):
+    """0 until t_edge, a ramp to 1 over 1 us, overshoot to 1.05 at +2 us, back to 1 at +3 us.
+    With a band of 0.01 the last exit is at t_edge + 2.8 us; the first entry at + 0.99 us."""
+    x = (t - t_edge) / 1e-6
+    y = np.interp(x, [0.0, 1.0, 2.0, 3.0], [0.0, 1.0, 1.05, 1.0], left=0.0, right=1.0)
+    return sign * y
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_settle_takes_the_last_exit_not_the_first_entry(tmp_path, sign):
+    t = np.linspace(0, 10e-6, 100001)
+    f = tmp_path / "w.txt"
+    write_wrdata(f, t, ringing(t, 1e-6, sign))
+    rc, figs, err = run("settle", str(f), "--t-edge", "1e-6", "--band", "0.01",
+                        "--final-from", "8e-6", "--name", "t_wake_us", "--scale", "1e6")
+    assert rc == 0, err
+    assert figs["t_wake_us"] == pytest.approx(2.8, abs=1e-3)
+
+
+def test_settle_final_value_is_a_mean_over_ripple(tmp_path):
+    # a ramp to 1 over 1 us, then +-6 mV of square ripple (mean exactly 1), ending at a peak
+    t = np.linspace(0, 4e-6, 400001)
+    y = np.interp(t, [1e-6, 2e-6], [0.0, 1.0])
+    y = y + np.where(t > 2e-6, np.where((t % 20e-9) < 10e-9, 0.006, -0.006), 0.0)
+    y[-1] = 1.006
+    f = tmp_path / "w.txt"
+    write_wrdata(f, t, y)
+    rc, figs, err = run("settle", str(f), "--t-edge", "1e-6", "--band", "0.01",
+                        "--final-from", "3e-6", "--name", "t_wake_us", "--scale", "1e6")
+    assert rc == 0, err
+    assert figs["t_wake_us"] == pytest.approx(0.99, abs=2e-3)
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_settle_latest_of_several_signals(tmp_path, order):
+    # OUTP and OUTN climb from 0 with tau 100 and 200 ns; their difference never leaves the band
+    tau = [100e-9, 200e-9]
+    t = np.linspace(0, 3e-6, 300001)
+    up = [np.where(t < 0.5e-6, 0.0, 0.63 * (1 - np.exp(-(t - 0.5e-6) / k))) for k in tau]
+    diff = np.where(t < 0.5e-6, 0.0, 0.0078)
+    sig = [up[0], up[1], diff]
+    f = tmp_path / "w.txt"
+    write_wrdata(f, t, *[sig[k] for k in order])
+    rc, figs, err = run("settle", str(f), "--t-edge", "0.5e-6", "--band", "0.01",
+                        "--final-from", "2.5e-6", "--signals", "3", "--name", "t_wake_us",
+                        "--scale", "1e6")
+    assert rc == 0, err
+    assert figs["t_wake_us"] == pytest.approx(0.2 * np.log(63), rel=2e-3)      # 0.829 us
+
+
+def test_settle_dead_outputs_fail(tmp_path):
+    # outputs that never leave VSSA (a macro that does not wake) give no figure
+    t = np.linspace(0, 3e-6, 3001)
+    f = tmp_path / "w.txt"
+    write_wrdata(f, t, np.zeros_like(t), np.zeros_like(t), np.zeros_like(t))
+    rc, figs, err = run("settle", str(f), "--t-edge", "0.5e-6", "--band", "0.01",
+                        "--final-from", "2.5e-6", "--signals", "3")
+    assert rc == 1 and not figs
+
+
+# ---- steps: ringing, ripple in the final window, counts and windows ----
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_step_takes_the_last_exit_of_a_ringing_step(sign):
+    # a step at 10 ns shaped like ringing() on a 1 ns scale; the next edge at 40 ns
+    t = np.linspace(0, 80e-9, 80001)
+    y = sign * np.interp((t - 10e-9) / 1e-9, [0.0, 1.0, 2.0, 3.0], [0.0, 1.0, 1.05, 1.0],
+                         left=0.0, right=1.0)
+    res = pm.step_settling(t, y, [10e-9, 40e-9], 0.01, 20e-9)
+    assert res[0][0] == pytest.approx(2.8e-9, abs=2e-12)
+
+
+def test_step_final_value_is_a_mean_over_ripple():
+    # after a ramp over 1 ns, +-6 mV of square ripple about 1 (mean exactly 1 over the window)
+    t = np.linspace(0, 80e-9, 160001)
+    y = np.interp(t, [10e-9, 11e-9], [0.0, 1.0])
+    y = y + np.where(t > 11e-9, np.where((t % 2e-9) < 1e-9, -0.006, 0.006), 0.0)
+    res = pm.step_settling(t, y, [10e-9, 40e-9], 0.01, 20e-9)
+    assert res[0][1] == pytest.approx(1.0, abs=1e-3)
+    assert res[0][0] == pytest.approx(0.99e-9, abs=3e-12)
+
+
+def steps_file(tmp_path):
+    t, y, edges = step_train([0.5e-9, 2e-9, 1e-9])
+    clk = np.where(((t - 10e-9) % 40e-9) >= 20e-9, 1.0, 0.0)
+    f = tmp_path / "s.txt"
+    write_wrdata(f, t, clk, y)
+    return f, t
+
+
+@pytest.mark.parametrize("expect", ["1", "3"])
+def test_steps_count_must_match(tmp_path, expect):
+    f, t = steps_file(tmp_path)
+    rc, figs, err = run("steps", str(f), "--t0", "5e-9", "--t1", f"{t[-1] - 1e-12:.6e}", "--band-rel", "0.01",
+                        "--settle-window", "20e-9", "--expect", expect)
+    assert rc == 1 and not figs and "expects" in err
+
+
+def test_steps_window_beyond_the_record_fails(tmp_path):
+    f, t = steps_file(tmp_path)
+    rc, figs, err = run("steps", str(f), "--t0", "5e-9", "--t1", "1446e-9", "--band-rel", "0.01",
+                        "--settle-window", "20e-9", "--expect", "2")
+    assert rc == 1 and not figs and "not inside the record" in err
