@@ -3,7 +3,7 @@ PACEL array_step: each element's current step, the extracted array alone, gates 
 * 700 Ohm (the on-resistance of pacel_latch's output pair) with 150 ps edges, complementary, into
 * the summing-node load: the I-V stage's virtual ground, stood in for by a 0.65 V source behind
 * 10 Ohm with 1 pF (input pair and wiring), through 0 V ammeters on IP and IN.
-* Bench bias, as pacel_bias makes it: VBN from eight units' source and cascode devices at 40 uA,
+* Bench bias, as pacel_bias makes it: VBN from eight units' source halves and cascodes at 40 uA,
 * VBC from a W=8 L=0.5 diode at 15 uA on 0.27 V of res_high_po, VSWH from a switch-device diode at
 * 5 uA whose source is held at 0.47 V (node X's design level).
 * Starting from the mid-scale pattern (A0-A2, B0-B5 on), element k flips at falling edge 4 + 4k of
@@ -25,14 +25,22 @@ xbc4 VBN VBC yn 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58
 xbc5 VBN VBC yn 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 xbc6 VBN VBC yn 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 xbc7 VBN VBC yn 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-xbs0 yn VBN 0 0 sky130_fd_pr__nfet_01v8 L=9.5 W=9.5 nf=1 ad=2.755 as=2.755 pd=19.58 ps=19.58 nrd=0.0305 nrs=0.0305 sa=0 sb=0 sd=0 mult=1 m=1
-xbs1 yn VBN 0 0 sky130_fd_pr__nfet_01v8 L=9.5 W=9.5 nf=1 ad=2.755 as=2.755 pd=19.58 ps=19.58 nrd=0.0305 nrs=0.0305 sa=0 sb=0 sd=0 mult=1 m=1
-xbs2 yn VBN 0 0 sky130_fd_pr__nfet_01v8 L=9.5 W=9.5 nf=1 ad=2.755 as=2.755 pd=19.58 ps=19.58 nrd=0.0305 nrs=0.0305 sa=0 sb=0 sd=0 mult=1 m=1
-xbs3 yn VBN 0 0 sky130_fd_pr__nfet_01v8 L=9.5 W=9.5 nf=1 ad=2.755 as=2.755 pd=19.58 ps=19.58 nrd=0.0305 nrs=0.0305 sa=0 sb=0 sd=0 mult=1 m=1
-xbs4 yn VBN 0 0 sky130_fd_pr__nfet_01v8 L=9.5 W=9.5 nf=1 ad=2.755 as=2.755 pd=19.58 ps=19.58 nrd=0.0305 nrs=0.0305 sa=0 sb=0 sd=0 mult=1 m=1
-xbs5 yn VBN 0 0 sky130_fd_pr__nfet_01v8 L=9.5 W=9.5 nf=1 ad=2.755 as=2.755 pd=19.58 ps=19.58 nrd=0.0305 nrs=0.0305 sa=0 sb=0 sd=0 mult=1 m=1
-xbs6 yn VBN 0 0 sky130_fd_pr__nfet_01v8 L=9.5 W=9.5 nf=1 ad=2.755 as=2.755 pd=19.58 ps=19.58 nrd=0.0305 nrs=0.0305 sa=0 sb=0 sd=0 mult=1 m=1
-xbs7 yn VBN 0 0 sky130_fd_pr__nfet_01v8 L=9.5 W=9.5 nf=1 ad=2.755 as=2.755 pd=19.58 ps=19.58 nrd=0.0305 nrs=0.0305 sa=0 sb=0 sd=0 mult=1 m=1
+xbs0a yn VBN 0 0 sky130_fd_pr__nfet_01v8 L=9.5 W=4.75 nf=1 ad=1.3775 as=1.3775 pd=10.08 ps=10.08 nrd=0.061 nrs=0.061 sa=0 sb=0 sd=0 mult=1 m=1
+xbs0b yn VBN 0 0 sky130_fd_pr__nfet_01v8 L=9.5 W=4.75 nf=1 ad=1.3775 as=1.3775 pd=10.08 ps=10.08 nrd=0.061 nrs=0.061 sa=0 sb=0 sd=0 mult=1 m=1
+xbs1a yn VBN 0 0 sky130_fd_pr__nfet_01v8 L=9.5 W=4.75 nf=1 ad=1.3775 as=1.3775 pd=10.08 ps=10.08 nrd=0.061 nrs=0.061 sa=0 sb=0 sd=0 mult=1 m=1
+xbs1b yn VBN 0 0 sky130_fd_pr__nfet_01v8 L=9.5 W=4.75 nf=1 ad=1.3775 as=1.3775 pd=10.08 ps=10.08 nrd=0.061 nrs=0.061 sa=0 sb=0 sd=0 mult=1 m=1
+xbs2a yn VBN 0 0 sky130_fd_pr__nfet_01v8 L=9.5 W=4.75 nf=1 ad=1.3775 as=1.3775 pd=10.08 ps=10.08 nrd=0.061 nrs=0.061 sa=0 sb=0 sd=0 mult=1 m=1
+xbs2b yn VBN 0 0 sky130_fd_pr__nfet_01v8 L=9.5 W=4.75 nf=1 ad=1.3775 as=1.3775 pd=10.08 ps=10.08 nrd=0.061 nrs=0.061 sa=0 sb=0 sd=0 mult=1 m=1
+xbs3a yn VBN 0 0 sky130_fd_pr__nfet_01v8 L=9.5 W=4.75 nf=1 ad=1.3775 as=1.3775 pd=10.08 ps=10.08 nrd=0.061 nrs=0.061 sa=0 sb=0 sd=0 mult=1 m=1
+xbs3b yn VBN 0 0 sky130_fd_pr__nfet_01v8 L=9.5 W=4.75 nf=1 ad=1.3775 as=1.3775 pd=10.08 ps=10.08 nrd=0.061 nrs=0.061 sa=0 sb=0 sd=0 mult=1 m=1
+xbs4a yn VBN 0 0 sky130_fd_pr__nfet_01v8 L=9.5 W=4.75 nf=1 ad=1.3775 as=1.3775 pd=10.08 ps=10.08 nrd=0.061 nrs=0.061 sa=0 sb=0 sd=0 mult=1 m=1
+xbs4b yn VBN 0 0 sky130_fd_pr__nfet_01v8 L=9.5 W=4.75 nf=1 ad=1.3775 as=1.3775 pd=10.08 ps=10.08 nrd=0.061 nrs=0.061 sa=0 sb=0 sd=0 mult=1 m=1
+xbs5a yn VBN 0 0 sky130_fd_pr__nfet_01v8 L=9.5 W=4.75 nf=1 ad=1.3775 as=1.3775 pd=10.08 ps=10.08 nrd=0.061 nrs=0.061 sa=0 sb=0 sd=0 mult=1 m=1
+xbs5b yn VBN 0 0 sky130_fd_pr__nfet_01v8 L=9.5 W=4.75 nf=1 ad=1.3775 as=1.3775 pd=10.08 ps=10.08 nrd=0.061 nrs=0.061 sa=0 sb=0 sd=0 mult=1 m=1
+xbs6a yn VBN 0 0 sky130_fd_pr__nfet_01v8 L=9.5 W=4.75 nf=1 ad=1.3775 as=1.3775 pd=10.08 ps=10.08 nrd=0.061 nrs=0.061 sa=0 sb=0 sd=0 mult=1 m=1
+xbs6b yn VBN 0 0 sky130_fd_pr__nfet_01v8 L=9.5 W=4.75 nf=1 ad=1.3775 as=1.3775 pd=10.08 ps=10.08 nrd=0.061 nrs=0.061 sa=0 sb=0 sd=0 mult=1 m=1
+xbs7a yn VBN 0 0 sky130_fd_pr__nfet_01v8 L=9.5 W=4.75 nf=1 ad=1.3775 as=1.3775 pd=10.08 ps=10.08 nrd=0.061 nrs=0.061 sa=0 sb=0 sd=0 mult=1 m=1
+xbs7b yn VBN 0 0 sky130_fd_pr__nfet_01v8 L=9.5 W=4.75 nf=1 ad=1.3775 as=1.3775 pd=10.08 ps=10.08 nrd=0.061 nrs=0.061 sa=0 sb=0 sd=0 mult=1 m=1
 ivbc VDDA VBC 15u
 xcd VBC VBC yb 0 sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
 xry yb 0 0 sky130_fd_pr__res_high_po W=0.35 L=20 mult=1 m=1

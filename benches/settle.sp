@@ -113,12 +113,12 @@ cloadn OUTN 0 5p
 rload OUTP OUTN 20k
 
 eclkn clkn 0 CLK 0 {1/vddd}
-.save v(clkn) i(vmp) i(vmn) v(xarr.xa0.x) v(xoa.tail) v(VDDA)
+.save v(clkn) i(vmp) i(vmn) v(xarr.xa0_x) v(xoa.tail) v(VDDA)
 .control
 set num_threads=1
 option klu
 op
-let node_x_v = v(xarr.xa0.x)
+let node_x_v = v(xarr.xa0_x)
 let tail_vsd_v = v(VDDA) - v(xoa.tail)
 echo "node_x_v = $&node_x_v"
 echo "tail_vsd_v = $&tail_vsd_v"

@@ -29,7 +29,7 @@ eout vout 0 OUTP OUTN 1
 eid videal 0 oid_p oid_n 1
 
 .save v(clkn) v(vout) v(videal) i(vdda) v(xdut.VOCM) v(xdut.SUMP) v(xdut.VSWHL)
-.save v(xdut.xarr.xa0.x) v(xdut.xarr.xa10.x) v(xdut.xarr.xb0_0.x) v(xdut.xarr.xb10_5.x)
+.save v(xdut.xarr.xa0_x) v(xdut.xarr.xa10_x) v(xdut.xarr.xb0_0_x) v(xdut.xarr.xb10_5_x)
 .control
 set num_threads=1
 option klu
@@ -39,10 +39,10 @@ let i_vdda_ma = -iavg*1e3
 echo "i_vdda_ma = $&i_vdda_ma"
 meas tran vsum_v avg v(xdut.SUMP) from=0.75u to=2.75u
 meas tran vocm_v avg v(xdut.VOCM) from=0.75u to=2.75u
-meas tran xa0 min v(xdut.xarr.xa0.x) from=0.75u to=2.75u
-meas tran xa10 min v(xdut.xarr.xa10.x) from=0.75u to=2.75u
-meas tran xb0 min v(xdut.xarr.xb0_0.x) from=0.75u to=2.75u
-meas tran xb10 min v(xdut.xarr.xb10_5.x) from=0.75u to=2.75u
+meas tran xa0 min v(xdut.xarr.xa0_x) from=0.75u to=2.75u
+meas tran xa10 min v(xdut.xarr.xa10_x) from=0.75u to=2.75u
+meas tran xb0 min v(xdut.xarr.xb0_0_x) from=0.75u to=2.75u
+meas tran xb10 min v(xdut.xarr.xb10_5_x) from=0.75u to=2.75u
 let node_x_min_v = min(min(xa0, xa10), min(xb0, xb10))
 echo "node_x_min_v = $&node_x_min_v"
 meas tran vswh_pp pp v(xdut.VSWHL) from=0.75u to=2.75u

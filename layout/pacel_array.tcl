@@ -183,7 +183,8 @@ set nunits [llength $units]
 set xcend [expr {$xc0 + $CELL * $nunits}]
 
 proc tail {x y} {
-    # switch pair: IP | SWP | X | SWN | IN, W=2 L=0.15
+    # switch pair: IP | SWP | X | SWN | IN, W=2 L=0.15, mirror-symmetric about X so that X couples
+    # equally to both gates (an unequal coupling makes switching to N slower than to P)
     rect ndiff $x $y [expr {$x + 2.07}] [expr {$y + 2.0}]
     rect poly [expr {$x + 0.59}] [expr {$y - 0.13}] [expr {$x + 0.74}] [expr {$y + 2.13}]
     rect poly [expr {$x + 1.33}] [expr {$y - 0.13}] [expr {$x + 1.48}] [expr {$y + 2.13}]
@@ -199,8 +200,8 @@ proc tail {x y} {
         rect locali [expr {$x + $s + 0.15}] [expr {$y + 0.07}] [expr {$x + $s + 0.44}] [expr {$y + 1.93}]
         rect viali [expr {$x + $s + 0.15}] [expr {$y + 0.30}] [expr {$x + $s + 0.44}] [expr {$y + 1.70}]
     }
-    # gate pads: SWP to its line at +2.40, SWN to its line at +3.05
-    rect metal1 [expr {$x + 0.10}] [expr {$y + 2.28}] [expr {$x + 0.72}] [expr {$y + 2.85}]
+    # gate pads of equal size: SWP to its line at +2.40, SWN to its line at +3.05
+    rect metal1 [expr {$x + 0.10}] [expr {$y + 2.28}] [expr {$x + 0.72}] [expr {$y + 3.50}]
     rect via1 [expr {$x + 0.15}] [expr {$y + 2.40}] [expr {$x + 0.67}] [expr {$y + 2.80}]
     rect metal1 [expr {$x + 1.35}] [expr {$y + 2.28}] [expr {$x + 1.97}] [expr {$y + 3.50}]
     rect via1 [expr {$x + 1.40}] [expr {$y + 3.05}] [expr {$x + 1.92}] [expr {$y + 3.45}]
@@ -209,38 +210,44 @@ proc tail {x y} {
     rect via1 [expr {$x + 0.10}] [expr {$y - 1.20}] [expr {$x + 0.49}] [expr {$y - 0.60}]
     rect metal1 [expr {$x + 1.58}] [expr {$y - 2.60}] [expr {$x + 1.97}] [expr {$y + 1.75}]
     rect via1 [expr {$x + 1.58}] [expr {$y - 2.50}] [expr {$x + 1.97}] [expr {$y - 1.90}]
-    # X up to the cascode's drain
-    rect metal1 [expr {$x + 0.86}] [expr {$y + 0.25}] [expr {$x + 1.21}] [expr {$y + 4.05}]
-    rect metal1 [expr {$x + 0.86}] [expr {$y + 3.75}] [expr {$x + 1.78}] [expr {$y + 4.05}]
-    # cascode: Y | VBC | X, W=4 L=0.5
-    rect ndiff [expr {$x + 0.20}] [expr {$y + 4.30}] [expr {$x + 1.88}] [expr {$y + 8.30}]
-    rect poly [expr {$x + 0.79}] [expr {$y + 4.17}] [expr {$x + 1.29}] [expr {$y + 8.43}]
-    rect poly [expr {$x + 0.79}] [expr {$y + 8.43}] [expr {$x + 1.60}] [expr {$y + 9.00}]
-    rect pc [expr {$x + 0.89}] [expr {$y + 8.60}] [expr {$x + 1.55}] [expr {$y + 8.92}]
-    rect locali [expr {$x + 0.81}] [expr {$y + 8.60}] [expr {$x + 1.63}] [expr {$y + 8.92}]
-    rect viali [expr {$x + 0.89}] [expr {$y + 8.60}] [expr {$x + 1.55}] [expr {$y + 8.92}]
-    rect metal1 [expr {$x + 0.84}] [expr {$y + 8.55}] [expr {$x + 1.60}] [expr {$y + 9.50}]
-    rect via1 [expr {$x + 0.84}] [expr {$y + 9.00}] [expr {$x + 1.60}] [expr {$y + 9.40}]
-    foreach s {0.20 1.29} {
+    # cascode Y | VBC | X, W=4 L=0.5, its drain strip straight above the switches' X
+    rect ndiff [expr {$x - 0.35}] [expr {$y + 4.30}] [expr {$x + 1.33}] [expr {$y + 8.30}]
+    rect poly [expr {$x + 0.24}] [expr {$y + 4.17}] [expr {$x + 0.74}] [expr {$y + 8.43}]
+    rect poly [expr {$x + 0.24}] [expr {$y + 8.43}] [expr {$x + 1.05}] [expr {$y + 9.00}]
+    rect pc [expr {$x + 0.34}] [expr {$y + 8.60}] [expr {$x + 1.00}] [expr {$y + 8.92}]
+    rect locali [expr {$x + 0.26}] [expr {$y + 8.60}] [expr {$x + 1.08}] [expr {$y + 8.92}]
+    rect viali [expr {$x + 0.34}] [expr {$y + 8.60}] [expr {$x + 1.00}] [expr {$y + 8.92}]
+    rect metal1 [expr {$x + 0.29}] [expr {$y + 8.55}] [expr {$x + 1.05}] [expr {$y + 9.50}]
+    rect via1 [expr {$x + 0.29}] [expr {$y + 9.00}] [expr {$x + 1.05}] [expr {$y + 9.40}]
+    foreach s {-0.35 0.74} {
         rect ndc [expr {$x + $s + 0.15}] [expr {$y + 4.45}] [expr {$x + $s + 0.44}] [expr {$y + 8.15}]
         rect locali [expr {$x + $s + 0.15}] [expr {$y + 4.37}] [expr {$x + $s + 0.44}] [expr {$y + 8.23}]
         rect viali [expr {$x + $s + 0.15}] [expr {$y + 4.60}] [expr {$x + $s + 0.44}] [expr {$y + 8.00}]
     }
-    rect metal1 [expr {$x + 1.39}] [expr {$y + 3.75}] [expr {$x + 1.78}] [expr {$y + 8.05}]
+    # X from the switches to the cascode's drain
+    rect metal1 [expr {$x + 0.86}] [expr {$y + 0.25}] [expr {$x + 1.21}] [expr {$y + 8.05}]
     # Y up to the stack that meets its met4 drop
-    rect metal1 [expr {$x + 0.30}] [expr {$y + 4.55}] [expr {$x + 0.69}] [expr {$y + 10.60}]
-    rect via1 [expr {$x + 0.30}] [expr {$y + 10.00}] [expr {$x + 0.69}] [expr {$y + 10.60}]
-    rect via2 [expr {$x + 0.25}] [expr {$y + 10.00}] [expr {$x + 0.75}] [expr {$y + 10.60}]
-    rect via3 [expr {$x + 0.25}] [expr {$y + 10.00}] [expr {$x + 0.75}] [expr {$y + 10.60}]
+    rect metal1 [expr {$x - 0.25}] [expr {$y + 4.55}] [expr {$x + 0.14}] [expr {$y + 10.60}]
+    rect via1 [expr {$x - 0.25}] [expr {$y + 10.00}] [expr {$x + 0.14}] [expr {$y + 10.60}]
+    rect via2 [expr {$x - 0.30}] [expr {$y + 10.00}] [expr {$x + 0.20}] [expr {$y + 10.60}]
+    rect via3 [expr {$x - 0.30}] [expr {$y + 10.00}] [expr {$x + 0.20}] [expr {$y + 10.60}]
+}
+
+proc netlabel {name layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
 }
 
 set k 0
 foreach unit $units {
     set x [expr {$xc0 + $CELL * $k}]
     tail $x $yc
+    # names of the unit's inner nodes, as the schematic has them, for probes of the extraction
+    netlabel x${unit}_x metal1 [expr {$x + 0.86}] [expr {$yc + 1.0}] [expr {$x + 1.21}] [expr {$yc + 1.2}]
+    netlabel x${unit}_y metal1 [expr {$x - 0.25}] [expr {$yc + 6.0}] [expr {$x + 0.14}] [expr {$yc + 6.2}]
     # channel: the unit's own met3 track joins its drain tracks and its cell's drop
     set yt [expr {$CH0 - $CHP * $k}]
-    set xp [expr {$x + 0.5}]
+    set xp [expr {$x - 0.05}]
     set xs [list $xp]
     foreach t [dict get $tracks $unit] {
         lassign $t xt ys

@@ -46,10 +46,18 @@ xfb VSSA SUMP OUTP SUMN OUTN pacel_fbnet
 * summing nodes: array edge to the op-amp ~150 um, bleed sources to the summing nodes ~200 um
 CWSUMP SUMP VSSA 35f
 CWSUMN SUMN VSSA 35f
-* VSWH: bias to the latch row ~100 um, then along 22 latches ~300 um, 1 um wide
-CWVSWH VSWH VSSA 10f
-RWVSWH VSWH VSWHL 50
-CWVSWHL VSWHL VSSA 30f
+* VSWH: bias to the latch row ~100 um, then along 22 latches ~300 um, on a 4 um strap
+CWVSWH VSWH VSSA 20f
+RWVSWH VSWH VSWHL 12.5
+CWVSWHL VSWHL VSSA 60f
+
+* VSWH decoupling at the latch row: the latches' output stages charge the switch gates from VSWH
+* within ~100 ps, faster than the follower in pacel_bias answers; 3.6 pF beside them keeps the rail
+* (kit MIM, 4 x 30 um x 30 um, over the latches)
+XCVSWH0 VSWHL VSSA sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
+XCVSWH1 VSWHL VSSA sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
+XCVSWH2 VSWHL VSSA sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
+XCVSWH3 VSWHL VSSA sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 * VOCM and IBOA: bias to the op-amp, ~200 um each
 CWVOCM VOCM VSSA 20f
 CWIBOA IBOA VSSA 20f

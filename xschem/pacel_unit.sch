@@ -32,9 +32,14 @@ C {lab_pin.sym} -20 140 0 0 {name=l17 lab=VBC}
 C {lab_pin.sym} 20 170 0 0 {name=l18 lab=Y}
 C {lab_pin.sym} 20 140 0 0 {name=l19 lab=VSSA}
 T {MC: cascode, W=4 L=0.5: V_dsat 0.08 V at 5 uA, saturated with the 0.18-0.19 V across it (0.18 V at ss -40 C); gm*ro ~40 on the source's 1.5 MOhm; 1.2 um2 of drain on node X} 60 115 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 280 0 0 {name=MS L=9.5 W=9.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 280 0 0 {name=MS0 L=9.5 W=4.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 250 0 0 {name=l20 lab=Y}
 C {lab_pin.sym} -20 280 0 0 {name=l21 lab=VBN}
 C {lab_pin.sym} 20 310 0 0 {name=l22 lab=VSSA}
 C {lab_pin.sym} 20 280 0 0 {name=l23 lab=VSSA}
-T {MS: source, W=9.5 L=9.5 (90 um2): V_ov 0.20 V (V_GS 0.73, V_th 0.53) at 5 uA; kit A_VT 3.356 mV*um gives 0.35 mV, gm/I 9.6 /V, sigma(I)/I ~0.34% (target 0.35%); V_dsat 0.18 V} 60 255 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 280 0 0 {name=MS1 L=9.5 W=4.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 250 0 0 {name=l24 lab=Y}
+C {lab_pin.sym} 280 280 0 0 {name=l25 lab=VBN}
+C {lab_pin.sym} 320 310 0 0 {name=l26 lab=VSSA}
+C {lab_pin.sym} 320 280 0 0 {name=l27 lab=VSSA}
+T {MS0, MS1: source, two halves W=4.75 L=9.5 (90 um2 in all), as the array draws them (a B unit's halves side by side, an A unit's point-symmetric); V_ov ~0.20 V at 5 uA. Kit A_VT 3.356 mV*um: unit_mc gave sigma(I)/I 0.257% at tt, 0.307% at ss -40 C (gm/I highest), 0.230% at ff (30 samples), inside the 0.35% target. The kit bins W=4.75 apart from W=9.5 (2 x 4.75 carry 4.2% less than one 9.5 at the same V_GS, tt), so every replica of this source in pacel_bias is made of the same halves} 60 330 0 0 0.2 0.2 {}
