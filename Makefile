@@ -5,6 +5,7 @@
 # make sim       the whole circuit plays its sine at typical; writes build/sim/sine.png
 # make test      what CI runs: unit tests, then signoff run on each configuration in signoff/
 # make block B=opamp_ol [C=tt_27C_1v80]   one block bench (benches/blocks.toml), a design aid
+# make crossings the blocks' shortest benches at the crossings (benches/crossings.toml), outside CI
 
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
@@ -12,7 +13,7 @@ XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES     := pacel_unit pacel_latch pacel_clkdrv pacel_bias pacel_opamp pacel_fbnet
 NETLISTS   := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlist cosim layout sim test block clean
+.PHONY: all netlist cosim layout sim test block crossings clean
 .NOTPARALLEL:
 all: netlist cosim layout
 
@@ -71,6 +72,17 @@ C ?= tt_27C_1v80
 block: all
 	@test -n "$(B)" || { echo "make block B=BENCH [C=CORNER]"; exit 1; }
 	signoff sim benches/blocks.toml $(B) --corner $(C)
+
+# The crossings of the specification's ranges, each bench at each corner, one run at a time; every
+# run's output is kept in build/crossings/BENCH.CORNER.txt, failures too, and the target fails if any did.
+CROSS_BENCHES := bias_dc unit_mc latch_tran opamp_ol opamp_fbnet loops
+CROSS_CORNERS := ss_n40C_1v98 ff_85C_1v62 ss_n40C_1v62_rclow ff_85C_1v98_rchigh
+crossings: all
+	@mkdir -p build/crossings; rc=0; \
+	for b in $(CROSS_BENCHES); do for c in $(CROSS_CORNERS); do \
+	  echo "== $$b $$c"; signoff sim benches/crossings.toml $$b --corner $$c > build/crossings/$$b.$$c.txt 2>&1 || rc=1; \
+	  grep -E "^$$b |gmin|source stepping" build/crossings/$$b.$$c.txt; \
+	done; done; exit $$rc
 
 clean:
 	rm -rf build

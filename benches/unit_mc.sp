@@ -6,6 +6,7 @@ PACEL unit_mc: one unit's current (A element 0) against the array mean, bias and
 * steers its unit to IP, every other unit steers to IN. IBOA is loaded by a PMOS diode from VDDA, as
 * the op-amp's bias input loads it.
 * Figures: unit_err_pct = 100 * (I_IP - I_mean) / I_mean with I_mean = (I_IP + I_IN) / 77;
+* i_unit_ua = I_mean (the mean unit current, 5 uA from IREF = 10 uA);
 * i_array_ua = I_IP + I_IN (the summing-node current sum); i_bleed_ua = BLP + BLN;
 * i_virtual_ground_ua: what the two virtual grounds absorb, bleed minus array.
 
@@ -46,6 +47,7 @@ rdum dum 0 1k
 .meas dc i_vgn find i(vsumn) at=0.5
 .meas dc i_mean param='(i_ip + i_in) / 77'
 .meas dc unit_err_pct param='100 * (i_ip - i_mean) / i_mean'
+.meas dc i_unit_ua param='1e6 * i_mean'
 .meas dc i_array_ua param='1e6 * (i_ip + i_in)'
 .meas dc i_bleed_ua param='1e6 * (i_ip + i_in + i_vgp + i_vgn)'
 .meas dc i_virtual_ground_ua param='1e6 * (i_vgp + i_vgn)'
