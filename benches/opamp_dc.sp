@@ -9,7 +9,7 @@ PACEL opamp_dc: pacel_opamp operating point in the I-V stage at codes 0, 32, 63 
 * vds_cas_mv (PMOS cascode's V_SD - V_dsat, lower side).
 * Then: drv_min_pct (lowest driver current at codes 0 and 63 in % of the code-32 mean), and at
 * code 32: i_opamp_ua (VDDA into the op-amp, the IBOA diode's 10 uA included), i_stage2_ua,
-* i_stage1_ua (tail and cascode bias branch), i_cmfb_ua (CMFB tails and the anti-latch threshold),
+* i_stage1_ua (tail, cascode bias branch and the tail gate's reference), i_cmfb_ua (CMFB tails and the anti-latch threshold),
 * v_iboa_v (the IBOA pin), v_tail_v.
 .param code=32
 vdda vdda_src 0 {vdd}
@@ -82,8 +82,8 @@ let drv_q = (idp + idn)/2
 let drv_min_pct = 100*drv_min/drv_q
 let i_opamp_ua = -1e6*i(vdda)
 let i_stage2_ua = 1e6*(@m.xoa.xms2p.msky130_fd_pr__pfet_01v8_lvt[id]+@m.xoa.xms2n.msky130_fd_pr__pfet_01v8_lvt[id])
-let i_stage1_ua = 1e6*(@m.xoa.xmt.msky130_fd_pr__pfet_01v8_lvt[id]+@m.xoa.xmbc.msky130_fd_pr__pfet_01v8_lvt[id])
-let i_cmfb_ua = 1e6*(@m.xoa.xmcts.msky130_fd_pr__pfet_01v8_lvt[id]+@m.xoa.xmctr.msky130_fd_pr__pfet_01v8_lvt[id]+@m.xoa.xmth.msky130_fd_pr__pfet_01v8_lvt[id])
+let i_stage1_ua = 1e6*(@m.xoa.xmt.msky130_fd_pr__pfet_01v8[id]+@m.xoa.xmbc.msky130_fd_pr__pfet_01v8_lvt[id]+@m.xoa.xmbt.msky130_fd_pr__pfet_01v8_lvt[id]+@m.xoa.xmtb.msky130_fd_pr__pfet_01v8[id])
+let i_cmfb_ua = 1e6*(@m.xoa.xmcts.msky130_fd_pr__pfet_01v8[id]+@m.xoa.xmctr.msky130_fd_pr__pfet_01v8[id]+@m.xoa.xmth.msky130_fd_pr__pfet_01v8_lvt[id])
 let v_iboa_v = v(IBOA)
 let v_tail_v = v(xoa.tail)
 echo "drv_min_pct = $&drv_min_pct"

@@ -5,13 +5,13 @@ V {}
 S {}
 E {}
 T {pacel_opamp: two-stage Miller, fully differential, for the PACEL current-to-voltage stage. OUTP - OUTN = A
-(INP - INN). Stage 1: lvt PMOS pair (n-well on its source), regular-Vt PMOS cascodes gated at PDC, NMOS
-cascodes, NMOS loads set by the CMFB. Stage 2: class-A NMOS drivers, lvt PMOS sources; Miller C with nulling
-R. CMFB: resistive sense to VCMS, degenerated lvt pair with split tails against VOCM (a gate only), diode CMN
-mirrored into the loads; anti-latch detectors on the reference side (MCM) and, for power-up at slow and cold,
-on the sense side (MSD, MAL). All currents from the 10 uA the bias sinks
-from IBOA. PD = 1: every gate at its off rail, outputs at VSSA. Figures: schematic, tt_27C_1v80, benches
-opamp_ol, opamp_loops, opamp_dc, opamp_pd, opamp_latch.} -400 -700 0 0 0.3 0.3 {}
+(INP - INN). Stage 1: lvt PMOS pair (n-well on its source), regular-Vt tail on its own low-density gate (TBG),
+regular-Vt PMOS cascodes gated at PDC, NMOS cascodes, NMOS loads set by the CMFB. Stage 2: class-A NMOS
+drivers, lvt PMOS sources; Miller C with nulling R. CMFB: resistive sense to VCMS, degenerated lvt pair with
+split tails on TBG against VOCM (a gate only), cascoded diode CMN mirrored into the loads; anti-latch
+detectors on the reference side (MCM) and, for power-up at slow and cold, on the sense side (MSD, MAL). All
+currents from the 10 uA the bias sinks from IBOA. PD = 1: every gate at its off rail, outputs at VSSA.
+Figures: schematic, benches opamp_ol, opamp_loops, opamp_dc, opamp_pd, opamp_latch at the corner named.} -400 -700 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -300 0 0 {name=p0 lab=VDDA}
 C {iopin.sym} -400 -280 0 0 {name=p1 lab=VSSA}
 C {ipin.sym} -400 -260 0 0 {name=p2 lab=PD}
@@ -28,26 +28,29 @@ C {lab_pin.sym} 220 30 0 0 {name=l2 lab=IBOA}
 C {lab_pin.sym} 220 0 0 0 {name=l3 lab=VDDA}
 T {IBOA diode, 2 units (10 uA). LVT: the pin sits ~0.63 V below
 VDDA (1.17 V at tt), leaving the bias's sink its headroom} 260 -40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=MT L=1 W=96 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MT L=1 W=288 nf=48 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l4 lab=VDDA}
-C {lab_pin.sym} 880 0 0 1 {name=l5 lab=IBOA}
+C {lab_pin.sym} 880 0 0 1 {name=l5 lab=TBG}
 C {lab_pin.sym} 920 30 0 0 {name=l6 lab=TAIL}
 C {lab_pin.sym} 920 0 0 0 {name=l7 lab=VDDA}
-T {input tail, 16 units = 80 uA; V_SD 0.56 V at tt, V_dsat 0.17
-V} 960 -40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=MCTS L=1 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {input tail 288/1 um, regular Vt, on TBG: 78 uA at tt, V_dsat 0.08 V
+and a flat output at ss -40 C 1.62 V, where an input common mode of
+0.70 V leaves it 0.16 V (the lvt L=1 tail on IBOA fell from 71 to
+50 uA as its V_SD went from 0.25 to 0.09 V, and the DC common-mode
+loop turned positive)} 960 -40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MCTS L=1 W=72 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 0 {name=l8 lab=VDDA}
-C {lab_pin.sym} 1580 0 0 1 {name=l9 lab=IBOA}
+C {lab_pin.sym} 1580 0 0 1 {name=l9 lab=TBG}
 C {lab_pin.sym} 1620 30 0 0 {name=l10 lab=CTS}
 C {lab_pin.sym} 1620 0 0 0 {name=l11 lab=VDDA}
-T {CMFB tail, sense half: 4 units = 20 uA; V_SD ~0.7 V like
-MT's, so the loads' and the pair's ratios match} 1660 -40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 0 0 0 {name=MCTR L=1 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {CMFB tail, sense half: 72/1 um, 20 uA, on TBG with MT, so the
+loads' ratio to the pair holds when the tails are short of V_SD} 1660 -40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 0 0 0 {name=MCTR L=1 W=72 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320 -30 0 0 {name=l12 lab=VDDA}
-C {lab_pin.sym} 2280 0 0 1 {name=l13 lab=IBOA}
+C {lab_pin.sym} 2280 0 0 1 {name=l13 lab=TBG}
 C {lab_pin.sym} 2320 30 0 0 {name=l14 lab=CTR}
 C {lab_pin.sym} 2320 0 0 0 {name=l15 lab=VDDA}
-T {CMFB tail, reference half: 4 units = 20 uA} 2360 -40 0 0 0.15 0.15 {}
+T {CMFB tail, reference half: 72/1 um, 20 uA, on TBG} 2360 -40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 0 0 0 {name=MS2P L=1 W=372 nf=62 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3020 -30 0 0 {name=l16 lab=VDDA}
 C {lab_pin.sym} 2980 0 0 1 {name=l17 lab=IBOA}
@@ -192,35 +195,37 @@ C {lab_pin.sym} 180 1200 0 1 {name=l91 lab=VSSA}
 T {CM sense 0.69/170 um, 80 kOhm: 4x the 20 kOhm load, so it
 costs little DM gain; VCMS pole ~100 MHz on the small sense
 gate} 260 1160 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1200 0 0 {name=MCS L=0.5 W=50 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1200 0 0 {name=MCS L=1 W=50 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 1170 0 0 {name=l92 lab=CTS}
 C {lab_pin.sym} 880 1200 0 1 {name=l93 lab=VCMS}
 C {lab_pin.sym} 920 1230 0 0 {name=l94 lab=CMN}
 C {lab_pin.sym} 920 1200 0 0 {name=l95 lab=CTS}
-T {CMFB pair, sense side: lvt 50/0.5 um, 20 uA, gm 0.3 mS;
-n-well on its source} 960 1160 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1200 0 0 {name=MCR L=0.5 W=50 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {CMFB pair, sense side: lvt 50/1 um, 20 uA, the input pair's
+density and length, so CTS runs out of V_SD no later than TAIL
+(with L=0.5 the loads outlived a starved tail at ss -40 C and the
+DC point latched high); n-well on its source} 960 1160 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1200 0 0 {name=MCR L=1 W=50 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 1170 0 0 {name=l96 lab=CTR}
 C {lab_pin.sym} 1580 1200 0 1 {name=l97 lab=VOCM}
 C {lab_pin.sym} 1620 1230 0 0 {name=l98 lab=CMR}
 C {lab_pin.sym} 1620 1200 0 0 {name=l99 lab=CTR}
-T {CMFB pair, reference side: VOCM sees a gate only} 1660 1160 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 2300 1200 0 0 {name=RDG W=0.69 L=52 model=res_high_po spiceprefix=X mult=1}
+T {CMFB pair, reference side, as MCS: VOCM sees a gate only} 1660 1160 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 2300 1200 0 0 {name=RDG W=0.69 L=80 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2300 1170 0 0 {name=l100 lab=CTS}
 C {lab_pin.sym} 2300 1230 0 0 {name=l101 lab=CTR}
 C {lab_pin.sym} 2280 1200 0 1 {name=l102 lab=VSSA}
-T {pair degeneration 0.69/52 um, 25 kOhm between split tails:
-gm 0.3 mS -> 0.063 mS, CM loop UGF ~4 MHz below the CMN
-pole; no DC drop at balance, +-0.5 V linear range} 2360 1160 0 0 0.15 0.15 {}
+T {pair degeneration 0.69/80 um, 38 kOhm between split tails (tt):
+CM loop UGF ~3.4 MHz, 62.8 deg at ff 85 C (25 kOhm gave 55.7 with
+the L=1 pair); no DC drop at balance} 2360 1160 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 1200 0 0 {name=MDS L=6 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 1170 0 0 {name=l103 lab=CMN}
+C {lab_pin.sym} 3020 1170 0 0 {name=l103 lab=CDS}
 C {lab_pin.sym} 2980 1200 0 1 {name=l104 lab=CMN}
 C {lab_pin.sym} 3020 1230 0 0 {name=l105 lab=VSSA}
 C {lab_pin.sym} 3020 1200 0 0 {name=l106 lab=VSSA}
-T {CMFB diode 8/6 um, 20 uA: one load finger at the loads'
-density, so each load mirrors x2 = 40 uA} 3060 1160 0 0 0.15 0.15 {}
+T {CMFB diode 8/6 um, 20 uA: one load finger at the loads' density,
+so each load mirrors x2 = 40 uA; drain under MNDS at the loads' V_DS} 3060 1160 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3700 1200 0 0 {name=MDR L=6 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3720 1170 0 0 {name=l107 lab=CMR}
+C {lab_pin.sym} 3720 1170 0 0 {name=l107 lab=CDR}
 C {lab_pin.sym} 3680 1200 0 1 {name=l108 lab=CMR}
 C {lab_pin.sym} 3720 1230 0 0 {name=l109 lab=VSSA}
 C {lab_pin.sym} 3720 1200 0 0 {name=l110 lab=VSSA}
@@ -234,22 +239,20 @@ C {lab_pin.sym} 220 1500 0 0 {name=l114 lab=VSSA}
 T {anti-latch detector 1.5/6 um: 3/16 of MDR, 3.75 uA < MTH's 5
 uA in operation; exceeds it once MCR carries > 27 uA of the
 pair's 40 (output CM > VOCM + ~0.2 V)} 260 1460 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 1500 0 0 {name=MIP L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1500 0 0 {name=MIP L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 1470 0 0 {name=l115 lab=VDDA}
 C {lab_pin.sym} 880 1500 0 1 {name=l116 lab=PCI}
 C {lab_pin.sym} 920 1530 0 0 {name=l117 lab=XP}
 C {lab_pin.sym} 920 1500 0 0 {name=l118 lab=VDDA}
-T {anti-latch pull-up 8/2 um: off in operation (V_SG ~0.1 V);
-when fired (~60 uA) it lifts X (the loads are off with MCS
-off), and the drivers pull the outputs down} 960 1460 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 1500 0 0 {name=MIN L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {anti-latch pull-up, lvt 8/2 um: off in operation (V_SG ~0.1 V);
+when fired it lifts X, and the drivers pull the outputs down
+(regular Vt gave ~2 uA at ss -40 C 1.62 V)} 960 1460 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1500 0 0 {name=MIN L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 1470 0 0 {name=l119 lab=VDDA}
 C {lab_pin.sym} 1580 1500 0 1 {name=l120 lab=PCI}
 C {lab_pin.sym} 1620 1530 0 0 {name=l121 lab=XN}
 C {lab_pin.sym} 1620 1500 0 0 {name=l122 lab=VDDA}
-T {anti-latch pull-up 8/2 um: off in operation (V_SG ~0.1 V);
-when fired (~60 uA) it lifts X (the loads are off with MCS
-off), and the drivers pull the outputs down} 1660 1460 0 0 0.15 0.15 {}
+T {anti-latch pull-up, lvt 8/2 um, as MIP} 1660 1460 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 1500 0 0 {name=MI1N L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320 1470 0 0 {name=l123 lab=PDB}
 C {lab_pin.sym} 2280 1500 0 1 {name=l124 lab=PD}
@@ -358,3 +361,53 @@ C {lab_pin.sym} 4380 1200 0 1 {name=l188 lab=PD}
 C {lab_pin.sym} 4420 1230 0 0 {name=l189 lab=VSSA}
 C {lab_pin.sym} 4420 1200 0 0 {name=l190 lab=VSSA}
 T {PD: PCS to VSSA, so MAL stays off in power-down} 4460 1160 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4400 1500 0 0 {name=MBT L=1 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4420 1470 0 0 {name=l191 lab=VDDA}
+C {lab_pin.sym} 4380 1500 0 1 {name=l192 lab=IBOA}
+C {lab_pin.sym} 4420 1530 0 0 {name=l193 lab=NRB}
+C {lab_pin.sym} 4420 1500 0 0 {name=l194 lab=VDDA}
+T {1 unit into MNR (6 uA at tt: V_SD twice MB0's): the tail gate's reference} 4460 1460 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 1800 0 0 {name=MNR L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4420 1770 0 0 {name=l195 lab=NRB}
+C {lab_pin.sym} 4380 1800 0 1 {name=l196 lab=NRB}
+C {lab_pin.sym} 4420 1830 0 0 {name=l197 lab=VSSA}
+C {lab_pin.sym} 4420 1800 0 0 {name=l198 lab=VSSA}
+T {tail reference diode 4/2 um} 4460 1760 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 2100 0 0 {name=MNT L=2 W=12 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4420 2070 0 0 {name=l199 lab=TBG}
+C {lab_pin.sym} 4380 2100 0 1 {name=l200 lab=NRB}
+C {lab_pin.sym} 4420 2130 0 0 {name=l201 lab=VSSA}
+C {lab_pin.sym} 4420 2100 0 0 {name=l202 lab=VSSA}
+T {tail gate sink, 3 x MNR = 18 uA (tt): TBG sits at 0.44 V at ss
+-40 C 1.62 V, so this must be a low-V_ov device (an L=8 copy of
+MNB cannot sink there); 18 uA slews TBG's ~4 pF in 0.3 us at
+wake-up} 4460 2060 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4400 2400 0 0 {name=MTB L=1 W=66 nf=11 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4420 2370 0 0 {name=l203 lab=VDDA}
+C {lab_pin.sym} 4380 2400 0 1 {name=l204 lab=TBG}
+C {lab_pin.sym} 4420 2430 0 0 {name=l205 lab=TBG}
+C {lab_pin.sym} 4420 2400 0 0 {name=l206 lab=VDDA}
+T {tail gate diode, regular Vt 66/1 um at 18 uA (0.28 uA/um, a
+third of IBOA's density): V_dsat 0.08 V for MT, MCTS, MCTR at
+ss -40 C 1.62 V} 4460 2360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4400 2700 0 0 {name=MPUT L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4420 2670 0 0 {name=l207 lab=VDDA}
+C {lab_pin.sym} 4380 2700 0 1 {name=l208 lab=PDB}
+C {lab_pin.sym} 4420 2730 0 0 {name=l209 lab=TBG}
+C {lab_pin.sym} 4420 2700 0 0 {name=l210 lab=VDDA}
+T {PD: tail gate to VDDA} 4460 2660 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5100 300 0 0 {name=MNDS L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5120 270 0 0 {name=l211 lab=CMN}
+C {lab_pin.sym} 5080 300 0 1 {name=l212 lab=VNC}
+C {lab_pin.sym} 5120 330 0 0 {name=l213 lab=CDS}
+C {lab_pin.sym} 5120 300 0 0 {name=l214 lab=VSSA}
+T {diode cascode 8/0.5 um, one finger of MNCP on VNC: MDS's drain
+sits at the loads' V_DS (0.41 V), so the x2 mirror holds; with the
+diode at 0.92 V the loads ran 2% short and the output common
+mode sat 16 mV below VOCM once the tails matched} 5160 260 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5100 600 0 0 {name=MNDR L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5120 570 0 0 {name=l215 lab=CMR}
+C {lab_pin.sym} 5080 600 0 1 {name=l216 lab=VNC}
+C {lab_pin.sym} 5120 630 0 0 {name=l217 lab=CDR}
+C {lab_pin.sym} 5120 600 0 0 {name=l218 lab=VSSA}
+T {reference-side cascode, as MNDS} 5160 560 0 0 0.15 0.15 {}
