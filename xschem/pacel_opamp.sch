@@ -93,14 +93,15 @@ C {lab_pin.sym} 2320 300 0 0 {name=l39 lab=TAIL}
 T {input INP: lvt 100/1 um (10 fingers), 40 uA, gm 0.48 mS sets
 GBW with Cc; 100 um2 for 1/f; n-well on the pair's source
 (TAIL)} 2360 260 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 300 0 0 {name=MKP L=0.35 W=120 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 300 0 0 {name=MKP L=0.5 W=168 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 270 0 0 {name=l40 lab=DP}
 C {lab_pin.sym} 2980 300 0 1 {name=l41 lab=PDC}
 C {lab_pin.sym} 3020 330 0 0 {name=l42 lab=XP}
 C {lab_pin.sym} 3020 300 0 0 {name=l43 lab=TAIL}
-T {PMOS cascode, regular Vt, gate at PDC (0 V in operation):
-V_SG 1.01 V holds the pair's drain 0.21 V below TAIL (pair
-saturated), stage-1 R_out x50} 3060 260 0 0 0.15 0.15 {}
+T {PMOS cascode 168/0.5 um, regular Vt, gate at PDC (0 V in operation):
+holds the pair's drain ~0.2 V below TAIL; L=0.5 for gm/gds, since at
+ff 85 C it and the pair have 0.3 V between TAIL and X and set
+stage 1's output resistance} 3060 260 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3700 300 0 0 {name=MNCP L=0.5 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3720 270 0 0 {name=l44 lab=XP}
 C {lab_pin.sym} 3680 300 0 1 {name=l45 lab=VNC}
@@ -123,14 +124,15 @@ C {lab_pin.sym} 920 600 0 0 {name=l55 lab=TAIL}
 T {input INN: lvt 100/1 um (10 fingers), 40 uA, gm 0.48 mS sets
 GBW with Cc; 100 um2 for 1/f; n-well on the pair's source
 (TAIL)} 960 560 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 600 0 0 {name=MKN L=0.35 W=120 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 600 0 0 {name=MKN L=0.5 W=168 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 570 0 0 {name=l56 lab=DN}
 C {lab_pin.sym} 1580 600 0 1 {name=l57 lab=PDC}
 C {lab_pin.sym} 1620 630 0 0 {name=l58 lab=XN}
 C {lab_pin.sym} 1620 600 0 0 {name=l59 lab=TAIL}
-T {PMOS cascode, regular Vt, gate at PDC (0 V in operation):
-V_SG 1.01 V holds the pair's drain 0.21 V below TAIL (pair
-saturated), stage-1 R_out x50} 1660 560 0 0 0.15 0.15 {}
+T {PMOS cascode 168/0.5 um, regular Vt, gate at PDC (0 V in operation):
+holds the pair's drain ~0.2 V below TAIL; L=0.5 for gm/gds, since at
+ff 85 C it and the pair have 0.3 V between TAIL and X and set
+stage 1's output resistance} 1660 560 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 600 0 0 {name=MNCN L=0.5 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320 570 0 0 {name=l60 lab=XN}
 C {lab_pin.sym} 2280 600 0 1 {name=l61 lab=VNC}
@@ -145,13 +147,14 @@ C {lab_pin.sym} 3020 630 0 0 {name=l66 lab=VSSA}
 C {lab_pin.sym} 3020 600 0 0 {name=l67 lab=VSSA}
 T {load 16/6 um, 40 uA, gm/Id 5.5: low gm and 96 um2 keep its
 noise at 9 nV/rtHz (input) at 100 kHz; gate from the CMFB} 3060 560 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3700 600 0 0 {name=M2P L=0.35 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 600 0 0 {name=M2P L=0.35 W=120 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3720 570 0 0 {name=l68 lab=OUTP}
 C {lab_pin.sym} 3680 600 0 1 {name=l69 lab=XP}
 C {lab_pin.sym} 3720 630 0 0 {name=l70 lab=VSSA}
 C {lab_pin.sym} 3720 600 0 0 {name=l71 lab=VSSA}
-T {driver 40/0.35 um (8 fingers), 332 uA, gm 4.1 mS: second
-pole beyond 2x GBW with ~7 pF at the output} 3760 560 0 0 0.15 0.15 {}
+T {driver 120/0.35 um (24 fingers), 332 uA: its V_GS sets X, and at ff
+85 C the pair and its cascode share TAIL - X (0.27 V with 40 um, loop
+gain 52.9 dB at codes 0/63, loops); 120 um gives them 0.09 V more} 3760 560 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 200 900 0 0 {name=RZP W=1 L=3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 870 0 0 {name=l72 lab=XP}
 C {lab_pin.sym} 200 930 0 0 {name=l73 lab=ZP}
@@ -163,13 +166,14 @@ C {lab_pin.sym} 900 870 0 0 {name=l75 lab=ZP}
 C {lab_pin.sym} 900 930 0 0 {name=l76 lab=OUTP}
 T {Miller C 30x30 um, 1.82 pF: GBW = gm1/(2 pi Cc) ~40 MHz;
 bottom plate (c1) on the output} 960 860 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 900 0 0 {name=M2N L=0.35 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 900 0 0 {name=M2N L=0.35 W=120 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 870 0 0 {name=l77 lab=OUTN}
 C {lab_pin.sym} 1580 900 0 1 {name=l78 lab=XN}
 C {lab_pin.sym} 1620 930 0 0 {name=l79 lab=VSSA}
 C {lab_pin.sym} 1620 900 0 0 {name=l80 lab=VSSA}
-T {driver 40/0.35 um (8 fingers), 332 uA, gm 4.1 mS: second
-pole beyond 2x GBW with ~7 pF at the output} 1660 860 0 0 0.15 0.15 {}
+T {driver 120/0.35 um (24 fingers), 332 uA: its V_GS sets X, and at ff
+85 C the pair and its cascode share TAIL - X (0.27 V with 40 um, loop
+gain 52.9 dB at codes 0/63, loops); 120 um gives them 0.09 V more} 1660 860 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 2300 900 0 0 {name=RZN W=1 L=3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2300 870 0 0 {name=l81 lab=XN}
 C {lab_pin.sym} 2300 930 0 0 {name=l82 lab=ZN}
