@@ -10,8 +10,8 @@ PACEL settle: each element's current step after the latch's clock edge, latches 
 * on_off_skew_ps: the worst element's effective delay switching to P minus switching to N (the charge
 * each step loses against an ideal step at its edge, over the step).
 * Also node_x_v (the switches' common node of unit A0, on, before the first step; >= 0.45 V at
-* ss -40 C 1.62 V, PACEL design review DR-3) and tail_vsd_v (V_SD of the op-amp's input-pair tail,
-* DR-6), both from the operating point.
+* ss -40 C 1.62 V, PACEL design review DR-3), tail_vsd_v (V_SD of the op-amp's input-pair tail,
+* DR-6), tail_vdsat_v (its V_dsat) and tail_headroom_mv (V_SD less V_dsat), from the operating point.
 
 .param tclk=15.625n
 .include $ROOT/spice/pacel_array.spice
@@ -109,7 +109,11 @@ op
 let node_x_v = v(xarr.xa0.x)
 let tail_vsd_v = v(VDDA) - v(xoa.tail)
 echo "node_x_v = $&node_x_v"
+let tail_vdsat_v = @m.xoa.xmt.msky130_fd_pr__pfet_01v8[vdsat]
+let tail_headroom_mv = 1e3*(tail_vsd_v - tail_vdsat_v)
 echo "tail_vsd_v = $&tail_vsd_v"
+echo "tail_vdsat_v = $&tail_vdsat_v"
+echo "tail_headroom_mv = $&tail_headroom_mv"
 tran 10p 1450n 0 20p
 let idiff = i(vmp) - i(vmn)
 wrdata settle.txt v(clkn) idiff
