@@ -33,24 +33,25 @@ C {lab_pin.sym} 920 -30 0 0 {name=l4 lab=VDDA}
 C {lab_pin.sym} 880 0 0 1 {name=l5 lab=TBG}
 C {lab_pin.sym} 920 30 0 0 {name=l6 lab=TAIL}
 C {lab_pin.sym} 920 0 0 0 {name=l7 lab=VDDA}
-T {input tail 288/1 um, regular Vt, on TBG: 78 uA at tt, V_dsat 0.08 V
-and a flat output at ss -40 C 1.62 V, where an input common mode of
-0.70 V leaves it 0.16 V (the lvt L=1 tail on IBOA fell from 71 to
-50 uA as its V_SD went from 0.25 to 0.09 V, and the DC common-mode
-loop turned positive)} 960 -40 0 0 0.15 0.15 {}
+T {input tail 288/1 um, regular Vt, on TBG: 69 uA at tt (62 at ss,
+74 at ff, so GBW stays in 31-44 MHz), V_dsat 0.08 V and a flat
+output at ss -40 C 1.62 V, where an input common mode of 0.70 V
+leaves it 0.17 V (the lvt L=1 tail on IBOA fell from 70 to 47 uA
+as its V_SD went from 0.25 to 0.08 V, and the DC common-mode loop
+turned positive)} 960 -40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MCTS L=1 W=72 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 0 {name=l8 lab=VDDA}
 C {lab_pin.sym} 1580 0 0 1 {name=l9 lab=TBG}
 C {lab_pin.sym} 1620 30 0 0 {name=l10 lab=CTS}
 C {lab_pin.sym} 1620 0 0 0 {name=l11 lab=VDDA}
-T {CMFB tail, sense half: 72/1 um, 20 uA, on TBG with MT, so the
+T {CMFB tail, sense half: 72/1 um, 18 uA (tt), on TBG with MT, so the
 loads' ratio to the pair holds when the tails are short of V_SD} 1660 -40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2300 0 0 0 {name=MCTR L=1 W=72 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320 -30 0 0 {name=l12 lab=VDDA}
 C {lab_pin.sym} 2280 0 0 1 {name=l13 lab=TBG}
 C {lab_pin.sym} 2320 30 0 0 {name=l14 lab=CTR}
 C {lab_pin.sym} 2320 0 0 0 {name=l15 lab=VDDA}
-T {CMFB tail, reference half: 72/1 um, 20 uA, on TBG} 2360 -40 0 0 0.15 0.15 {}
+T {CMFB tail, reference half: 72/1 um, 18 uA (tt), on TBG} 2360 -40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 0 0 0 {name=MS2P L=1 W=372 nf=62 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3020 -30 0 0 {name=l16 lab=VDDA}
 C {lab_pin.sym} 2980 0 0 1 {name=l17 lab=IBOA}
@@ -370,7 +371,7 @@ C {lab_pin.sym} 4420 1470 0 0 {name=l191 lab=VDDA}
 C {lab_pin.sym} 4380 1500 0 1 {name=l192 lab=IBOA}
 C {lab_pin.sym} 4420 1530 0 0 {name=l193 lab=NRB}
 C {lab_pin.sym} 4420 1500 0 0 {name=l194 lab=VDDA}
-T {1 unit into MNR (6 uA at tt: V_SD twice MB0's): the tail gate's reference} 4460 1460 0 0 0.15 0.15 {}
+T {1 unit into MNR (5.3 uA at tt): the tail gate's reference} 4460 1460 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4400 1800 0 0 {name=MNR L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4420 1770 0 0 {name=l195 lab=NRB}
 C {lab_pin.sym} 4380 1800 0 1 {name=l196 lab=NRB}
@@ -382,16 +383,16 @@ C {lab_pin.sym} 4420 2070 0 0 {name=l199 lab=TBG}
 C {lab_pin.sym} 4380 2100 0 1 {name=l200 lab=NRB}
 C {lab_pin.sym} 4420 2130 0 0 {name=l201 lab=VSSA}
 C {lab_pin.sym} 4420 2100 0 0 {name=l202 lab=VSSA}
-T {tail gate sink, 3 x MNR = 18 uA (tt): TBG sits at 0.44 V at ss
+T {tail gate sink, 3 x MNR = 16 uA (tt): TBG sits at 0.45 V at ss
 -40 C 1.62 V, so this must be a low-V_ov device (an L=8 copy of
-MNB cannot sink there); 18 uA slews TBG's ~4 pF in 0.3 us at
+MNB cannot sink there); 16 uA slews TBG's ~4 pF in 0.3 us at
 wake-up} 4460 2060 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4400 2400 0 0 {name=MTB L=1 W=66 nf=11 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4420 2370 0 0 {name=l203 lab=VDDA}
 C {lab_pin.sym} 4380 2400 0 1 {name=l204 lab=TBG}
 C {lab_pin.sym} 4420 2430 0 0 {name=l205 lab=TBG}
 C {lab_pin.sym} 4420 2400 0 0 {name=l206 lab=VDDA}
-T {tail gate diode, regular Vt 66/1 um at 18 uA (0.28 uA/um, a
+T {tail gate diode, regular Vt 66/1 um at 16 uA (0.24 uA/um, a
 third of IBOA's density): V_dsat 0.08 V for MT, MCTS, MCTR at
 ss -40 C 1.62 V} 4460 2360 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4400 2700 0 0 {name=MPUT L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
