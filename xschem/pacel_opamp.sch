@@ -94,15 +94,16 @@ C {lab_pin.sym} 2320 300 0 0 {name=l39 lab=TAIL}
 T {input INP: lvt 100/1 um (10 fingers), 40 uA, gm 0.48 mS sets
 GBW with Cc; 100 um2 for 1/f; n-well on the pair's source
 (TAIL)} 2360 260 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 300 0 0 {name=MKP L=0.5 W=168 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 300 0 0 {name=MKP L=0.5 W=240 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 270 0 0 {name=l40 lab=DP}
 C {lab_pin.sym} 2980 300 0 1 {name=l41 lab=PDC}
 C {lab_pin.sym} 3020 330 0 0 {name=l42 lab=XP}
 C {lab_pin.sym} 3020 300 0 0 {name=l43 lab=TAIL}
-T {PMOS cascode 168/0.5 um, regular Vt, gate at PDC (0 V in operation):
-holds the pair's drain ~0.2 V below TAIL; L=0.5 for gm/gds, since at
-ff 85 C it and the pair have 0.3 V between TAIL and X and set
-stage 1's output resistance} 3060 260 0 0 0.15 0.15 {}
+T {PMOS cascode 240/0.5 um, regular Vt, gate at PDC (0 V in operation):
+holds the pair's drain 0.17-0.25 V below TAIL; at ff 85 C it and the pair
+share 0.36 V between TAIL and X and set stage 1's output resistance,
+so L=0.5 for gm/gds and W=240 for V_dsat (120/0.35 gave 73 dB and
+168/0.5 gave 20.9 nV/rtHz there, opamp_loops and opamp_ol)} 3060 260 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3700 300 0 0 {name=MNCP L=0.5 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3720 270 0 0 {name=l44 lab=XP}
 C {lab_pin.sym} 3680 300 0 1 {name=l45 lab=VNC}
@@ -125,15 +126,16 @@ C {lab_pin.sym} 920 600 0 0 {name=l55 lab=TAIL}
 T {input INN: lvt 100/1 um (10 fingers), 40 uA, gm 0.48 mS sets
 GBW with Cc; 100 um2 for 1/f; n-well on the pair's source
 (TAIL)} 960 560 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 600 0 0 {name=MKN L=0.5 W=168 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 600 0 0 {name=MKN L=0.5 W=240 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 570 0 0 {name=l56 lab=DN}
 C {lab_pin.sym} 1580 600 0 1 {name=l57 lab=PDC}
 C {lab_pin.sym} 1620 630 0 0 {name=l58 lab=XN}
 C {lab_pin.sym} 1620 600 0 0 {name=l59 lab=TAIL}
-T {PMOS cascode 168/0.5 um, regular Vt, gate at PDC (0 V in operation):
-holds the pair's drain ~0.2 V below TAIL; L=0.5 for gm/gds, since at
-ff 85 C it and the pair have 0.3 V between TAIL and X and set
-stage 1's output resistance} 1660 560 0 0 0.15 0.15 {}
+T {PMOS cascode 240/0.5 um, regular Vt, gate at PDC (0 V in operation):
+holds the pair's drain 0.17-0.25 V below TAIL; at ff 85 C it and the pair
+share 0.36 V between TAIL and X and set stage 1's output resistance,
+so L=0.5 for gm/gds and W=240 for V_dsat (120/0.35 gave 73 dB and
+168/0.5 gave 20.9 nV/rtHz there, opamp_loops and opamp_ol)} 1660 560 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 600 0 0 {name=MNCN L=0.5 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320 570 0 0 {name=l60 lab=XN}
 C {lab_pin.sym} 2280 600 0 1 {name=l61 lab=VNC}
