@@ -86,14 +86,14 @@ C {lab_pin.sym} 1620 330 0 0 {name=l34 lab=VSSA}
 C {lab_pin.sym} 1620 300 0 0 {name=l35 lab=VSSA}
 T {cascode bias diode 1/8 um at 5 uA: VNC 1.20 V puts Y at 0.41
 V (load V_dsat 0.31 V)} 1660 260 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 300 0 0 {name=M1P L=1 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 300 0 0 {name=M1P L=1.5 W=150 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2320 270 0 0 {name=l36 lab=TAIL}
 C {lab_pin.sym} 2280 300 0 1 {name=l37 lab=INP}
 C {lab_pin.sym} 2320 330 0 0 {name=l38 lab=DP}
 C {lab_pin.sym} 2320 300 0 0 {name=l39 lab=TAIL}
-T {input INP: lvt 100/1 um (10 fingers), 40 uA, gm 0.48 mS sets
-GBW with Cc; 100 um2 for 1/f; n-well on the pair's source
-(TAIL)} 2360 260 0 0 0.15 0.15 {}
+T {input INP: lvt 150/1.5 um (15 fingers), 35 uA, W/L 100 sets gm and V_SG
+as 100/1 did; 225 um2 for offset (100 um2 gave sigma 1.48 mV, worst 3.4
+of 30 at tt, opamp_offset) and 1/f; n-well on the pair's source (TAIL)} 2360 260 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 300 0 0 {name=MKP L=0.5 W=240 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 270 0 0 {name=l40 lab=DP}
 C {lab_pin.sym} 2980 300 0 1 {name=l41 lab=PDC}
@@ -118,14 +118,14 @@ C {lab_pin.sym} 220 630 0 0 {name=l50 lab=VSSA}
 C {lab_pin.sym} 220 600 0 0 {name=l51 lab=VSSA}
 T {load 16/6 um, 40 uA, gm/Id 5.5: low gm and 96 um2 keep its
 noise at 9 nV/rtHz (input) at 100 kHz; gate from the CMFB} 260 560 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 600 0 0 {name=M1N L=1 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 600 0 0 {name=M1N L=1.5 W=150 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 570 0 0 {name=l52 lab=TAIL}
 C {lab_pin.sym} 880 600 0 1 {name=l53 lab=INN}
 C {lab_pin.sym} 920 630 0 0 {name=l54 lab=DN}
 C {lab_pin.sym} 920 600 0 0 {name=l55 lab=TAIL}
-T {input INN: lvt 100/1 um (10 fingers), 40 uA, gm 0.48 mS sets
-GBW with Cc; 100 um2 for 1/f; n-well on the pair's source
-(TAIL)} 960 560 0 0 0.15 0.15 {}
+T {input INN: lvt 150/1.5 um (15 fingers), 35 uA, W/L 100 sets gm and V_SG
+as 100/1 did; 225 um2 for offset (100 um2 gave sigma 1.48 mV, worst 3.4
+of 30 at tt, opamp_offset) and 1/f; n-well on the pair's source (TAIL)} 960 560 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 600 0 0 {name=MKN L=0.5 W=240 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 570 0 0 {name=l56 lab=DN}
 C {lab_pin.sym} 1580 600 0 1 {name=l57 lab=PDC}
@@ -164,11 +164,11 @@ C {lab_pin.sym} 200 930 0 0 {name=l73 lab=ZP}
 C {lab_pin.sym} 180 900 0 1 {name=l74 lab=VSSA}
 T {nulling R 1/3 um, 1.3 kOhm > 1/gm2 (0.25 kOhm): left-half-
 plane zero near 80 MHz} 260 860 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 900 0 0 {name=CCP model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 900 0 0 {name=CCP model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 870 0 0 {name=l75 lab=ZP}
 C {lab_pin.sym} 900 930 0 0 {name=l76 lab=OUTP}
-T {Miller C 30x30 um, 1.82 pF: GBW = gm1/(2 pi Cc) ~40 MHz;
-bottom plate (c1) on the output} 960 860 0 0 0.15 0.15 {}
+T {Miller C 31x31 um, 1.94 pF: GBW = gm1/(2 pi Cc), 33-43 MHz over the
+corners (ff 85 C to ss -40 C); bottom plate (c1) on the output} 960 860 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 900 0 0 {name=M2N L=0.35 W=120 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 870 0 0 {name=l77 lab=OUTN}
 C {lab_pin.sym} 1580 900 0 1 {name=l78 lab=XN}
@@ -183,11 +183,11 @@ C {lab_pin.sym} 2300 930 0 0 {name=l82 lab=ZN}
 C {lab_pin.sym} 2280 900 0 1 {name=l83 lab=VSSA}
 T {nulling R 1/3 um, 1.3 kOhm > 1/gm2 (0.25 kOhm): left-half-
 plane zero near 80 MHz} 2360 860 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 900 0 0 {name=CCN model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 900 0 0 {name=CCN model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3000 870 0 0 {name=l84 lab=ZN}
 C {lab_pin.sym} 3000 930 0 0 {name=l85 lab=OUTN}
-T {Miller C 30x30 um, 1.82 pF: GBW = gm1/(2 pi Cc) ~40 MHz;
-bottom plate (c1) on the output} 3060 860 0 0 0.15 0.15 {}
+T {Miller C 31x31 um, 1.94 pF: GBW = gm1/(2 pi Cc), 33-43 MHz over the
+corners (ff 85 C to ss -40 C); bottom plate (c1) on the output} 3060 860 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 3700 900 0 0 {name=RSP W=0.69 L=170 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3700 870 0 0 {name=l86 lab=OUTP}
 C {lab_pin.sym} 3700 930 0 0 {name=l87 lab=VCMS}
