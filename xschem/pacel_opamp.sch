@@ -246,20 +246,26 @@ C {lab_pin.sym} 220 1500 0 0 {name=l114 lab=VSSA}
 T {anti-latch detector 1.5/6 um: 3/16 of MDR, 3.75 uA < MTH's 5
 uA in operation; exceeds it once MCR carries > 27 uA of the
 pair's 40 (output CM > VOCM + ~0.2 V)} 260 1460 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1500 0 0 {name=MIP L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1500 0 0 {name=MIP L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 1470 0 0 {name=l115 lab=VDDA}
 C {lab_pin.sym} 880 1500 0 1 {name=l116 lab=PCI}
 C {lab_pin.sym} 920 1530 0 0 {name=l117 lab=XP}
 C {lab_pin.sym} 920 1500 0 0 {name=l118 lab=VDDA}
-T {anti-latch pull-up, lvt 8/2 um: off in operation (V_SG ~0.1 V);
-when fired it lifts X, and the drivers pull the outputs down
-(regular Vt gave ~2 uA at ss -40 C 1.62 V)} 960 1460 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1500 0 0 {name=MIN L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {anti-latch pull-up 8/2 um: off in operation (V_SG ~0.1 V);
+when fired it lifts X (the loads are off with MCS off), and the
+drivers pull the outputs down. Regular Vt: an lvt pull-up overcorrected
+at power-up (ss -40 C: outputs swung between 1.2 V and 0.1 V, powerup
+ocm_err_mv 421)} 960 1460 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1500 0 0 {name=MIN L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 1470 0 0 {name=l119 lab=VDDA}
 C {lab_pin.sym} 1580 1500 0 1 {name=l120 lab=PCI}
 C {lab_pin.sym} 1620 1530 0 0 {name=l121 lab=XN}
 C {lab_pin.sym} 1620 1500 0 0 {name=l122 lab=VDDA}
-T {anti-latch pull-up, lvt 8/2 um, as MIP} 1660 1460 0 0 0.15 0.15 {}
+T {anti-latch pull-up 8/2 um: off in operation (V_SG ~0.1 V);
+when fired it lifts X (the loads are off with MCS off), and the
+drivers pull the outputs down. Regular Vt: an lvt pull-up overcorrected
+at power-up (ss -40 C: outputs swung between 1.2 V and 0.1 V, powerup
+ocm_err_mv 421)} 1660 1460 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 1500 0 0 {name=MI1N L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320 1470 0 0 {name=l123 lab=PDB}
 C {lab_pin.sym} 2280 1500 0 1 {name=l124 lab=PD}
