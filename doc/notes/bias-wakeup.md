@@ -27,3 +27,10 @@ bias_pd after the fix: array current within 1% in 0.78 us (tt); one look at the 
 ~45 mV when the units' Y nodes charge through the source gates' capacitance, and recovers with the
 diode's 0.12 us. Not done: ordering VBC and VSWH ahead of VBN so that the Y nodes charge before
 the sources turn on.
+
+**Later change.** The resistor-free Y reference, the cascoded reference and the quarter-density
+follower bias (notes on VOCM and the resistor corner, the unit current and the follower headroom)
+added ~250 um2 of gate (~2 pF) to NR and a second gate line, VBT. MQ2 is now 2.5 x MQ1 (trip ~25 mV below NR), since
+NR sits 12-15 mV above VBN at the operating point. bias_pd after these changes: array current within
+1% in 0.80 us (tt_27C_1v80), 1.02 us (ss_n40C_1v62) and 0.77 us (ff_85C_1v98); VBN's small-signal
+time constant (bias_tau) is 0.117, 0.100 and 0.130 us.
