@@ -95,7 +95,7 @@ cloadn OUTN 0 5p
 rload OUTP OUTN 20k
 
 eclkn clkn 0 CLK 0 {1/vddd}
-.save v(VOCM) v(SUMP) v(SUMN) v(OUTP) v(OUTN) v(VSWH) v(xarr.xa0.x) v(VDDA) i(vmp) i(vmn) i(vdda)
+.save v(VOCM) v(SUMP) v(SUMN) v(OUTP) v(OUTN) v(VSWH) v(xarr.xa0.x) v(VDDA) v(xoa.tail) i(vmp) i(vmn) i(vdda)
 .control
 set num_threads=1
 option klu
@@ -108,7 +108,7 @@ let vswh_v = v(VSWH)
 let node_x_v = v(xarr.xa0.x)
 let vsd_follower_v = v(VDDA) - v(VSWH)
 let vdsat_follower_v = @m.xbias.xmpt.msky130_fd_pr__pfet_01v8[vdsat]
-let i_iref_ua = -1e6 * @m.xiref.xmo.msky130_fd_pr__pfet_01v8[id]
+let i_iref_ua = 1e6 * abs(@m.xiref.xmo.msky130_fd_pr__pfet_01v8[id])
 let tail_vsd_v = v(VDDA) - v(xoa.tail)
 echo "vocm_v = $&vocm_v"
 echo "vsum_v = $&vsum_v"
