@@ -30,7 +30,9 @@ node X at 0.48 V there.
 | ff 85 C 1.62 V, res and cap low (crossing, outside signoff) | 0.630 V | 0.507 V | 0.324 V | 1.241 V |
 
 Under the latches' switching load (bias_ripple, ss_n40C_1v62) node X stays at or above 0.463 V and
-VSWH ripples 3.7 mV. The whole core's operating point (core_dc) converges at all three corners,
+VSWH ripples 3.7 mV. In the whole circuit playing its sine (sine, ss_n40C_1v62, `signoff sim`) VOCM
+is 0.631 V with the clock running and the error 1.18% of full scale (1.83% in the third full run);
+the summing nodes sit at 0.650 V there, which the note on the summing-node offset explains. The whole core's operating point (core_dc) converges at all three corners,
 which the first cut did not at ss (gmin and source stepping failed there).
 
 Crossings not covered by the window: ss at 85 C gives 0.703 V and ff at -40 C 1.98 V gives 0.568 V
