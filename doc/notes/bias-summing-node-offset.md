@@ -18,7 +18,9 @@ virtual grounds absorb (bleed less array, both sides together):
 
 At most 0.25 uA a side, 0.4 mV on R_f. In the whole core (core_dc, operating point) the summing
 nodes equal the output common mode within 0.2 mV at every corner, and the output common mode differs
-from VOCM by -0.8 mV at tt_27C_1v80, +18.3 mV at ss_n40C_1v62 and -9.7 mV at ff_85C_1v98.
+from VOCM by -0.8 mV at tt_27C_1v80, +18.3 mV at ss_n40C_1v62 and -9.7 mV at ff_85C_1v98. The
+sine bench (`signoff sim`) gives the same with the sine playing: summing nodes 0.638 V against VOCM
+0.638 V at tt, 0.650 V against 0.631 V at ss.
 
 **Cause.** What is left is the common-mode loop of pacel_opamp, whose input-pair tail has 0.21 V of
 V_SD at ss (core_dc); the bias cannot remove it. It is open there, not in pacel_bias.
