@@ -1,0 +1,184 @@
+PACEL design review
+===================
+
+This table keeps every fault found in the plan and in what landed, with the case that fails, its
+severity, the fix (or why there is none) and the bench or run that covers it. DR-1 to DR-6 come
+from the review of the plan before any circuit existed, R2-1 and R2-2 from its second reading, and
+R3-1 to R3-12 from the review of the first landing. R3-13 onwards were found by this round's own
+runs. Severity: *high* breaks a binding row or the function, *medium* hides or misreads a figure,
+*low* costs margin or time.
+
+Figures name the run that made them. "CI run" is the clean-clone ``bash .ci/run`` of 2026-12-22
+recorded in the README's results table; "sim" runs are ``signoff sim CONFIG BENCH --corner C`` of
+the same day. Every whole-circuit figure is from the transistors of the leaf schematics with the
+drawn array extracted (capacitance only); the extracted array is judged alone in
+``signoff/pacel_array.toml``. What is not met stands on the pending list (``signoff/pending``), which
+CI prints.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - DR-1
+     - Class-A stage 2 starves at codes 0 and 63: one output sources 350 uA into R_f, the driver
+       keeps 75 uA and the mid-code margin of 60 deg falls to 27-44 deg.
+     - high
+     - Bleed sources of 192.5 uA into each summing node carry the array's mean current; stage 2
+       at ~330 uA a side.
+     - loops bench, worst of codes 0, 32 and 63 with the array and the 5 pF + 20 kOhm load
+       (rows tr_pm_iv, tr_pm_cm)
+   * - DR-2
+     - Power-down keeps the reference flowing and the latches toggling: 5x the 2 uA row.
+     - high
+     - Series switch on IREF, IREF from a PMOS mirror on VDDA in every whole-circuit bench, the
+       encoder's synchronised pd freezes E1/E2 at mid-scale, the latch clock is gated.
+     - wakeup bench, VDDA current over 0.2-0.5 us with the clock running (row tr_pd_current)
+   * - DR-3
+     - VSWH too low at ss -40 C, node X falls to 0.33-0.40 V and the cascode leaves saturation;
+       the rail's load follows the code.
+     - high
+     - VSWH from a replica of switch, cascode and source through a follower; switch pair W=2.
+     - sine bench: lowest node X of four units and VSWH's excursion over the sine (rows tr_node_x,
+       tr_vswh_ripple)
+   * - DR-4
+     - The sine bench's ideal path would fail a perfect circuit (wrong code mapping, latency,
+       too few settling clocks, all-zero reset).
+     - high
+     - Ideal current I_u (2D' - 63) with D' through the same registers, 48 clocks at mid-scale,
+       mid-scale reset, errors read at rising edges.
+     - sine bench (rows tr_sine_typical, tr_sine_corners)
+   * - DR-5
+     - The bias line cannot settle in the wake-up budget, and the D = 32 row cannot see it.
+     - high
+     - VBN diode branch at 40 uA with a boost comparator; wake-up also at D = 63.
+     - wakeup and wakeup63 benches (rows tr_wakeup, tr_wakeup_d63)
+   * - DR-6
+     - The summing-node window closes at ss -40 C: the input pair's tail runs out of V_SD.
+     - high
+     - Input pair's n-well on its source; VOCM held in its window; tail V_SD printed.
+     - powerup bench, VOCM at every corner (rows tr_vocm_window_ss, tr_vocm_window); settle bench,
+       tail V_SD (row tr_tail_vsd)
+   * - R2-1
+     - The op-amp can latch with both outputs high after power-up (542 mV of common-mode error at
+       ss).
+     - high
+     - Start-up detector on the CMFB's sense half (PACEL notes, op-amp latched after power-up).
+     - powerup bench (rows tr_powerup_ocm, tr_powerup_vout)
+   * - R2-2
+     - Switching to P against switching to N is not measured, though DWA turns the difference
+       into error that follows the signal.
+     - medium
+     - Each element's effective delay both ways, project row at most 6 ps.
+     - settle bench (row tr_on_off_skew), array_step bench on the extracted array
+   * - R3-1
+     - tr_wakeup read 0 at tt and ff whether the macro woke or not: only OUTP - OUTN was recorded,
+       and it never leaves its band at D = 32; ``settle`` returned 0.0 for a signal that never
+       left its band.
+     - high
+     - t_wake_us is the latest of OUTP, OUTN and OUTP - OUTN, each against its own final value;
+       the measurement fails when no signal left its band after the edge.
+     - tests/test_meas.py (latest of three signals in both orders, dead outputs fail, a flat
+       signal fails); wakeup and wakeup63 benches
+   * - R3-2
+     - Five changed copies of the measurement code passed all 23 tests, and a window beyond the
+       record gave a figure from two edges.
+     - high
+     - Cases for an error at the first, middle and last edge of either sign, a ringing step and a
+       ringing settle, ripple in the final window; windows must lie in the record, and the sine
+       and steps measurements must find exactly the edges and steps the bench expects.
+     - tests/test_meas.py, 44 tests; 13 changed copies of benches/pacel_meas.py (the five above,
+       the earliest instead of the latest signal, a zero for a still signal, no window check, no
+       edge count, no step count, the last edge dropped, the worst element read at one place),
+       every one failed by the tests (run of 2026-12-22)
+   * - R3-3
+     - tr_powerup_ocm passes a dead or latched macro: only the common mode was judged.
+     - high
+     - OUTP - OUTN after power-up against 63/128 V within 10 mV; VOCM in its window at every
+       corner.
+     - powerup bench (rows tr_powerup_vout, tr_vocm_window_ss, tr_vocm_window)
+   * - R3-4
+     - tr_node_x read the DC operating point, where the switching load is absent.
+     - high
+     - The row reads the lowest node X of units A0, A10, B0 and B10 over the sine; VSWH's
+       peak-to-peak excursion at the latch row is a row of its own.
+     - sine bench (rows tr_node_x, tr_vswh_ripple)
+   * - R3-5
+     - No DC operating point at ss -40 C: the op-amp's input tail starved, the DC common-mode
+       feedback turned positive, loops ran 29 minutes there.
+     - high
+     - Regular-Vt tail and CMFB tails on their own gate at a third of IBOA's density (V_dsat
+       0.08 V at ss), CMFB pair at the input pair's density, cascoded CMFB diodes (PACEL notes,
+       op-amp starved input tail).
+     - every bench's log at every corner (no failed stepping); loops at ss in under a minute;
+       settle bench, tail V_SD (row tr_tail_vsd)
+   * - R3-6
+     - VOCM followed the poly resistor (0.671-0.713 V at ss against a 0.68 V top), the VSWH
+       follower had 4 mV of headroom, and the size reasons quoted tt as if it bound.
+     - high
+     - Resistor-free Y reference, follower bias at low density, reasons at the binding corners
+       (PACEL notes, bias VOCM and the resistor corner; bias follower headroom).
+     - powerup bench (rows tr_vocm_window_ss, tr_vocm_window); bias_dc at the crossings
+   * - R3-7
+     - Full scale 2.2% low and nothing saw it.
+     - medium
+     - R_f simulates 1562.4 Ohm at tt with the kit models signoff uses (one-line operating point,
+       W 2.85 L 12.46), so it was kept; the 1528.7 Ohm figure came from another model set. The
+       unit current was low: cascoded reference mirror in pacel_bias, the unit's source drawn and
+       simulated as the same two halves as its replicas, a cascoded bench reference.
+     - loops bench, full scale at DC (row tr_full_scale); unit_mc (row tr_unit_current)
+   * - R3-8
+     - The unit source was sized at tt, where gm/I is lowest.
+     - medium
+     - unit_mc with 30 samples at the other corners: sigma 0.307% at ss_n40C_1v62 and 0.230% at
+       ff_85C_1v98 (0.257% at tt), inside the 0.35% target where it binds, so 90 um^2 stays.
+     - unit_mc, sim runs with --samples 30 at each corner (row mc_unit_sigma at tt in CI)
+   * - R3-9
+     - No wire load on VSWH, VOCM, IBOA, the outputs and the bleed lines, no resistance on VSSA or
+       VBN.
+     - medium
+     - Labelled estimates in pacel_core and the settle bench; the VSWH strap's estimate showed a
+       140 mV dip at the latch row, so the rail got 3.6 pF of MIM beside the latches (R3-15).
+     - sine bench (row tr_vswh_ripple)
+   * - R3-10
+     - settle drove PD with no source impedance; unit_mc held the summing nodes at 0.65 V.
+     - low
+     - PD through 1 kOhm as elsewhere; unit_mc's virtual grounds follow VOCM.
+     - settle and unit_mc benches
+   * - R3-11
+     - The on/off skew (19.1 ps at tt against 6 ps) had no cause.
+     - high
+     - See the skew note (PACEL notes, settle on/off skew); the drawn array's own part is R3-13.
+     - settle bench (row tr_on_off_skew); array_step bench
+   * - R3-12
+     - CI's verdict depended on the machine's speed: settle and loops ran past their minutes.
+     - high
+     - Time steps checked once against the fine ones (sine 100 ps against 50 ps gave the same
+       err_pct_fs, 1.1142% FS, at tt; settle 50 ps against 20 ps moved t_settle by 3%, so settle
+       keeps 20 ps), the slow-cold operating point repaired, .ci/run prints the sign-off runs' CPU
+       time.
+     - the CI run's time, printed by .ci/run
+   * - R3-13
+     - The first drawn array switched to N 36 ps later than to P (array_step, extracted, tt);
+       the schematic array gave 0.15 ps.
+     - high
+     - Tail cell mirror-symmetric about node X, so X couples equally to both gates (PACEL notes,
+       array gate coupling skew).
+     - array_step bench, on_off_skew_ps 1.0 ps after the fix (sim, tt)
+   * - R3-14
+     - The extracted array ran every unit 4.4% low: the layout's W=4.75 halves fall in another
+       model bin than the schematic's W=9.5 source.
+     - high
+     - The unit cell's schematic holds the same two halves; every replica in the bias and the
+       benches does too.
+     - unit_mc (row tr_unit_current); LVS of the array
+   * - R3-15
+     - With the VSWH strap's resistance estimated, the latch row's rail dipped 140 mV at every
+       switching edge and node X fell to 0.37 V.
+     - high
+     - 3.6 pF of MIM on VSWH beside the latches, a 4 um strap.
+     - sine bench (rows tr_node_x, tr_vswh_ripple)
