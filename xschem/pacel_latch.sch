@@ -171,3 +171,23 @@ C {lab_pin.sym} 1120 1330 0 1 {name=l85 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 1080 1300 0 0 {name=l86 sig_type=std_logic lab=SWP}
 C {lab_pin.sym} 1120 1300 0 1 {name=l87 sig_type=std_logic lab=VSSA}
 T {Interlock of SWN, gated by SWP, as MNI1.} 1190 1260 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1620 1040 0 0 {name=MNH1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1640 1010 0 1 {name=l88 sig_type=std_logic lab=N1}
+C {lab_pin.sym} 1640 1070 0 1 {name=l89 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 1600 1040 0 0 {name=l90 sig_type=std_logic lab=A}
+C {lab_pin.sym} 1640 1040 0 1 {name=l91 sig_type=std_logic lab=VSSA}
+T {Hold-down of N1: on (gate A high) while SWP is high and
+the stack MNO1/MNI1 is off, so N1 never floats. Floating,
+N1 was kicked to -0.23 V by MNI1 turning off and crept back
+towards +0.03 V over microseconds: the next SWP fall came
+earlier the sooner it followed (13 ps of hold-dependent
+delay). A falls before B rises (QB is passed high fast,
+Q low slowly), so it is off before MNO1 turns on and the
+interlock still waits for SWN. Minimum size: it holds
+N1 against ~2 fC of MNI1 channel charge in ~10 ps.} 1710 960 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1620 1300 0 0 {name=MNH2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1640 1270 0 1 {name=l92 sig_type=std_logic lab=N2}
+C {lab_pin.sym} 1640 1330 0 1 {name=l93 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 1600 1300 0 0 {name=l94 sig_type=std_logic lab=B}
+C {lab_pin.sym} 1640 1300 0 1 {name=l95 sig_type=std_logic lab=VSSA}
+T {Hold-down of N2, gate B, as MNH1.} 1710 1260 0 0 0.16 0.16 {}
