@@ -14,14 +14,14 @@ C {opin.sym} -440 -180 0 0 {name=p7 lab=SWN}
 T {pacel_latch: data latch and low-swing switch driver for one element (PACEL architecture, Analog blocks)} -460 -520 0 0 0.35 0.35 {}
 T {Transparent while CK is low: the outputs move at the falling edge of CK. D (0/VDDA, from the encoder) changes ~1 ns after the rising edge} -460 -480 0 0 0.2 0.2 {}
 T {of CLK, while CK is high and the latch holds, and has settled ~6.8 ns before the next falling edge. With CK static low the outputs follow D at DC.} -460 -462 0 0 0.2 0.2 {}
-T {D = 1: SWP = VSWH, SWN = VSSA; D = 0: the reverse. Path: D -> DB, DT (inverters) -> PMOS pass gates on CK -> Q, QB (weak keeper) -> buffers A, B} -460 -444 0 0 0.2 0.2 {}
+T {D = 1: SWP = VSWH, SWN = VSSA; D = 0: the reverse. Path: D -> DB and D -> DI -> DT (inverters) -> PMOS pass gates on CK -> Q, QB (weak keeper) -> buffers A, B} -460 -444 0 0 0.2 0.2 {}
 T {-> output stages on VSWH. Each output pull-down is in series with an interlock gated by the other output, so a falling gate waits until} -460 -426 0 0 0.2 0.2 {}
 T {the rising one is near VSWH: the pair crosses high (~1.0 V at VSWH 1.15 V) and the unit cell always has a switch on.} -460 -408 0 0 0.2 0.2 {}
 T {PMOS on VDDA are pfet_01v8_hvt: ~0.1 nA/um off leakage at ff 85 C against ~57 nA/um for pfet_01v8 (power-down budget 0.6 uA for 22 latches} -460 -390 0 0 0.2 0.2 {}
 T {and the clock). The pass gates and output pull-ups are pfet_01v8: the pass gates have equal levels on both ends when CK rests low,} -460 -372 0 0 0.2 0.2 {}
 T {and the pull-ups are held off by a gate at VDDA, above their source at VSWH. Output-stage n-wells on VSWH.} -460 -354 0 0 0.2 0.2 {}
 T {Load: a segment B element, six unit switch gates (nfet_01v8 W=2 L=0.15) and ~10 fF of wire; A elements get four dummy gates in pacel_drivers.} -460 -336 0 0 0.2 0.2 {}
-T {Data inverters: DB = not D, DT = D} 0 -80 0 0 0.25 0.25 {}
+T {Data inverters: DB = not D, DI = not D, DT = not DI = D} 0 -80 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 60 0 0 0 {name=MPD1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 80 -30 0 1 {name=l8 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 80 30 0 1 {name=l9 sig_type=std_logic lab=DB}
@@ -40,14 +40,19 @@ hvt PMOS; sinks the write current when QB falls.} 670 -40 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1100 0 0 0 {name=MPD2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1120 -30 0 1 {name=l16 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1120 30 0 1 {name=l17 sig_type=std_logic lab=DT}
-C {lab_pin.sym} 1080 0 0 0 {name=l18 sig_type=std_logic lab=DB}
+C {lab_pin.sym} 1080 0 0 0 {name=l18 sig_type=std_logic lab=DI}
 C {lab_pin.sym} 1120 0 0 1 {name=l19 sig_type=std_logic lab=VDDA}
-T {Second data inverter, DT = D: the twin of the DB
-path, so Q and QB are written from equal sources.} 1190 -40 0 0 0.16 0.16 {}
+T {Second data inverter, DT = not DI = D, the twin of
+the DB inverter, so Q and QB are written from equal
+sources. Driven from DI, not from DB: the write charge
+that QB dumps into DB moved DT while DT wrote Q, so Q
+rose late and the element switched 3.3 ps later to P
+than to N (settle_probe, tt). DT and DB now each drive
+their own pass gate only.} 1190 -40 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1620 0 0 0 {name=MND2 L=0.15 W=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1640 -30 0 1 {name=l20 sig_type=std_logic lab=DT}
 C {lab_pin.sym} 1640 30 0 1 {name=l21 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 1600 0 0 0 {name=l22 sig_type=std_logic lab=DB}
+C {lab_pin.sym} 1600 0 0 0 {name=l22 sig_type=std_logic lab=DI}
 C {lab_pin.sym} 1640 0 0 1 {name=l23 sig_type=std_logic lab=VSSA}
 T {DT pull-down, as MND1.} 1710 -40 0 0 0.16 0.16 {}
 T {PMOS pass gates, on while CK is low} 0 180 0 0 0.25 0.25 {}
@@ -191,3 +196,18 @@ C {lab_pin.sym} 1640 1330 0 1 {name=l93 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 1600 1300 0 0 {name=l94 sig_type=std_logic lab=B}
 C {lab_pin.sym} 1640 1300 0 1 {name=l95 sig_type=std_logic lab=VSSA}
 T {Hold-down of N2, gate B, as MNH1.} 1710 1260 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2140 0 0 0 {name=MPD3 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 2160 -30 0 1 {name=l96 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 2160 30 0 1 {name=l97 sig_type=std_logic lab=DI}
+C {lab_pin.sym} 2120 0 0 0 {name=l98 sig_type=std_logic lab=D}
+C {lab_pin.sym} 2160 0 0 1 {name=l99 sig_type=std_logic lab=VDDA}
+T {Inverter DI = not D, the input of the DT inverter
+only: it keeps the DT inverter off DB. Small (its
+load is the 2.75 um of MPD2/MND2 gate); hvt for
+leakage in power-down.} 2230 -40 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2660 0 0 0 {name=MND3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2680 -30 0 1 {name=l100 sig_type=std_logic lab=DI}
+C {lab_pin.sym} 2680 30 0 1 {name=l101 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 2640 0 0 0 {name=l102 sig_type=std_logic lab=D}
+C {lab_pin.sym} 2680 0 0 1 {name=l103 sig_type=std_logic lab=VSSA}
+T {DI pull-down, minimum size.} 2750 -40 0 0 0.16 0.16 {}
