@@ -81,21 +81,24 @@ C {lab_pin.sym} 80 520 0 1 {name=l35 sig_type=std_logic lab=VDDA}
 T {Keeper pull-up of Q (cross-coupled with QB), holds
 the state while CK is high. Weak, 0.42/0.5, so that
 MPS1 pulls Q down through it.} 150 480 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 580 520 0 0 {name=MNK1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 580 520 0 0 {name=MNK1 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 600 490 0 1 {name=l36 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 600 550 0 1 {name=l37 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 560 520 0 0 {name=l38 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 600 520 0 1 {name=l39 sig_type=std_logic lab=VSSA}
 T {Keeper pull-down of Q: takes Q from ~1 V, where MPS1
-stops, to VSSA. Minimum size, so that MPS2 still
-lifts QB against MNK2.} 670 480 0 0 0.16 0.16 {}
+stops, to VSSA. 0.42/0.5: it fights MPS1 while Q is
+written high, so its mismatch set the delay: at
+0.42/0.15 sigma 7.6 ps a transition, at L=0.5 3.1 ps
+(one-latch Monte Carlo, 30 seeds, tt), delay unchanged.
+Weak, so that MPS2 still lifts QB against MNK2.} 670 480 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1100 520 0 0 {name=MPK2 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1120 490 0 1 {name=l40 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1120 550 0 1 {name=l41 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 1080 520 0 0 {name=l42 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 1120 520 0 1 {name=l43 sig_type=std_logic lab=VDDA}
 T {Keeper pull-up of QB, as MPK1.} 1190 480 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1620 520 0 0 {name=MNK2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1620 520 0 0 {name=MNK2 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1640 490 0 1 {name=l44 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 1640 550 0 1 {name=l45 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 1600 520 0 0 {name=l46 sig_type=std_logic lab=Q}
