@@ -23,6 +23,9 @@ Figures of the third full `signoff run signoff/pacel.toml` of 2026-12-21 ("run 3
 transistors of the leaf schematics (source: schematic), worst over the corners tt_27C_1v80,
 ss_n40C_1v62 and ff_85C_1v98 unless a row names its corner; the loops figures are from the same
 deck rerun with its undecided-margin rule (`signoff sim`, same day). CI's run prints them again.
+The latch changed after run 3 (PACEL notes, latch interlock float, latch keeper mismatch): the rows
+tr_on_off_skew and tr_latch_skew are from `signoff sim` runs of 2026-12-22 on the changed latch;
+the other rows are run 3's, on the earlier latch, until the next full run.
 
 | row | limit | worst value (corner) | source | state |
 |---|---|---|---|---|
@@ -38,7 +41,8 @@ deck rerun with its undecided-margin rule (`signoff sim`, same day). CI's run pr
 | tr_wakeup_d63 (project row, DR-5) | at most 2 us | 1.63 us (ff), 0.85 (tt); not settled at ss | schematic, run 3 | pending (ss) |
 | tr_node_x (project row, DR-3) | at least 0.45 V | 0.503 V (ff), 0.522 (tt); 0.526 printed at ss | schematic, run 3 | pending (ss: no value) |
 | tr_powerup_ocm (project row) | at most 50 mV | 44.0 mV (ss), 14.8 (ff), 0.59 (tt) | schematic, run 3 | met |
-| tr_on_off_skew (project row) | at most 6 ps | 19.1 ps (tt), 12.8 (ff) | schematic, run 3 | pending |
+| tr_on_off_skew (project row) | at most 6 ps | 2.18 ps (tt), 4.70 (ff); no value at ss | schematic, sim settle of 2026-12-22 after the latch fixes (run 3: 19.1 tt, 12.8 ff) | pending (ss: no value) |
+| tr_latch_skew (project row): the 22 latches' crossings, 30 fixed-seed mismatch samples | at most 30 ps | 26.1 ps (tt, worst sample) | schematic, sim latch_skew_mc of 2026-12-22 | met |
 | model_sndr, model_agreement, logic_* | see the specification | not built | none | pending |
 
 ![sine at typical](doc/sine_tt.png)

@@ -18,7 +18,7 @@ signoff/pacel.toml BENCH --corner C` of the same day. CI's own run prints the sa
 | DR-5 bias line too slow to wake, D = 32 row blind | VBN diode branch at 40 uA with a boost comparator (PACEL notes, bias wake-up); wakeup63 bench (D = 63) as the project row tr_wakeup_d63 | t_wake_us at D = 63: 0.85 (tt), 1.63 (ff), run 3; at D = 32 the row reads 0 at tt and ff (the output never leaves the band, as the finding said) and 0.63 at ss | fixed at tt and ff; at ss the D = 63 output never settles (pending tr_wakeup_d63) |
 | DR-6 summing-node window closes at slow and cold | input pair pfet_01v8_lvt with its n-well on its source; VOCM from pacel_bias; sine bench prints the summing node and VOCM, settle bench the tail's V_SD | tail_vsd_v 0.575 (tt), 0.957 (ff), 0.120 (ss); vsum_v 0.651 (tt), 0.606 (ff), 0.716 (ss) against VOCM 0.651, 0.621, 0.671, run 3 | open at ss: VOCM 0.671 V is at the top of its 0.60-0.68 V window and the summing nodes sit 45 mV above it, so the tail has 0.12 V (pending array_settle, tr_pm_cm, tr_wakeup_d63, tr_node_x) |
 | R2-1 the op-amp can latch with both outputs high after power-up (second reading, case 1) | powerup bench: VDDA ramps over 1 us with PD low, the reference current late (1.2 us), D = 63, output common mode against VOCM at 4-4.5 us; project row tr_powerup_ocm (at most 50 mV); start-up detector MSD/MTS/MAL/MPSD in pacel_opamp (PACEL notes, op-amp latched after power-up) | before the fix 542 mV (ss, sim, 5 us version); after: 0.59 (tt), 14.8 (ff), 44.0 (ss) mV, run 3 | fixed: no latch at any corner; the ss figure is the starved tail's steady offset, close to the row |
-| R2-2 switch-on against switch-off timing unmeasured (second reading, case 2) | settle bench: each element's effective delay (charge lost against an ideal step at the edge) switching to P and to N, elements held two clocks each way; project row tr_on_off_skew (at most 6 ps, 30 of the 40 uV settling and ISI budget); the model must take both (pending model) | on_off_skew_ps 19.1 (tt), 12.8 (ff), run 3; no value at ss | open: the row is missed (pending tr_on_off_skew); PACEL notes, settle on/off skew |
+| R2-2 switch-on against switch-off timing unmeasured (second reading, case 2) | settle bench: each element's effective delay (charge lost against an ideal step at the edge) switching to P and to N, elements held two clocks each way; project row tr_on_off_skew (at most 6 ps, 30 of the 40 uV settling and ISI budget); the model must take both (pending model) | on_off_skew_ps 19.1 (tt), 12.8 (ff), run 3; after the latch fixes 2.18 (tt), 4.70 (ff), sim settle of 2026-12-22; no value at ss | fixed at tt and ff: a floating interlock node and a shared data inverter in pacel_latch (PACEL notes, settle on/off skew; latch interlock float); ss has no value (pending tr_on_off_skew) |
 
 ## Notes on the evidence
 
