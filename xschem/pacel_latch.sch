@@ -90,7 +90,7 @@ T {Keeper pull-down of Q: takes Q from ~1 V, where MPS1
 stops, to VSSA. 0.42/0.5: it fights MPS1 while Q is
 written high, so its mismatch set the delay: at
 0.42/0.15 sigma 7.6 ps a transition, at L=0.5 3.1 ps
-(one-latch Monte Carlo, 30 seeds, tt), delay unchanged.
+(latch_one_mc, 30 samples, tt), delay unchanged.
 Weak, so that MPS2 still lifts QB against MNK2.} 670 480 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1100 520 0 0 {name=MPK2 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1120 490 0 1 {name=l40 sig_type=std_logic lab=VDDA}
