@@ -35,7 +35,7 @@ vmp SUMP IPA 0
 vmn SUMN INA 0
 vsump SUMP 0 {vsum}
 vsumn SUMN 0 {vsum}
-.save v(SUMP) v(VBN) v(VBC) v(VSWH) v(VOCM) v(xarr.xa0.x) v(xarr.xa0.y) v(xbias.xr) v(xbias.yb) v(xbias.a)
+.save v(SUMP) v(VBN) v(VBC) v(VSWH) v(VOCM) v(xarr.xa0_x) v(xarr.xa0_y) v(xbias.xr) v(xbias.yb) v(xbias.a)
 .save i(vmiref) i(vmbp) i(vmbn) i(vmib) i(vdda) i(vmp) i(vmn)
 .control
 set num_threads=1
@@ -44,10 +44,10 @@ let vbn_v = v(VBN)
 let vbc_v = v(VBC)
 let vswh_v = v(VSWH)
 let vocm_v = v(VOCM)
-let node_x_v = v(xarr.xa0.x)
-let vds_src_v = v(xarr.xa0.y)
-let vds_cas_v = v(xarr.xa0.x) - v(xarr.xa0.y)
-let vds_sw_v = v(SUMP) - v(xarr.xa0.x)
+let node_x_v = v(xarr.xa0_x)
+let vds_src_v = v(xarr.xa0_y)
+let vds_cas_v = v(xarr.xa0_x) - v(xarr.xa0_y)
+let vds_sw_v = v(SUMP) - v(xarr.xa0_x)
 let replica_x_v = v(xbias.xr)
 let replica_y_v = v(xbias.yb)
 let i_iref_ua = 1e6 * i(vmiref)

@@ -98,7 +98,7 @@ xarr 0 VBN VBC
 + SUMP SUMN pacel_array
 vsump SUMP 0 0.65
 vsumn SUMN 0 0.65
-.save v(VSWH) i(vmsw) v(xarr.xa0.x)
+.save v(VSWH) i(vmsw) v(xarr.xa0_x)
 .control
 set num_threads=1
 tran 10p 375n
@@ -131,7 +131,7 @@ let pp23 = vmax23 - vmin23
 let ripple_mv = 1000 * max(max(max(pp16, pp17), max(pp18, pp19)), max(max(pp20, pp21), max(pp22, pp23)))
 meas tran vswh_mean_v avg v(VSWH) from=2.500000e-07 to=3.750000e-07
 meas tran iload avg i(vmsw) from=2.500000e-07 to=3.750000e-07
-meas tran node_x_min_v min v(xarr.xa0.x) from=2.500000e-07 to=3.750000e-07
+meas tran node_x_min_v min v(xarr.xa0_x) from=2.500000e-07 to=3.750000e-07
 let i_swload_ua = 1e6 * iload
 echo "ripple_mv = $&ripple_mv"
 echo "i_swload_ua = $&i_swload_ua"

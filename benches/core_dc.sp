@@ -95,7 +95,7 @@ cloadn OUTN 0 5p
 rload OUTP OUTN 20k
 
 eclkn clkn 0 CLK 0 {1/vddd}
-.save v(VOCM) v(SUMP) v(SUMN) v(OUTP) v(OUTN) v(VSWH) v(xarr.xa0.x) v(VDDA) v(xoa.tail) i(vmp) i(vmn) i(vdda)
+.save v(VOCM) v(SUMP) v(SUMN) v(OUTP) v(OUTN) v(VSWH) v(xarr.xa0_x) v(VDDA) v(xoa.tail) i(vmp) i(vmn) i(vdda)
 .control
 set num_threads=1
 option klu
@@ -105,7 +105,7 @@ let vsum_v = (v(SUMP) + v(SUMN)) / 2
 let vsum_vocm_mv = 1e3 * (vsum_v - vocm_v)
 let ocm_vocm_mv = 1e3 * ((v(OUTP) + v(OUTN)) / 2 - vocm_v)
 let vswh_v = v(VSWH)
-let node_x_v = v(xarr.xa0.x)
+let node_x_v = v(xarr.xa0_x)
 let vsd_follower_v = v(VDDA) - v(VSWH)
 let vdsat_follower_v = @m.xbias.xmpt.msky130_fd_pr__pfet_01v8[vdsat]
 let i_iref_ua = 1e6 * abs(@m.xiref.xmo.msky130_fd_pr__pfet_01v8[id])
@@ -125,7 +125,7 @@ meas tran vocm_avg avg v(VOCM) from=200n to=300n
 meas tran sump_avg avg v(SUMP) from=200n to=300n
 meas tran sumn_avg avg v(SUMN) from=200n to=300n
 meas tran vswh_tran_v avg v(VSWH) from=200n to=300n
-meas tran node_x_min_v min v(xarr.xa0.x) from=200n to=300n
+meas tran node_x_min_v min v(xarr.xa0_x) from=200n to=300n
 meas tran ivdda_avg avg i(vdda) from=200n to=300n
 let vsum_vocm_tran_mv = 1e3 * ((sump_avg + sumn_avg) / 2 - vocm_avg)
 let i_vdda_ma = -1e3 * ivdda_avg

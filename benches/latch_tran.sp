@@ -81,7 +81,7 @@ vbc VBC 0 1.0
 vip IP 0 0.65
 vin IN 0 0.65
 
-.save v(CLK) v(xdrv.ckl) v(VSWH) v(VDDA) i(vdda) i(vsw) v(xarr.xa0.x) v(xarr.xb0_0.x)
+.save v(CLK) v(xdrv.ckl) v(VSWH) v(VDDA) i(vdda) i(vsw) v(xarr.xa0_x) v(xarr.xb0_0_x)
 + v(SWPA0) v(SWPA1) v(SWPA2) v(SWPA3) v(SWPA4) v(SWPA5) v(SWPA6) v(SWPA7) v(SWPA8) v(SWPA9) v(SWPA10)
 + v(SWNA0) v(SWNA1) v(SWNA2) v(SWNA3) v(SWNA4) v(SWNA5) v(SWNA6) v(SWNA7) v(SWNA8) v(SWNA9) v(SWNA10)
 + v(SWPB0) v(SWPB1) v(SWPB2) v(SWPB3) v(SWPB4) v(SWPB5) v(SWPB6) v(SWPB7) v(SWPB8) v(SWPB9) v(SWPB10)
@@ -152,10 +152,10 @@ let tclk_ckl_fall_ps = ((tf4 - tc4) + (tf5 - tc5))/2*1e12
 let tclk_ckl_rise_ps = (tr5 - tcr5)*1e12
 let tx0 = tf4 - 0.1n
 let tx1 = tf5 + 2n
-meas tran tmp_xa_min min v(xarr.xa0.x) from=$&tx0 to=$&tx1
-meas tran tmp_xa_max max v(xarr.xa0.x) from=$&tx0 to=$&tx1
-meas tran tmp_xb_min min v(xarr.xb0_0.x) from=$&tx0 to=$&tx1
-meas tran tmp_xb_max max v(xarr.xb0_0.x) from=$&tx0 to=$&tx1
+meas tran tmp_xa_min min v(xarr.xa0_x) from=$&tx0 to=$&tx1
+meas tran tmp_xa_max max v(xarr.xa0_x) from=$&tx0 to=$&tx1
+meas tran tmp_xb_min min v(xarr.xb0_0_x) from=$&tx0 to=$&tx1
+meas tran tmp_xb_max max v(xarr.xb0_0_x) from=$&tx0 to=$&tx1
 let node_x_min_v = (tmp_xa_min + tmp_xb_min - abs(tmp_xa_min - tmp_xb_min))/2
 let node_x_max_v = (tmp_xa_max + tmp_xb_max + abs(tmp_xa_max - tmp_xb_max))/2
 meas tran tmp_idd avg i(vdda) from=31.25n to=62.5n

@@ -81,9 +81,9 @@ eclkn clkn 0 CLK 0 {1/vddd}
 .save v(clkn) i(vmp) i(vmn) v(VSWH) v(VBN) v(VBC) v(SUMP) v(SUMN) v(xdrv.ckl)
 + v(xdrv.xlb6.n1) v(xdrv.xlb6.n2) v(xdrv.xlb6.q) v(xdrv.xlb6.qb) v(xdrv.xlb6.a) v(xdrv.xlb6.b) v(SWPB6) v(SWNB6)
 + v(xdrv.xlb6.d) v(xdrv.xlb6.db) v(xdrv.xlb6.dt)
-+ v(xarr.xb6_0.x) v(xarr.xb6_0.y)
-+ v(xdrv.xla3.n1) v(xdrv.xla3.n2) v(SWPA3) v(SWNA3) v(xarr.xa3.x) v(xarr.xa3.y)
-+ v(xdrv.xlb0.n1) v(xdrv.xlb0.n2) v(SWPB0) v(SWNB0) v(xarr.xb0_0.x)
++ v(xarr.xb6_0_x) v(xarr.xb6_0_y)
++ v(xdrv.xla3.n1) v(xdrv.xla3.n2) v(SWPA3) v(SWNA3) v(xarr.xa3_x) v(xarr.xa3_y)
++ v(xdrv.xlb0.n1) v(xdrv.xlb0.n2) v(SWPB0) v(SWNB0) v(xarr.xb0_0_x)
 .control
 set num_threads=1
 option klu
