@@ -59,7 +59,9 @@ PYTHON  ?= python3
 
 test: all
 	$(PYTHON) -m pytest -q tests
-	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; \
+	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; \
+	  TIMEFORMAT="== CPU time of signoff run $$c: %U s user, %S s system, %R s elapsed"; \
+	  time signoff run $$c || rc=1; done; \
 	echo "== open items (signoff/pending)"; cat signoff/pending; exit $$rc
 
 # The main job: the whole circuit plays its sine at typical; a PNG of output against ideal.

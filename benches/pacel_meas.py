@@ -27,6 +27,10 @@ samples, or a signal that never settles is an error (exit status 1), never a fig
         taken for the step towards P (y rising) and towards N (y falling), and the command also
         prints on_off_skew_ps, the largest |t_P - t_N| over the elements, skew_signed_ps (that
         element's t_P - t_N), skew_element (its index) and t_eff_p_ps, t_eff_n_ps (its delays).
+    pacel_meas.py rail   FILE --t0 T0 --t1 T1 --edges N --name NAME [--level V]
+        FILE columns: t clk t v. v read at every rising clock edge in [T0, T1] (exactly N edges),
+        half a period after the latches switch; prints NAME_pp_mv (the settled level's
+        peak-to-peak excursion), NAME_min_v and NAME_max_v.
 """
 import argparse
 import sys
@@ -255,6 +259,20 @@ def _cmd_steps(a):
         print(f"t_eff_n_ps = {n * 1e12:.4f}")
 
 
+def _cmd_rail(a):
+    t, (clk, v) = read_wrdata(a.file, 2)
+    check_window(t, a.t0, a.t1)
+    edges = crossings(t, clk, a.level, "rise")
+    edges = edges[(edges >= a.t0) & (edges <= a.t1)]
+    if edges.size != a.edges:
+        raise MeasureError(f"{edges.size} rising edges in the window, the bench expects {a.edges}")
+    at = sample(t, v, edges)
+    lo, hi = worst(at, "min"), worst(at, "max")
+    print(f"{a.name}_pp_mv = {1e3 * (hi - lo):.4f}")
+    print(f"{a.name}_min_v = {lo:.5f}")
+    print(f"{a.name}_max_v = {hi:.5f}")
+
+
 # Sub-commands: name -> (function, [(option, type, default)]); default None means required.
 COMMANDS = {
     "sine": (_cmd_sine, [("--t0", float, None), ("--t1", float, None), ("--edges", int, None),
@@ -266,6 +284,8 @@ COMMANDS = {
                            ("--band-rel", float, None), ("--settle-window", float, None),
                            ("--expect", int, None),
                            ("--scale", float, 1e9), ("--pairs", int, 0), ("--stride", int, 1)]),
+    "rail": (_cmd_rail, [("--t0", float, None), ("--t1", float, None), ("--edges", int, None),
+                         ("--name", str, None), ("--level", float, 0.5)]),
 }
 
 

@@ -6,25 +6,35 @@ PACEL powerup: whole circuit (transistors) as VDDA ramps with PD low and the ref
 * own time constants give. Run to 4.5 us (the wake-up at D = 63 takes up to ~1.6 us).
 * Figures (means over 4-4.5 us): ocm_err_mv, |(OUTP + OUTN)/2 - VOCM| (a start-up that latches the
 * op-amp with both outputs high leaves hundreds of mV); vout_v, OUTP - OUTN, and vout_err_mv, its
-* distance from the ideal (2D - 63)/128 V = 63/128 V at D = 63 (a dead or latched macro that
-* still holds its common mode fails here); vocm_v, VOCM itself.
+* distance from the ideal: I_u (2D - 63) = 315 uA at D = 63 through the kit's own R_f (a second
+* pacel_fbnet on ideal summing nodes, as in the sine bench), so a dead or latched macro that still
+* holds its common mode fails here while the resistor corner does not; vocm_v, VOCM itself.
 .param mode_hi=1 mode_lo=0 pd_start=0 t_release=1n t_vdda=1u t_iref=1.2u
 .model pacel_cosim d_cosim simulation="$ROOT/build/cosim/pacel_cosim.so"
 .include $ROOT/benches/lib/bench_macro.spice
 
+* ---- ideal path at D = 63: 5 uA * (63 - 31.5) out of each side's R_f || C_f ----
+vsid_p sid_p 0 0.65
+vsid_n sid_n 0 0.65
+bidp 0 oid_p i=5u*31.5
+bidn 0 oid_n i=-5u*31.5
+xfbid 0 sid_p oid_p sid_n oid_n pacel_fbnet
+
 eout vout 0 OUTP OUTN 1
+eid videal 0 oid_p oid_n 1
 ecm vcmerr 0 vol='(v(OUTP) + v(OUTN))/2 - v(xdut.VOCM)'
-.save v(vout) v(vcmerr) v(xdut.VOCM)
+.save v(vout) v(videal) v(vcmerr) v(xdut.VOCM)
 .control
 set num_threads=1
 option klu
 tran 20p 4.5u 0 100p
 meas tran cmerr avg v(vcmerr) from=4u to=4.5u
 meas tran vo avg v(vout) from=4u to=4.5u
+meas tran vid avg v(videal) from=4u to=4.5u
 meas tran vocm_v avg v(xdut.VOCM) from=4u to=4.5u
 let ocm_err_mv = abs(cmerr)*1e3
 let vout_v = vo
-let vout_err_mv = abs(vo - 63/128)*1e3
+let vout_err_mv = abs(vo - vid)*1e3
 echo "ocm_err_mv = $&ocm_err_mv"
 echo "vout_v = $&vout_v"
 echo "vout_err_mv = $&vout_err_mv"

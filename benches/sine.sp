@@ -8,8 +8,10 @@ PACEL sine: whole circuit (transistors) plays a -1 dBFS sine at fs/128 from the 
 * Figures: err_pct_fs (largest error in % of 1 V full scale, benches/pacel_meas.py sine),
 * i_vdda_ma (mean VDDA current over the sine), vsum_v and vocm_v (summing node and VOCM),
 * node_x_min_v (the lowest switch-source node X of four units spread over both segments, over the
-* sine, where the switching load follows the code; PACEL design review DR-3) and vswh_ripple_mv
-* (VSWH's peak-to-peak excursion at the latch row, over the sine).
+* sine, where the switching load follows the code; PACEL design review DR-3), vswh_spike_mv (VSWH's
+* peak-to-peak excursion at the latch row over the sine, the latches' switching spikes included)
+* and vswh.txt, from which benches/pacel_meas.py rail reads VSWH at every rising edge, half a period
+* after the latches switch (vswh_pp_mv, the rail's settled excursion).
 
 .param mode_hi=0 mode_lo=0 pd_start=0 t_release=1n t_vdda=0 t_iref=0
 .model pacel_cosim d_cosim simulation="$ROOT/build/cosim/pacel_cosim.so"
@@ -46,8 +48,9 @@ meas tran xb10 min v(xdut.xarr.xb10_5_x) from=0.75u to=2.75u
 let node_x_min_v = min(min(xa0, xa10), min(xb0, xb10))
 echo "node_x_min_v = $&node_x_min_v"
 meas tran vswh_pp pp v(xdut.VSWHL) from=0.75u to=2.75u
-let vswh_ripple_mv = vswh_pp*1e3
-echo "vswh_ripple_mv = $&vswh_ripple_mv"
+let vswh_spike_mv = vswh_pp*1e3
+echo "vswh_spike_mv = $&vswh_spike_mv"
 wrdata sine.txt v(clkn) v(vout) v(videal)
+wrdata vswh.txt v(clkn) v(xdut.VSWHL)
 .endc
 .end

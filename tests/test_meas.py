@@ -387,3 +387,35 @@ def test_steps_window_beyond_the_record_fails(tmp_path):
     rc, figs, err = run("steps", str(f), "--t0", "5e-9", "--t1", "1446e-9", "--band-rel", "0.01",
                         "--settle-window", "20e-9", "--expect", "2")
     assert rc == 1 and not figs and "not inside the record" in err
+
+
+# ---- a rail read at the rising edges: spikes between edges are not its ripple ----
+@pytest.mark.parametrize("order", [1.0, -1.0])
+def test_rail_settled_excursion(tmp_path, order):
+    # a 1.30 V rail that steps by +-12 mV (order sets which comes first) and spikes 100 mV just after
+    # every falling edge; the clock rises at 0, 20, 40 ... ns
+    t = np.linspace(0, 200e-9, 200001)
+    clk = np.where((t % 20e-9) < 10e-9, 1.8, 0.0)
+    v = 1.30 + np.where(t < 100e-9, order * 0.012, -order * 0.012)
+    v = v - np.where(((t - 10e-9) % 20e-9) < 0.5e-9, 0.1, 0.0)
+    f = tmp_path / "r.txt"
+    write_wrdata(f, t, clk, v)
+    rc, figs, err = run("rail", str(f), "--t0", "15e-9", "--t1", "190e-9", "--edges", "9",
+                        "--name", "vswh")
+    assert rc == 0, err
+    assert figs["vswh_pp_mv"] == pytest.approx(24.0, abs=0.01)
+    assert figs["vswh_min_v"] == pytest.approx(1.288, abs=1e-5)
+    assert figs["vswh_max_v"] == pytest.approx(1.312, abs=1e-5)
+
+
+def test_rail_edge_count_and_garbage_fail(tmp_path):
+    t = np.linspace(0, 200e-9, 2001)
+    clk = np.where((t % 20e-9) < 10e-9, 1.8, 0.0)
+    f = tmp_path / "r.txt"
+    write_wrdata(f, t, clk, np.full_like(t, 1.3))
+    rc, figs, err = run("rail", str(f), "--t0", "15e-9", "--t1", "190e-9", "--edges", "8",
+                        "--name", "vswh")
+    assert rc == 1 and not figs and "expects" in err
+    rc, figs, _ = run("rail", os.path.join(CASES, "garbled_wrdata.txt"), "--t0", "0", "--t1", "1",
+                      "--edges", "1", "--name", "vswh")
+    assert rc == 1 and not figs
