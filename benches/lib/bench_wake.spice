@@ -14,7 +14,7 @@ eout vout 0 OUTP OUTN 1
 .control
 set num_threads=1
 option klu
-tran 20p 3u 0 50p
+tran 50p 3u 0 100p
 meas tran ipd avg i(vdda) from=0.2u to=0.5u
 let i_pd_ua = -ipd*1e6
 echo "i_pd_ua = $&i_pd_ua"
