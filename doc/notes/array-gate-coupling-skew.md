@@ -20,3 +20,10 @@ schematic, unit_mc at tt): the layout draws a unit's source as two W=4.75 halves
 models bin W=4.75 apart from W=9.5 (two W=4.75 devices carry 4.2% less than one W=9.5 at the same
 V_GS, one-line operating point at tt; one W=9.5 nf=2 device carries 1.1% less). The unit cell's
 schematic now holds the same two halves, and every replica of the source in the bias must too.
+
+**Mismatch of the halves.** unit_mc with 30 samples on the extracted array (sim runs) gave sigma
+0.375% at tt_27C_1v80, 0.446% at ss_n40C_1v62 and 0.334% at ff_85C_1v98, against 0.257%, 0.307%
+and 0.230% for the schematic's single W=9.5 source: the kit's mismatch for the W=4.75 bin is
+larger. The specification's limit (0.5%) holds at every corner; the plan's 0.35% target where it
+binds (ss) does not. Restoring it means ~60% more source area (about 145 um^2 a unit), which grows
+VBN's capacitance and the wake-up's bias settling by the same factor; not done in this round.
