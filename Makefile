@@ -77,13 +77,15 @@ block: all
 
 # The crossings of the specification's ranges, each bench at each corner, one run at a time; every
 # run's output is kept in build/crossings/BENCH.CORNER.txt, failures too, and the target fails if any did.
-CROSS_BENCHES := bias_dc unit_mc latch_tran opamp_ol opamp_fbnet loops
+CROSS_BENCHES := bias_dc unit_mc latch_skew_mc opamp_ol opamp_fbnet loops
 CROSS_CORNERS := ss_n40C_1v98 ff_85C_1v62 ss_n40C_1v62_rclow ff_85C_1v98_rchigh
 crossings: all
 	@mkdir -p build/crossings; rc=0; \
 	for b in $(CROSS_BENCHES); do for c in $(CROSS_CORNERS); do \
 	  echo "== $$b $$c"; signoff sim benches/crossings.toml $$b --corner $$c > build/crossings/$$b.$$c.txt 2>&1 || rc=1; \
-	  grep -E "^$$b |gmin|source stepping" build/crossings/$$b.$$c.txt; \
+	  cat build/signoff/pacel-crossings.sim.$$b/spec/$$b/$$c*/run.log 2>/dev/null \
+	    | grep -E "^[a-z_0-9]+ = |stepping failed|stepping completed|ransient op" >> build/crossings/$$b.$$c.txt; \
+	  grep -E "^$$b |stepping failed" build/crossings/$$b.$$c.txt; \
 	done; done; exit $$rc
 
 clean:
