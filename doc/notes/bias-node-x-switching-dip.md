@@ -36,6 +36,8 @@ bias_dc (summing nodes 0.65 V, 20 uA on VSWH), final schematic:
 | ff_85C_1v98 | 1.334 V | 0.672 V | 0.576 V | 0.561 V | 0.245 V | 0.096 V | 321.2 uA |
 
 unit_mc (samples 0): i_unit_ua 4.985 at tt_27C_1v80, 4.953 at ss_n40C_1v62, 5.011 at ff_85C_1v98.
+bias_pd at ff_85C_1v98 (final schematic): power-down current of the bias 0.219 uA, array within 1% 0.647 us
+after release; the wakeup bench (the whole macro's i_pd_ua) was not run.
 
 **Open.**
 - Node X at ss_n40C_1v62 clears 0.45 V by 0.1 mV. The sine at ff_85C_1v98 was not run.
