@@ -2,8 +2,8 @@
 """Table of the crossings runs (make crossings) for the crossings record: crossings_table.py DIR.
 Reads DIR/BENCH.CORNER.txt, the output of `signoff sim` with each run's operating-point lines, and
 prints a Markdown table of the figures that bear on the rows and targets. A run that printed no
-figures, or whose figure is missing, shows as "no value"; one whose operating point fell back to
-gmin or source stepping failing says so."""
+figures, or whose figure is missing, shows as "no value"; a run whose log has a failed stepping
+line is named below the table, with whether a later stepping completed."""
 import argparse
 import os
 import re
@@ -25,7 +25,8 @@ FIGURES = [
     ("loops", "pm_cm_deg", "common-mode margin, worst code (deg)"),
     ("loops", "fs_err_pct", "full scale against 63/64 V (%)"),
     ("loops", "vsum_ocm_mv", "summing nodes against VOCM (mV)"),
-    ("opamp_fbnet", "pole_mhz", "reconstruction pole (MHz)"),
+    ("opamp_fbnet", "f_pole_mhz", "reconstruction pole (MHz)"),
+    ("opamp_fbnet", "r_f_ohm", "R_f (Ohm)"),
 ]
 
 
@@ -71,11 +72,15 @@ def main():
                 cells.append("not run")
                 continue
             cells.append(f"{figs[name]:.4g}" if name in figs else "no value")
-            if "stepping failed" in text and (bench, c) not in notes:
-                notes.append((bench, c))
+            if "stepping failed" in text and (bench, c, text) not in notes:
+                notes.append((bench, c, text))
         print(f"| {label} ({bench}) | " + " | ".join(cells) + " |")
-    for bench, c in notes:
-        print(f"\n{bench} at {c}: the log has a failed stepping line (see its run output).")
+    for bench, c, text in notes:
+        if "stepping completed" in text:
+            what = "dynamic gmin stepping failed and true gmin stepping completed (converged)"
+        else:
+            what = "gmin or source stepping failed with no completed stepping: no operating point"
+        print(f"\n{bench} at {c}: {what}.")
     return 0
 
 

@@ -18,7 +18,7 @@ def main():
     p = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     p.add_argument("sine_txt")
     p.add_argument("png")
-    p.add_argument("--title", default="PACEL sine, transistors (schematic), tt_27C_1v80")
+    p.add_argument("--title", default="PACEL sine, transistors (schematic leaves, extracted array), tt_27C_1v80")
     p.add_argument("--t0", type=float, default=0.75e-6)
     a = p.parse_args()
     t, (clk, y, yref) = pm.read_wrdata(a.sine_txt, 3)

@@ -31,13 +31,14 @@ CI prints.
      - Bleed sources of 192.5 uA into each summing node carry the array's mean current; stage 2
        at ~330 uA a side.
      - loops bench, worst of codes 0, 32 and 63 with the array and the 5 pF + 20 kOhm load
-       (rows tr_pm_iv, tr_pm_cm)
+       (rows tr_pm_iv, tr_pm_cm): 79.6/66.0 deg at tt, 87.5/70.2 at ss, 72.7/62.1 at ff (CI run)
    * - DR-2
      - Power-down keeps the reference flowing and the latches toggling: 5x the 2 uA row.
      - high
      - Series switch on IREF, IREF from a PMOS mirror on VDDA in every whole-circuit bench, the
        encoder's synchronised pd freezes E1/E2 at mid-scale, the latch clock is gated.
-     - wakeup bench, VDDA current over 0.2-0.5 us with the clock running (row tr_pd_current)
+     - wakeup bench, VDDA current over 0.2-0.5 us with the clock running (row tr_pd_current):
+       1.32 uA at ff_85C_1v98 (CI run)
    * - DR-3
      - VSWH too low at ss -40 C, node X falls to 0.33-0.40 V and the cascode leaves saturation;
        the rail's load follows the code.
@@ -51,18 +52,20 @@ CI prints.
      - high
      - Ideal current I_u (2D' - 63) with D' through the same registers, 48 clocks at mid-scale,
        mid-scale reset, errors read at rising edges.
-     - sine bench (rows tr_sine_typical, tr_sine_corners)
+     - sine bench (rows tr_sine_typical, tr_sine_corners): 0.895% FS at tt, 1.144% at ss
+       (CI run)
    * - DR-5
      - The bias line cannot settle in the wake-up budget, and the D = 32 row cannot see it.
      - high
      - VBN diode branch at 40 uA with a boost comparator; wake-up also at D = 63.
-     - wakeup and wakeup63 benches (rows tr_wakeup, tr_wakeup_d63)
+     - wakeup and wakeup63 benches (rows tr_wakeup, tr_wakeup_d63): at D = 32 0.769 us at tt,
+       0.666 at ss, 1.219 at ff (CI run)
    * - DR-6
      - The summing-node window closes at ss -40 C: the input pair's tail runs out of V_SD.
      - high
      - Input pair's n-well on its source; VOCM held in its window; tail V_SD printed.
      - powerup bench, VOCM at every corner (rows tr_vocm_window_ss, tr_vocm_window); settle bench,
-       tail V_SD (row tr_tail_vsd)
+       the tail's V_SD less V_dsat (row tr_tail_headroom)
    * - R2-1
      - The op-amp can latch with both outputs high after power-up (542 mV of common-mode error at
        ss).
@@ -104,9 +107,11 @@ CI prints.
    * - R3-4
      - tr_node_x read the DC operating point, where the switching load is absent.
      - high
-     - The row reads the lowest node X of units A0, A10, B0 and B10 over the sine; VSWH's
-       peak-to-peak excursion at the latch row is a row of its own.
-     - sine bench (rows tr_node_x, tr_vswh_ripple)
+     - The row reads the lowest node X of units A0, A10, B0 and B10 over the sine; VSWH at the
+       latch row is a row of its own. Node X was then too low (0.409 V at tt): the replica's X
+       level is ~35 mV higher and the follower carries the latches' real load (PACEL notes, bias
+       node X switching dip).
+     - sine bench (rows tr_node_x, tr_vswh_ripple): node X 0.486 V at tt, 0.450 V at ss (CI run)
    * - R3-5
      - No DC operating point at ss -40 C: the op-amp's input tail starved, the DC common-mode
        feedback turned positive, loops ran 29 minutes there.
@@ -114,8 +119,10 @@ CI prints.
      - Regular-Vt tail and CMFB tails on their own gate at a third of IBOA's density (V_dsat
        0.08 V at ss), CMFB pair at the input pair's density, cascoded CMFB diodes (PACEL notes,
        op-amp starved input tail).
-     - every bench's log at every corner (no failed stepping); loops at ss in under a minute;
-       settle bench, tail V_SD (row tr_tail_vsd)
+     - every bench's log at every corner: no bench falls back to a transient operating point,
+       though at tt and ss dynamic gmin stepping fails before true gmin stepping completes; loops
+       at ss in 84 s (sim); settle bench, the tail's V_SD less V_dsat (row tr_tail_headroom):
+       474 mV at tt, 132 at ss, 803 at ff (CI run)
    * - R3-6
      - VOCM followed the poly resistor (0.671-0.713 V at ss against a 0.68 V top), the VSWH
        follower had 4 mV of headroom, and the size reasons quoted tt as if it bound.
@@ -152,15 +159,20 @@ CI prints.
    * - R3-11
      - The on/off skew (19.1 ps at tt against 6 ps) had no cause.
      - high
-     - See the skew note (PACEL notes, settle on/off skew); the drawn array's own part is R3-13.
-     - settle bench (row tr_on_off_skew); array_step bench
+     - Two faults in pacel_latch (PACEL notes, latch interlock float): the interlock nodes floated
+       between switches, and the DT inverter was driven from DB, which the write disturbs. Both are
+       mended, and the keepers' pull-downs are longer for their mismatch (PACEL notes, latch keeper
+       mismatch). The drawn array's own part is R3-13.
+     - settle bench (row tr_on_off_skew): 4.44 ps at tt, 3.41 at ss, 5.80 at ff (CI run)
    * - R3-12
      - CI's verdict depended on the machine's speed: settle and loops ran past their minutes.
      - high
      - Time steps checked once against the fine ones (sine 100 ps against 50 ps gave the same
-       err_pct_fs, 1.1142% FS, at tt; settle 50 ps against 20 ps moved t_settle by 3%, so settle
-       keeps 20 ps), the slow-cold operating point repaired, .ci/run prints the sign-off runs' CPU
-       time.
+       err_pct_fs, 1.1142% FS, and wakeup63 the same t_wake_us, 0.869 us, at tt; settle 50 ps
+       against 20 ps moved t_settle by 3%, so settle keeps 20 ps), settle steps every clock and
+       runs half as long, the slow-cold operating point repaired, .ci/run prints each sign-off
+       run's CPU time. Still open: the whole-circuit benches on the extracted array take ~15
+       CPU-minutes each at each corner, and CI does not fit 90 minutes on 2 cores (pending ci_time).
      - the CI run's time, printed by .ci/run
    * - R3-13
      - The first drawn array switched to N 36 ps later than to P (array_step, extracted, tt);
@@ -181,4 +193,17 @@ CI prints.
        switching edge and node X fell to 0.37 V.
      - high
      - 3.6 pF of MIM on VSWH beside the latches, a 4 um strap.
-     - sine bench (rows tr_node_x, tr_vswh_ripple)
+     - sine bench (rows tr_node_x, tr_vswh_ripple): VSWH's settled excursion 16.8 mV at tt and
+       14.5 mV at ss (CI run), still over 5 mV (pending; PACEL attempts, tr_vswh_ripple)
+   * - R3-16
+     - The crossings' first pass ran the latch's block bench, whose VSWH is a fixed 1.15 V
+       stand-in, and read 104 ps of skew at ss -40 C.
+     - The crossings run the latches' skew bench on pacel_bias's VSWH (29.97 ps at ss -40 C
+       1.98 V, the highest); the skew is a row at every corner at the nominal draw.
+     - crossings record; latch_skew_mc (rows tr_latch_skew, tr_latch_skew_corners)
+   * - R3-17
+     - Settle at ff_85C_1v98: the slowest segment-A step takes 7.76 ns to stay within 1%
+       (CI run), against 6 ns.
+     - Not fixed in this round; a segment-A step is one unit's 9.6 uA, and the array's current
+       differs by ~1% of it between the clock's two phases.
+     - settle bench (row array_settle, pending)
