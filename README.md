@@ -45,9 +45,9 @@ are the sign-off's own verdicts; every miss stands on the pending list, which CI
 | tr_opamp_offset: 30 samples (project row, tt) | at most 3 mV | 2.55 | | | met |
 | tr_latch_skew: 30 samples (project row, tt) | at most 30 ps | LS_TT | | | LS_STATE |
 | tr_latch_skew_corners (project row) | at most 30 ps | LSC_TT | LSC_SS | LSC_FF | LSC_STATE |
-| tr_powerup_ocm (project row) | at most 50 mV | PO_TT | PO_SS | PO_FF | PO_STATE |
-| tr_powerup_vout (project row) | at most 10 mV | PV_TT | PV_SS | PV_FF | PV_STATE |
-| tr_vocm_window_ss, tr_vocm_window (project rows) | 0.60-0.68 V (ss), 0.60-0.75 V | VO_TT | VO_SS | VO_FF | VO_STATE |
+| tr_powerup_ocm (project row) | at most 50 mV | 0.25 | 2.48 | 1.03 | met |
+| tr_powerup_vout (project row) | at most 10 mV | 3.30 | 7.46 | 0.66 | met |
+| tr_vocm_window_ss, tr_vocm_window (project rows) | 0.60-0.68 V (ss), 0.60-0.75 V | 0.664 | 0.650 | 0.672 | met |
 | model_sndr, model_agreement, logic_* | see the specification | not built | | | pending |
 
 The drawn array passes Magic's and KLayout's DRC and matches its schematic (LVS), and both planted
