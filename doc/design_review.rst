@@ -207,3 +207,10 @@ CI prints.
      - Not fixed in this round; a segment-A step is one unit's 9.6 uA, and the array's current
        differs by ~1% of it between the clock's two phases.
      - settle bench (row array_settle, pending)
+   * - R3-18
+     - The latches' skew under mismatch (30 samples, tt) read 29.1-42.1 ps in the CI run, 27 of 30
+       over 30 ps, where the nominal draw reads 22.7 ps; the latch's own run before the array was
+       drawn and VSWH raised read 14.7-26.1 ps.
+     - Not fixed in this round; the spread is not yet split between the latches, the clock driver
+       and the array's switch gates.
+     - latch_skew_mc (row tr_latch_skew, pending; tr_latch_skew_corners met at every corner)

@@ -43,8 +43,8 @@ are the sign-off's own verdicts; every miss stands on the pending list, which CI
 | tr_unit_current (project row) | 4.95-5.05 uA | 4.985 | 4.953 | 5.011 | met |
 | tr_full_scale (project row, tt) | within 0.5% | -0.31 | | | met |
 | tr_opamp_offset: 30 samples (project row, tt) | at most 3 mV | 2.55 | | | met |
-| tr_latch_skew: 30 samples (project row, tt) | at most 30 ps | LS_TT | | | LS_STATE |
-| tr_latch_skew_corners (project row) | at most 30 ps | LSC_TT | LSC_SS | LSC_FF | LSC_STATE |
+| tr_latch_skew: 30 samples (project row, tt) | at most 30 ps | 29.1-42.1 | | | missed (27 of 30 samples) |
+| tr_latch_skew_corners (project row) | at most 30 ps | 22.7 | 19.3 | 21.6 | met |
 | tr_powerup_ocm (project row) | at most 50 mV | 0.25 | 2.48 | 1.03 | met |
 | tr_powerup_vout (project row) | at most 10 mV | 3.30 | 7.46 | 0.66 | met |
 | tr_vocm_window_ss, tr_vocm_window (project rows) | 0.60-0.68 V (ss), 0.60-0.75 V | 0.664 | 0.650 | 0.672 | met |
@@ -54,7 +54,8 @@ The drawn array passes Magic's and KLayout's DRC and matches its schematic (LVS)
 faults (a drain via placed on the wrong track in the layout script; a VBN diode stack left out of
 the bias) are caught by `signoff run`. Every operating point converges: at tt and ss the whole
 circuit's dynamic gmin stepping fails and true gmin stepping completes; no bench falls back to a
-transient operating point. CPU_LINE
+transient operating point. The run of signoff/pacel.toml took 30,630 s of CPU time and 68 minutes
+on 8 cores, far over CI's aim of 30 minutes on 8 cores and 90 on 2 (pending as ci_time).
 
 ![sine at typical](doc/sine_tt.png)
 
