@@ -19,10 +19,13 @@ between the segments is noise-shaped, and data-weighted averaging shapes the ele
 
 ## Results
 
-Figures of the clean-clone CI run of 2026-12-22 (`bash .ci/run`, commit 403049b): the leaves
+Figures of the clean-clone CI run of 2026-12-22 (`bash .ci/run` with an empty HOME, commit
+403049b; 73 minutes on 8 cores): the leaves
 from their xschem schematics, the unit-cell array drawn and extracted (capacitance only), simulated
 in ngspice with the kit's models at tt_27C_1v80, ss_n40C_1v62 and ff_85C_1v98. "Met" and "missed"
-are the sign-off's own verdicts; every miss stands on the pending list, which CI prints.
+are the sign-off's own verdicts. That run ended SIGNOFF FAIL for signoff/pacel.toml only because
+its pending list did not yet match (tr_latch_skew missed and unlisted, tr_on_off_skew met and
+listed); the list now matches the run's report, and signoff/pacel_array.toml ended SIGNOFF PASS.
 
 | row | limit | tt_27C_1v80 | ss_n40C_1v62 | ff_85C_1v98 | state |
 |---|---|---|---|---|---|
@@ -35,7 +38,7 @@ are the sign-off's own verdicts; every miss stands on the pending list, which CI
 | tr_pm_cm: common-mode margin | at least 45 deg | 66.0 | 70.2 | 62.1 | met |
 | mc_unit_sigma: 30 fixed-seed samples (tt) | at most 0.5% | 0.375 | | | met |
 | array_settle: element within 1% of its step | at most 6 ns | 5.70 | 4.94 | 7.76 | missed at ff |
-| array_settle_alone (drawn array alone) | at most 6 ns | ARR_TT | ARR_SS | ARR_FF | met |
+| array_settle_alone (drawn array alone) | at most 6 ns | 0.880 | 0.961 | 0.687 | met (extracted) |
 | tr_on_off_skew (project row) | at most 6 ps | 4.44 | 3.41 | 5.80 | met |
 | tr_node_x: lowest node X over the sine (project row) | at least 0.45 V | 0.486 | 0.450 | 0.505 | met |
 | tr_vswh_ripple: VSWH's settled excursion (project row) | at most 5 mV | 16.8 | 14.5 | 18.5 | missed |
