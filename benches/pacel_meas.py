@@ -97,14 +97,28 @@ def check_window(t, t0, t1):
         raise MeasureError(f"window [{t0:g}, {t1:g}] is not inside the record [{t[0]:g}, {t[-1]:g}]")
 
 
-def edge_errors(t, clk, y, yref, level, t0, t1):
-    """Error y - yref at every rising edge of clk in [t0, t1]."""
+def window_edges(t, clk, level, t0, t1):
+    """The rising edges of clk in [t0, t1], a window inside the record; none is an error."""
     check_window(t, t0, t1)
     edges = crossings(t, clk, level, "rise")
     edges = edges[(edges >= t0) & (edges <= t1)]
     if edges.size == 0:
         raise MeasureError(f"no rising clock edge in [{t0:g}, {t1:g}]")
+    return edges
+
+
+def edge_errors(t, clk, y, yref, level, t0, t1):
+    """Error y - yref at every rising edge of clk in [t0, t1]."""
+    edges = window_edges(t, clk, level, t0, t1)
     return edges, sample(t, y, edges) - sample(t, yref, edges)
+
+
+def counted_edges(t, clk, level, t0, t1, expect):
+    """The rising edges of clk in [t0, t1], which must number exactly what the bench expects."""
+    edges = window_edges(t, clk, level, t0, t1)
+    if edges.size != expect:
+        raise MeasureError(f"{edges.size} rising edges in the window, the bench expects {expect}")
+    return edges
 
 
 def settle_time(t, y, t_edge, band, final_from):
@@ -218,9 +232,8 @@ def latest_settling(t, ys, t_edge, band, final_from):
 
 def _cmd_sine(a):
     t, (clk, y, yref) = read_wrdata(a.file, 3)
-    edges, err = edge_errors(t, clk, y, yref, a.level, a.t0, a.t1)
-    if edges.size != a.edges:
-        raise MeasureError(f"{edges.size} rising edges in the window, the bench expects {a.edges}")
+    edges = counted_edges(t, clk, a.level, a.t0, a.t1, a.edges)
+    err = sample(t, y, edges) - sample(t, yref, edges)
     print(f"err_pct_fs = {100.0 * np.max(np.abs(err)) / a.fs_v:.4f}")
     print(f"err_rms_mv = {1e3 * np.sqrt(np.mean(err ** 2)):.4f}")
     print(f"err_edges = {edges.size}")
@@ -261,11 +274,7 @@ def _cmd_steps(a):
 
 def _cmd_rail(a):
     t, (clk, v) = read_wrdata(a.file, 2)
-    check_window(t, a.t0, a.t1)
-    edges = crossings(t, clk, a.level, "rise")
-    edges = edges[(edges >= a.t0) & (edges <= a.t1)]
-    if edges.size != a.edges:
-        raise MeasureError(f"{edges.size} rising edges in the window, the bench expects {a.edges}")
+    edges = counted_edges(t, clk, a.level, a.t0, a.t1, a.edges)
     at = sample(t, v, edges)
     lo, hi = worst(at, "min"), worst(at, "max")
     print(f"{a.name}_pp_mv = {1e3 * (hi - lo):.4f}")
