@@ -13,8 +13,7 @@ PACEL bias_dc: pacel_bias operating point, array at the mid-scale pattern, summi
 
 vdda vdda_src 0 {vdd}
 rvdda vdda_src VDDA 0.5
-vref vref 0 {vdd}
-xiref VDDA vref IREFS bench_iref
+xiref VDDA IREFS bench_iref
 vmiref IREFS IREF 0
 vpd pd_src 0 0
 rpd pd_src PD 200

@@ -14,8 +14,7 @@ PACEL bias_pd: pacel_bias power-down current and wake-up of the array current af
 
 vdda vdda_src 0 {vdd}
 rvdda vdda_src VDDA 0.5
-vref vref 0 {vdd}
-xiref VDDA vref IREF bench_iref
+xiref VDDA IREF bench_iref
 vpd pd_src 0 pwl(0 {vdd} 0.5u {vdd} 0.5001u 0)
 rpd pd_src PD 200
 xbias VDDA 0 PD IREF VBN VBC VSWH VOCM SUMP SUMN IBOA pacel_bias

@@ -13,8 +13,7 @@ PACEL bias_ripple: VSWH ripple and node X of pacel_bias under the switching load
 
 vdda vdda_src 0 {vdd}
 rvdda vdda_src VDDA 0.5
-vref vref 0 {vdd}
-xiref VDDA vref IREF bench_iref
+xiref VDDA IREF bench_iref
 vpd pd_src 0 0
 rpd pd_src PD 200
 vclk clk_src 0 pulse(0 {vdd} 0 100p 100p {tclk/2-100p} {tclk})

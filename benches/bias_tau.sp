@@ -10,8 +10,7 @@ PACEL bias_tau: small-signal time constant of VBN, pacel_bias with the 77-unit a
 
 vdda vdda_src 0 {vdd}
 rvdda vdda_src VDDA 0.5
-vref vref 0 {vdd}
-xiref VDDA vref IREFS bench_iref
+xiref VDDA IREFS bench_iref
 vmiref IREFS IREF 0
 vpd pd_src 0 0
 rpd pd_src PD 200

@@ -16,8 +16,7 @@ PACEL core_dc: whole-core operating point and 300 ns at the mid-scale pattern wi
 vdda vdda_src 0 {vdd}
 rvdda vdda_src VDDA 0.5
 cvdda VDDA 0 1n
-vref vref 0 {vdd}
-xiref VDDA vref IREF bench_iref
+xiref VDDA IREF bench_iref
 vclk clk_src 0 pulse(0 {vddd} 0 100p 100p {tclk/2-100p} {tclk})
 rclk clk_src CLK 50
 vpd PD 0 0

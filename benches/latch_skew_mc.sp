@@ -24,8 +24,7 @@ PACEL latch_skew_mc: spread of the 22 latches' switching instants at two clock e
 vdda vdda_src 0 {vdd}
 rvdda vdda_src VDDA 0.5
 cvdda VDDA 0 1n
-vref vref 0 {vdd}
-xiref VDDA vref IREF bench_iref
+xiref VDDA IREF bench_iref
 vclk clk_src 0 pulse(0 {vdd} 0 100p 100p {tclk/2-100p} {tclk})
 rclk clk_src CLK 50
 vpd pd_src 0 0
@@ -87,21 +86,44 @@ set num_threads=1
 option klu
 tran 5p 45n 0 10p
 let vh = v(VDDA)[0]/2
+* A failed meas leaves its vector as it was, so each one starts from the sentinel 1 s and is counted
+* when it did not move off it; any failure withholds the figures, and a missing figure fails the row.
+let nfail = 0
+let tf2 = 1
+let tf3 = 1
+let vsw2 = 1
+let vsw3 = 1
 * CKL falls 2nd and 3rd times (CLK's falling edges 2 and 3); the data moved before each
 meas tran tf2 when v(xdrv.ckl)=$&vh fall=2
 meas tran tf3 when v(xdrv.ckl)=$&vh fall=3
 meas tran vsw2 find v(VSWH) at=tf2
 meas tran vsw3 find v(VSWH) at=tf3
+if tf2 = 1
+  let nfail = nfail + 1
+end
+if tf3 = 1
+  let nfail = nfail + 1
+end
 let td2 = tf2 - 0.1n
 let td3 = tf3 - 0.1n
 let dmax = 0
 let dmin = 1e6
 let vrmin = 10
 foreach el a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10
+  let tmp_t2 = 1
+  let tmp_v2 = 1
+  let tmp_t3 = 1
+  let tmp_v3 = 1
   meas tran tmp_t2 when v(swp$el)=v(swn$el) cross=1 td=$&td2
   meas tran tmp_v2 find v(swp$el) when v(swp$el)=v(swn$el) cross=1 td=$&td2
   meas tran tmp_t3 when v(swp$el)=v(swn$el) cross=1 td=$&td3
   meas tran tmp_v3 find v(swp$el) when v(swp$el)=v(swn$el) cross=1 td=$&td3
+  if tmp_t2 = 1
+    let nfail = nfail + 1
+  end
+  if tmp_t3 = 1
+    let nfail = nfail + 1
+  end
   let d2 = (tmp_t2 - tf2)*1e12
   let d3 = (tmp_t3 - tf3)*1e12
   let dmax = (dmax + d2 + abs(dmax - d2))/2
@@ -117,6 +139,11 @@ let latch_skew_ps = dmax - dmin
 let tck_sw_max_ps = dmax
 let tck_sw_min_ps = dmin
 let vcross_rel_min = vrmin
+echo "failed_crossings = $&nfail"
+if nfail > 0
+  echo "no figures: $&nfail edge or crossing measurements failed"
+  quit 1
+end
 echo "latch_skew_ps = $&latch_skew_ps"
 echo "tck_sw_max_ps = $&tck_sw_max_ps"
 echo "tck_sw_min_ps = $&tck_sw_min_ps"

@@ -32,8 +32,7 @@ PACEL loops: loop gain of the current-to-voltage stage (differential and common-
 * ---- code 0: 7 A elements and 0 B elements on
 vdd0 vs0 0 {vdd}
 rvdd0 vs0 VDDA0 0.5
-vref0 vref0 0 {vdd}
-xiref0 VDDA0 vref0 IREF0 bench_iref
+xiref0 VDDA0 IREF0 bench_iref
 vpd0 pds0 0 0
 rpd0 pds0 PD0 200
 xbias0 VDDA0 0 PD0 IREF0 VBN0 VBC0 VSWH0 VOCM0 SUMP0 SUMN0 IBOA0 pacel_bias
@@ -62,8 +61,7 @@ rl0 OUTP0 OUTN0 20k
 * ---- code 32: 3 A elements and 6 B elements on
 vdd32 vs32 0 {vdd}
 rvdd32 vs32 VDDA32 0.5
-vref32 vref32 0 {vdd}
-xiref32 VDDA32 vref32 IREF32 bench_iref
+xiref32 VDDA32 IREF32 bench_iref
 vpd32 pds32 0 0
 rpd32 pds32 PD32 200
 xbias32 VDDA32 0 PD32 IREF32 VBN32 VBC32 VSWH32 VOCM32 SUMP32 SUMN32 IBOA32 pacel_bias
@@ -92,8 +90,7 @@ rl32 OUTP32 OUTN32 20k
 * ---- code 63: 4 A elements and 11 B elements on
 vdd63 vs63 0 {vdd}
 rvdd63 vs63 VDDA63 0.5
-vref63 vref63 0 {vdd}
-xiref63 VDDA63 vref63 IREF63 bench_iref
+xiref63 VDDA63 IREF63 bench_iref
 vpd63 pds63 0 0
 rpd63 pds63 PD63 200
 xbias63 VDDA63 0 PD63 IREF63 VBN63 VBC63 VSWH63 VOCM63 SUMP63 SUMN63 IBOA63 pacel_bias
@@ -234,6 +231,8 @@ foreach c 0 32 63
   let tcm = q/(1-q)
   let cm_db = db(tcm)
   let cm_ph = 180/pi*cph(tcm)
+  * both loop gains of this code for the datasheet's plot (benches/plot_datasheet.py loops)
+  wrdata loops_c{$c}.txt dm_db dm_ph cm_db cm_ph
   meas ac ugf_cm_hz_c$c when cm_db=0
   meas ac ph_cm_c$c find cm_ph when cm_db=0
   let pm_cm = 180+ph_cm_c$c

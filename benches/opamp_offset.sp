@@ -16,8 +16,7 @@ PACEL opamp_offset: the I-V stage's differential output offset at code 32, real 
 
 vdd vs 0 {vdd}
 rvdd vs VDDA 0.5
-vref vref 0 {vdd}
-xiref VDDA vref IREF bench_iref
+xiref VDDA IREF bench_iref
 vpd pds 0 0
 rpd pds PD 200
 xbias VDDA 0 PD IREF VBN VBC VSWH VOCM SUMP SUMN IBOA pacel_bias

@@ -27,7 +27,10 @@ ecm vcmerr 0 vol='(v(OUTP) + v(OUTN))/2 - v(xdut.VOCM)'
 .control
 set num_threads=1
 option klu
-tran 20p 4.5u 0 100p
+* Time step at most 0.5 ns: against 0.1 ns the same deck at ss_n40C_1v62 read ocm_err_mv 2.5070 and
+* 2.5071, vout_err_mv 4.2657 and 4.2672, VOCM 0.65018 V both, in 771 against 1,185 CPU-seconds
+* (ngspice with signoff's init, the reference of this tree, 2026-12-22)
+tran 20p 4.5u 0 500p
 meas tran cmerr avg v(vcmerr) from=4u to=4.5u
 meas tran vo avg v(vout) from=4u to=4.5u
 meas tran vid avg v(videal) from=4u to=4.5u

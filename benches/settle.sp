@@ -21,8 +21,7 @@ PACEL settle: each element's current step after the latch's clock edge, latches 
 vdda vdda_src 0 {vdd}
 rvdda vdda_src VDDA 0.5
 cvdda VDDA 0 1n
-vref vref 0 {vdd}
-xiref VDDA vref IREF bench_iref
+xiref VDDA IREF bench_iref
 vclk clk_src 0 pulse(0 {vddd} 0 100p 100p {tclk/2-100p} {tclk})
 rclk clk_src CLK 50
 vpd pd_src 0 0
@@ -96,9 +95,14 @@ vmn SUMN INA 0
 * pacel_core's estimated wire loads
 CWSUMP SUMP 0 35f
 CWSUMN SUMN 0 35f
-CWVSWH VSWH 0 10f
-RWVSWH VSWH VSWHL 50
-CWVSWHL VSWHL 0 30f
+CWVSWH VSWH 0 20f
+RWVSWH VSWH VSWHL 12.5
+CWVSWHL VSWHL 0 60f
+* VSWH decoupling at the latch row, as in pacel_core (kit MIM, 4 x 30 um x 30 um)
+XCVSWH0 VSWHL 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
+XCVSWH1 VSWHL 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
+XCVSWH2 VSWHL 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
+XCVSWH3 VSWHL 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 CWVOCM VOCM 0 20f
 CWIBOA IBOA 0 20f
 RWVBN VBN VBNR 25
@@ -117,6 +121,10 @@ eclkn clkn 0 CLK 0 {1/vddd}
 .control
 set num_threads=1
 option klu
+* Gear integration: the default trapezoidal rule leaves an undamped point-to-point error in the
+* capacitive current that the 0 V ammeters read, until the next source breakpoint (PACEL notes,
+* settle: trapezoidal ringing)
+option method=gear
 op
 let node_x_v = v(xarr.xa0_x)
 let tail_vsd_v = v(VDDA) - v(xoa.tail)

@@ -15,8 +15,7 @@ PACEL unit_mc: one unit's current (A element 0) against the array mean, bias and
 
 vdda vdda_src 0 {vdd}
 rvdda vdda_src VDDA 0.5
-vref vref 0 {vdd}
-xiref VDDA vref IREF bench_iref
+xiref VDDA IREF bench_iref
 vpd pd_src 0 0
 rpd pd_src PD 200
 

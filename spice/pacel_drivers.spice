@@ -46,34 +46,33 @@ xlb9 VDDA VSSA VSWH CKL EB9 SWPB9 SWNB9 pacel_latch
 xlb10 VDDA VSSA VSWH CKL EB10 SWPB10 SWNB10 pacel_latch
 
 * load-matching dummies on the segment A switch-gate lines: an A line carries one unit switch gate
-* (nfet_01v8 W=2 L=0.15, pacel_unit), a B line six. Four dummy gates of that size (one W=8 nf=4
-* device, source, drain and body on VSSA) give an A line a B line's delay. In latch_tran (schematic,
-* tt 27 C 1.8 V, VSWH 1.15 V) the A elements switch 53 ps early with no dummy (skew 57 ps against
-* the 30 ps target), 11 ps early with three, 3 ps late with four (skew 6.5 ps) and 16 ps late with
-* five: a dummy channel sits at 0 V, a switch's at ~0.4 V, so four match five switch gates. They
-* cost ~7.5 uA of VSWH current with every element toggling. They follow the unit's switch size.
-XMDSWPA0 VSSA SWPA0 VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
-XMDSWPA1 VSSA SWPA1 VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
-XMDSWPA2 VSSA SWPA2 VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
-XMDSWPA3 VSSA SWPA3 VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
-XMDSWPA4 VSSA SWPA4 VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
-XMDSWPA5 VSSA SWPA5 VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
-XMDSWPA6 VSSA SWPA6 VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
-XMDSWPA7 VSSA SWPA7 VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
-XMDSWPA8 VSSA SWPA8 VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
-XMDSWPA9 VSSA SWPA9 VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
-XMDSWPA10 VSSA SWPA10 VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
-XMDSWNA0 VSSA SWNA0 VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
-XMDSWNA1 VSSA SWNA1 VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
-XMDSWNA2 VSSA SWNA2 VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
-XMDSWNA3 VSSA SWNA3 VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
-XMDSWNA4 VSSA SWNA4 VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
-XMDSWNA5 VSSA SWNA5 VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
-XMDSWNA6 VSSA SWNA6 VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
-XMDSWNA7 VSSA SWNA7 VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
-XMDSWNA8 VSSA SWNA8 VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
-XMDSWNA9 VSSA SWNA9 VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
-XMDSWNA10 VSSA SWNA10 VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
+* (nfet_01v8 W=2 L=0.15, pacel_unit), a B line six, and in the drawn array ~7 fF of wire against
+* ~1 fF. Seven dummy gates of that size (one W=14 nf=7 device, source, drain and body on VSSA) give
+* an A line a B line's delay: in latch_skew_mc (extracted array, pacel_bias's VSWH ~1.38 V, tt,
+* nominal draw) A switched 20 ps early with four, 14 ps early with five, 7 ps with six; with seven
+* the 44 delays spread 1.9 ps. They follow the unit's switch size and the array's wiring.
+XMDSWPA0 VSSA SWPA0 VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=14 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
+XMDSWPA1 VSSA SWPA1 VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=14 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
+XMDSWPA2 VSSA SWPA2 VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=14 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
+XMDSWPA3 VSSA SWPA3 VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=14 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
+XMDSWPA4 VSSA SWPA4 VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=14 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
+XMDSWPA5 VSSA SWPA5 VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=14 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
+XMDSWPA6 VSSA SWPA6 VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=14 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
+XMDSWPA7 VSSA SWPA7 VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=14 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
+XMDSWPA8 VSSA SWPA8 VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=14 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
+XMDSWPA9 VSSA SWPA9 VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=14 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
+XMDSWPA10 VSSA SWPA10 VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=14 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
+XMDSWNA0 VSSA SWNA0 VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=14 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
+XMDSWNA1 VSSA SWNA1 VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=14 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
+XMDSWNA2 VSSA SWNA2 VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=14 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
+XMDSWNA3 VSSA SWNA3 VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=14 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
+XMDSWNA4 VSSA SWNA4 VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=14 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
+XMDSWNA5 VSSA SWNA5 VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=14 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
+XMDSWNA6 VSSA SWNA6 VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=14 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
+XMDSWNA7 VSSA SWNA7 VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=14 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
+XMDSWNA8 VSSA SWNA8 VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=14 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
+XMDSWNA9 VSSA SWNA9 VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=14 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
+XMDSWNA10 VSSA SWNA10 VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=14 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
 
 * estimated switch-gate wires from each latch to its element in the array: ~100 um at 0.1 fF/um
 CWSWPA0 SWPA0 VSSA 10f

@@ -105,28 +105,31 @@ C {lab_pin.sym} 1600 520 0 0 {name=l46 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 1640 520 0 1 {name=l47 sig_type=std_logic lab=VSSA}
 T {Keeper pull-down of QB, as MNK1.} 1710 480 0 0 0.16 0.16 {}
 T {Buffers: A = not QB, B = not Q} 0 700 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 60 780 0 0 {name=MPA L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 60 780 0 0 {name=MPA L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 80 750 0 1 {name=l48 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 80 810 0 1 {name=l49 sig_type=std_logic lab=A}
 C {lab_pin.sym} 40 780 0 0 {name=l50 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 80 780 0 1 {name=l51 sig_type=std_logic lab=VDDA}
 T {Buffer A = not QB (Q polarity) for the SWN stage:
 keeps the 7.5 um of output-stage gate off the latch
-node. 2 um hvt with 0.75 um n: threshold near 0.8 V.} 150 740 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 580 780 0 0 {name=MNA L=0.15 W=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+node. 4 um hvt with 1.5 um n: threshold near 0.8 V.
+Twice the first 2/0.75: the buffers' threshold spread
+set most of the skew under mismatch (latch_skew_mc).} 150 740 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 580 780 0 0 {name=MNA L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 600 750 0 1 {name=l52 sig_type=std_logic lab=A}
 C {lab_pin.sym} 600 810 0 1 {name=l53 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 560 780 0 0 {name=l54 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 600 780 0 1 {name=l55 sig_type=std_logic lab=VSSA}
 T {Buffer A pull-down; A falling turns on MPO2 (SWN
-rising).} 670 740 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1100 780 0 0 {name=MPB L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+rising). 1.5 um: MNA/MNB's threshold spread set
+most of the skew under mismatch (latch_skew_mc, tt).} 670 740 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1100 780 0 0 {name=MPB L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1120 750 0 1 {name=l56 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1120 810 0 1 {name=l57 sig_type=std_logic lab=B}
 C {lab_pin.sym} 1080 780 0 0 {name=l58 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 1120 780 0 1 {name=l59 sig_type=std_logic lab=VDDA}
 T {Buffer B = not Q for the SWP stage, the twin of MPA.} 1190 740 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1620 780 0 0 {name=MNB L=0.15 W=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1620 780 0 0 {name=MNB L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1640 750 0 1 {name=l60 sig_type=std_logic lab=B}
 C {lab_pin.sym} 1640 810 0 1 {name=l61 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 1600 780 0 0 {name=l62 sig_type=std_logic lab=Q}

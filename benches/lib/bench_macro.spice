@@ -19,10 +19,9 @@
 vdda vdda_src 0 pwl(0 {t_vdda > 0 ? 0 : vdd} {max(t_vdda, 1n)} {vdd})
 rvdda vdda_src VDDA 0.5
 cvdda VDDA 0 1n
-vref vref 0 {vdd}
 
 * ---- SoC reference: 10 uA from a PMOS mirror on VDDA ----
-xiref VDDA vref IREF bench_iref i0={t_iref > 0 ? 0 : 1} t_on={max(t_iref, 1n)}
+xiref VDDA IREF bench_iref i0={t_iref > 0 ? 0 : 1} t_on={max(t_iref, 1n)}
 
 * ---- clock and controls from the SoC: 100 ps edges, through 50 ohm (clock) and 1 kOhm ----
 vclk clk_src 0 pulse(0 {vddd} 0 100p 100p {tclk/2-100p} {tclk})

@@ -14,7 +14,9 @@ eout vout 0 OUTP OUTN 1
 .control
 set num_threads=1
 option klu
-tran 50p 3u 0 100p
+* time step at most 0.5 ns: against 0.1 ns, wakeup63 at ff_85C_1v98 gave the same t_wake_us (1.5871)
+* and i_pd_ua within 0.12% (1.3476 against 1.3492) in 743 instead of 1,288 CPU-s (signoff sim, 2026-12-22)
+tran 50p 3u 0 500p
 meas tran ipd avg i(vdda) from=0.2u to=0.5u
 let i_pd_ua = -ipd*1e6
 echo "i_pd_ua = $&i_pd_ua"
