@@ -42,8 +42,8 @@ class MeasureError(Exception):
     """A measurement that cannot be made: bad input, empty window, never settled."""
 
 
-def read_wrdata(path, nsig):
-    """Read a wrdata file with nsig signals (2 * nsig columns: t, value pairs). Returns (t, [y...])."""
+def read_columns(path, ncols, min_rows=3):
+    """Whitespace-separated numbers, exactly ncols a row; at least min_rows rows, all finite."""
     try:
         with open(path) as fh:
             rows = []
@@ -51,19 +51,25 @@ def read_wrdata(path, nsig):
                 s = line.split()
                 if not s:
                     continue
-                if len(s) != 2 * nsig:
-                    raise MeasureError(f"{path}:{lineno}: {len(s)} columns, expected {2 * nsig}")
+                if len(s) != ncols:
+                    raise MeasureError(f"{path}:{lineno}: {len(s)} columns, expected {ncols}")
                 try:
                     rows.append([float(x) for x in s])
                 except ValueError:
                     raise MeasureError(f"{path}:{lineno}: not a number: {line.strip()[:60]}")
     except OSError as exc:
         raise MeasureError(f"cannot read {path}: {exc.strerror}")
-    if len(rows) < 3:
-        raise MeasureError(f"{path}: {len(rows)} rows, too few for a waveform")
+    if len(rows) < min_rows:
+        raise MeasureError(f"{path}: {len(rows)} rows, expected at least {min_rows}")
     a = np.asarray(rows)
     if not np.all(np.isfinite(a)):
         raise MeasureError(f"{path}: non-finite values")
+    return a
+
+
+def read_wrdata(path, nsig):
+    """Read a wrdata file with nsig signals (2 * nsig columns: t, value pairs). Returns (t, [y...])."""
+    a = read_columns(path, 2 * nsig)
     t = a[:, 0]
     if np.any(np.diff(t) < 0):
         raise MeasureError(f"{path}: time goes backwards")

@@ -1,0 +1,354 @@
+#!/usr/bin/env python3
+"""PACEL model benches (signoff command benches), run from the project's root at one corner.
+
+    pacel_bench.py model   block runs at the corner -> fit -> model -> SNDR of a -6 dBFS sine
+    pacel_bench.py vs_tr   block runs at the corner -> model, and the whole circuit, on one ramp
+
+Block runs (ngspice, $SIGNOFF_HEADER and $SIGNOFF_NETLIST, in $SIGNOFF_DIR): each element's current
+at DC (units.sp), each element's steps to P and to N (benches/settle.sp on the extracted array),
+the op-amp open loop and R_f || C_f (stage_ac.sp), its slew and output range (stage_slew.sp) and,
+for the sine, the output noise (noise.sp, a .noise estimate). For the sine, the element currents
+come from the schematic array with the kit's mismatch models switched on at a fixed seed, since the
+model_sndr row carries no samples and the header then carries none; for the ramp, from the
+extracted array at the nominal draw, as the transistors run it. Any failed run or fit exits 1 and
+prints no figure.
+"""
+import os
+import re
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import pacel_fit as fit  # noqa: E402
+
+ROOT = os.getcwd()
+MODEL = os.path.join(ROOT, "model")
+TCLK = 15.625e-9
+FS = 1.0 / TCLK
+ELEMENTS = 22
+MISMATCH_SEED = 1          # the kit's mismatch draw for the model's unit currents
+NOISE_SEED = 7             # the noise samples' generator
+SINE_POINTS = 65536        # record
+SINE_WARM = 2048           # clocks before the record
+SINE_BIN = 63              # 61.5 kHz, odd so the record holds no repeated phase
+SINE_DBFS = -6.0
+BAND = 500e3
+RAMP_FIRST_EDGE = 40       # compared from here (the ramp starts at clock 40 after reset)
+RAMP_EDGES = 175
+
+
+class BenchError(Exception):
+    pass
+
+
+def env(name):
+    v = os.environ.get(name)
+    if not v:
+        raise BenchError(f"${name} is not set (run under signoff)")
+    return v
+
+
+def fill(template, out, **subst):
+    with open(os.path.join(MODEL, "decks", template)) as fh:
+        text = fh.read()
+    for k, v in subst.items():
+        text = text.replace(f"@{k}@", v)
+    left = re.findall(r"@[A-Z]+@", text)
+    if left:
+        raise BenchError(f"{template}: unfilled {left}")
+    with open(out, "w") as fh:
+        fh.write(text)
+    return out
+
+
+def ngspice(deck, workdir):
+    """Run one deck in batch; its log must show no failed operating point or simulator error."""
+    log = deck + ".log"
+    with open(log, "w") as fh:
+        rc = subprocess.run(["ngspice", "-b", deck], cwd=workdir, stdout=fh, stderr=subprocess.STDOUT).returncode
+    text = open(log).read()
+    if rc != 0:
+        raise BenchError(f"ngspice exited {rc} on {os.path.basename(deck)} (see {log})")
+    if "source stepping failed" in text.lower() or ("gmin stepping failed" in text.lower()
+                                                   and "stepping completed" not in text.lower()):
+        raise BenchError(f"{os.path.basename(deck)}: the operating point failed (see {log})")
+    for bad in ("Error:", "error: no such", "Transient op failed", "doAnalyses: TRAN:  Timestep too small"):
+        if bad in text:
+            raise BenchError(f"{os.path.basename(deck)}: '{bad}' in the log (see {log})")
+    return text
+
+
+# ---- block runs ----
+
+def run_units(d, header, netlist, mismatch):
+    """Each element's current (A): one element on P at a time, all others on N."""
+    names_a = [f"A{k}" for k in range(11)]
+    names_b = [f"B{k}" for k in range(11)]
+    gates = []
+    for n in names_a + names_b:
+        gates.append(f"vgp{n} SWP{n} 0 0")
+        gates.append(f"vgn{n} SWN{n} 0 1.3")
+    # VSWH from a first operating point (the gates draw no DC current, so it does not move), kept in
+    # a shell variable because every op starts a new plot
+    steps = ["op", "let tmp = v(VSWH)", 'set vsw = "$&tmp"']
+    steps += [f"alter vgn{n} = $vsw" for n in names_a + names_b]
+    steps += ["op", "let tmp = i(vmp)", 'echo "i_leak = $&tmp"']
+    for n in names_a + names_b:
+        steps += [f"alter vgp{n} = $vsw", f"alter vgn{n} = 0", "op", "let tmp = i(vmp)",
+                  f'echo "i_{n} = $&tmp"', f"alter vgp{n} = 0", f"alter vgn{n} = $vsw"]
+    params = ""
+    if mismatch:
+        # the kit's mismatch models, one fixed draw (the header as signoff writes it for a sample)
+        text = open(header).read()
+        if ".param MC_MM_SWITCH=0" not in text:
+            raise BenchError("header has no MC_MM_SWITCH line to switch")
+        text = text.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
+        text = re.sub(r"\.option seed=\d+", f".option seed={MISMATCH_SEED}", text)
+        header = os.path.join(d, "header_mismatch.spice")
+        open(header, "w").write(text)
+        params = ".param MC_MM_SWITCH=1"
+        # the schematic array (xschem unit cell, hand-written array), renamed beside the extracted one
+        sch = open(os.path.join(ROOT, "build/netlist/pacel_array.spice")).read()
+        sch = re.sub(r"\bpacel_array\b", "pacel_array_sch", sch)
+        sch = re.sub(r"\bpacel_unit\b", "pacel_unit_sch", sch)
+        open(os.path.join(d, "array_sch.spice"), "w").write(sch)
+        arrayinc, array = f".include {os.path.join(d, 'array_sch.spice')}", "pacel_array_sch"
+    else:
+        arrayinc, array = "", "pacel_array"
+    deck = fill("units.sp", os.path.join(d, "units.sp"), HEADER=header, NETLIST=netlist, ROOT=ROOT,
+                ARRAYINC=arrayinc, ARRAY=array, GATES="\n".join(gates), STEPS="\n".join(steps), PARAMS=params,
+                SWPA=" ".join(f"SWPA{k}" for k in range(11)), SWNA=" ".join(f"SWNA{k}" for k in range(11)),
+                SWPB=" ".join(f"SWPB{k}" for k in range(11)), SWNB=" ".join(f"SWNB{k}" for k in range(11)))
+    figs = fit.read_figures(ngspice(deck, d), ["i_leak"] + [f"i_{n}" for n in names_a + names_b])
+    currents = np.array([figs[f"i_{n}"] - figs["i_leak"] for n in names_a + names_b])
+    if np.any(currents <= 0):
+        raise BenchError("an element steers no current to P")
+    return currents
+
+
+def run_settle(d, header, netlist):
+    """The settle bench's deck on the extracted array; each element's delay and tau both ways."""
+    lines = open(os.path.join(ROOT, "benches/settle.sp")).read().splitlines()
+    body = [ln.replace("$ROOT", ROOT) for ln in lines[1:] if "spice/pacel_array.spice" not in ln]
+    deck = os.path.join(d, "settle.sp")
+    with open(deck, "w") as fh:
+        fh.write(lines[0] + "\n" + f".include {header}\n.include {netlist}\n" + "\n".join(body) + "\n")
+    ngspice(deck, d)
+    a = fit.read_columns(os.path.join(d, "settle.txt"), 4, min_rows=1000)
+    return fit.element_steps(a[:, 0], a[:, 1], a[:, 3], 65e-9, 760e-9, ELEMENTS)
+
+
+def run_stage(d, header, netlist):
+    deck = fill("stage_ac.sp", os.path.join(d, "stage_ac.sp"), HEADER=header, NETLIST=netlist, ROOT=ROOT)
+    figs = fit.read_figures(ngspice(deck, d), ["a0_db", "gbw_hz", "r_f", "c_f"])
+    deck = fill("stage_slew.sp", os.path.join(d, "stage_slew.sp"), HEADER=header, NETLIST=netlist, ROOT=ROOT)
+    ngspice(deck, d)
+    a = fit.read_columns(os.path.join(d, "slew.txt"), 2, min_rows=100)
+    slew_diff, lo, hi = fit.slew_and_range(a[:, 0], a[:, 1])
+    figs.update(slew_ol=slew_diff / 2.0, vout_max=min(-lo, hi))
+    if not (figs["r_f"] > 0 and figs["c_f"] > 0 and figs["gbw_hz"] > 0 and figs["vout_max"] > 0):
+        raise BenchError(f"I-V stage figures out of range: {figs}")
+
+    # the closed stage's step (code 32 to 0 and back): output resistance, GBW and slew of the model's
+    # op-amp fitted to it, from the open-loop GBW and slew
+    deck = fill("stage_step.sp", os.path.join(d, "stage_step.sp"), HEADER=header, NETLIST=netlist, ROOT=ROOT)
+    ngspice(deck, d)
+    a = fit.read_columns(os.path.join(d, "step.txt"), 2, min_rows=100)
+
+    def i_half(t):
+        return np.where((t > 50.05e-9) & (t < 400.05e-9), -157.5e-6, 2.5e-6)
+
+    r_out, gbw, slew, rms = fit.fit_iv_step(a[:, 0], a[:, 1], i_half, figs["r_f"], figs["c_f"],
+                                            10 ** (figs["a0_db"] / 20), figs["gbw_hz"], figs["slew_ol"], figs["vout_max"])
+    figs.update(r_out=r_out, gbw_fit=gbw, slew=slew, step_rms=rms)
+    return figs
+
+
+def run_noise(d, header, netlist):
+    deck = fill("noise.sp", os.path.join(d, "noise.sp"), HEADER=header, NETLIST=netlist, ROOT=ROOT)
+    ngspice(deck, d)
+    a = fit.read_columns(os.path.join(d, "noise.txt"), 2, min_rows=20)
+    return a[:, 0], a[:, 1]
+
+
+def block_params(d, mismatch):
+    header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+    currents = run_units(d, header, netlist, mismatch)
+    steps = run_settle(d, header, netlist)
+    stage = run_stage(d, header, netlist)
+    return currents, steps, stage
+
+
+def write_params(path, currents, steps, stage):
+    lines = []
+    for k in range(ELEMENTS):
+        s = steps[k]
+        lines += [f"current_{k} {currents[k]:.9e}", f"delay_p_{k} {s['delay_p']:.6e}", f"tau_p_{k} {s['tau_p']:.6e}",
+                  f"delay_n_{k} {s['delay_n']:.6e}", f"tau_n_{k} {s['tau_n']:.6e}"]
+    lines += [f"r_f {stage['r_f']:.6e}", f"c_f {stage['c_f']:.6e}", f"a0 {10 ** (stage['a0_db'] / 20):.6e}",
+              f"gbw {stage['gbw_fit']:.6e}", f"slew {stage['slew']:.6e}", f"r_out {stage['r_out']:.6e}", f"vout_max {stage['vout_max']:.6e}",
+              f"tclk {TCLK:.6e}"]
+    with open(path, "w") as fh:
+        fh.write("\n".join(lines) + "\n")
+
+
+def build_model(d):
+    obj = os.path.join(d, "obj_dir")
+    src = [os.path.join(MODEL, f) for f in ("pacel_model.sv", "pacel_split_plain.sv", "pacel_model_tb.sv")]
+    src.append(os.path.join(ROOT, "rtl/pacel_encoder.sv"))
+    cmd = ["verilator", "--binary", "--timing", "-j", "1", "--unroll-count", "1", "-Wno-fatal",
+           "--top-module", "pacel_model_tb", "--Mdir", obj, "-o", "pacel_model_tb"] + src
+    with open(os.path.join(d, "verilator.log"), "w") as fh:
+        rc = subprocess.run(cmd, cwd=d, stdout=fh, stderr=subprocess.STDOUT).returncode
+    exe = os.path.join(obj, "pacel_model_tb")
+    if rc != 0 or not os.path.exists(exe):
+        raise BenchError("the model did not build (see verilator.log)")
+    return exe
+
+
+def run_model(d, exe, args):
+    with open(os.path.join(d, "model_run.log"), "w") as fh:
+        rc = subprocess.run([exe, f"+params={os.path.join(d, 'params.txt')}"] + args, cwd=d,
+                            stdout=fh, stderr=subprocess.STDOUT).returncode
+    text = open(os.path.join(d, "model_run.log")).read()
+    if rc != 0 or "$finish" not in text:
+        raise BenchError("the model run failed (see model_run.log)")
+
+
+def read_model_out(path, edges):
+    a = fit.read_columns(path, 4, min_rows=edges)
+    if a.shape[0] != edges or np.any(a[:, 0] != np.arange(edges)):
+        raise BenchError(f"{path}: expected edges 0..{edges - 1}")
+    return a
+
+
+# ---- the two benches ----
+
+def bench_model():
+    d = env("SIGNOFF_DIR")
+    cpu0 = time.process_time()
+    currents, steps, stage = block_params(d, mismatch=True)
+    f, psd = run_noise(d, env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"))
+    write_params(os.path.join(d, "params.txt"), currents, steps, stage)
+
+    # noise samples: one a clock at the rising edge, sized from the .noise spectrum
+    clocks = SINE_WARM + SINE_POINTS
+    noise = fit.noise_samples(f, psd, FS, clocks, NOISE_SEED)
+    np.savetxt(os.path.join(d, "noise_samples.txt"), noise, fmt="%.6e")
+
+    exe = build_model(d)
+    out = os.path.join(d, "sine_model.txt")
+    run_model(d, exe, ["+mode=sine", f"+out={out}", f"+clocks={clocks}", f"+bin={SINE_BIN}",
+                       f"+points={SINE_POINTS}", f"+dbfs={SINE_DBFS}", f"+noise={os.path.join(d, 'noise_samples.txt')}"])
+    a = read_model_out(out, clocks)
+    rec = a[SINE_WARM:]
+    sndr = fit.sndr_db(rec[:, 2], FS, BAND, SINE_BIN)
+    sndr_plain = fit.sndr_db(rec[:, 3], FS, BAND, SINE_BIN)
+
+    # the same record without the noise samples: what the split alone does
+    quiet = os.path.join(d, "sine_model_noiseless.txt")
+    run_model(d, exe, ["+mode=sine", f"+out={quiet}", f"+clocks={clocks}", f"+bin={SINE_BIN}",
+                       f"+points={SINE_POINTS}", f"+dbfs={SINE_DBFS}"])
+    q = read_model_out(quiet, clocks)[SINE_WARM:]
+    sndr_quiet = fit.sndr_db(q[:, 2], FS, BAND, SINE_BIN)
+    sndr_quiet_plain = fit.sndr_db(q[:, 3], FS, BAND, SINE_BIN)
+
+    unit = np.concatenate([currents[:11], currents[11:] / 6.0])
+    skew = [abs((s["delay_p"] + s["tau_p"]) - (s["delay_n"] + s["tau_n"])) for s in steps]
+    children = os.times().children_user + os.times().children_system
+    print(f"sndr_db = {sndr:.3f}")
+    print(f"sndr_plain_split_db = {sndr_plain:.3f}")
+    print(f"sndr_noiseless_db = {sndr_quiet:.3f}")
+    print(f"sndr_plain_split_noiseless_db = {sndr_quiet_plain:.3f}")
+    print(f"noise_inband_uv = {1e6 * fit.inband_noise(f, psd, BAND):.3f}")
+    print(f"noise_sample_rms_uv = {1e6 * np.std(noise):.3f}")
+    print(f"unit_mean_ua = {1e6 * np.mean(unit):.4f}")
+    print(f"unit_sigma_pct = {100 * np.std(currents[:11]) / np.mean(currents[:11]):.4f}")
+    print(f"segment_mismatch_pct = {100 * (np.mean(currents[11:]) / (6 * np.mean(currents[:11])) - 1):.4f}")
+    print(f"on_off_skew_fit_ps = {1e12 * max(skew):.3f}")
+    print(f"tau_max_ps = {1e12 * max(max(s['tau_p'], s['tau_n']) for s in steps):.2f}")
+    print(f"fit_rms_max_pct = {100 * max(max(s['rms_p'], s['rms_n']) for s in steps):.3f}")
+    print(f"a0_db = {stage['a0_db']:.2f}")
+    print(f"gbw_mhz = {stage['gbw_hz'] / 1e6:.2f}")
+    print(f"slew_ol_v_per_us = {stage['slew_ol'] / 1e6:.2f}")
+    print(f"gbw_fit_mhz = {stage['gbw_fit'] / 1e6:.2f}")
+    print(f"slew_fit_v_per_us = {stage['slew'] / 1e6:.2f}")
+    print(f"r_out_ohm = {stage['r_out']:.1f}")
+    print(f"step_fit_rms_mv = {1e3 * stage['step_rms']:.3f}")
+    print(f"vout_range_v = {stage['vout_max']:.4f}")
+    print(f"r_f_ohm = {stage['r_f']:.2f}")
+    print(f"c_f_pf = {stage['c_f'] * 1e12:.3f}")
+    print(f"cpu_s = {time.process_time() - cpu0 + children:.1f}")
+
+
+def bench_vs_tr():
+    d = env("SIGNOFF_DIR")
+    cpu0 = time.process_time()
+    header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+
+    # the whole circuit first: the macro's SoC setting without the deck's own array
+    macro = open(os.path.join(ROOT, "benches/lib/bench_macro.spice")).read().splitlines()
+    keep = []
+    for ln in macro:
+        if ln.startswith(".include") and "pacel_array.spice" in ln:
+            continue
+        ln = ln.replace("../../spice/", os.path.join(ROOT, "spice") + "/")
+        if ln.startswith(".include bench_iref.spice"):
+            ln = f".include {os.path.join(ROOT, 'benches/lib/bench_iref.spice')}"
+        keep.append(ln)
+    open(os.path.join(d, "bench_macro.spice"), "w").write("\n".join(keep) + "\n")
+    so = os.path.join(ROOT, "build/cosim_ramp/pacel_ramp.so")
+    if not os.path.exists(so):
+        raise BenchError(f"{so} is missing (make model-build)")
+    deck = fill("ramp_tr.sp", os.path.join(d, "ramp_tr.sp"), HEADER=header, NETLIST=netlist, ROOT=ROOT, DIR=d)
+    ngspice(deck, d)
+    a = fit.read_columns(os.path.join(d, "ramp.txt"), 6, min_rows=1000)
+    t, clk, vout, dpv = a[:, 0], a[:, 1], a[:, 3], a[:, 5]
+    above = clk > 0.5
+    idx = np.nonzero(~above[:-1] & above[1:])[0]
+    edges = t[idx] + (0.5 - clk[idx]) * (t[idx + 1] - t[idx]) / (clk[idx + 1] - clk[idx])
+    if edges.size < RAMP_EDGES:
+        raise BenchError(f"{edges.size} rising edges in the transistor record, expected {RAMP_EDGES}")
+    edges = edges[:RAMP_EDGES]
+    tr_v = np.interp(edges, t, vout)
+    tr_dp = np.rint(np.interp(edges, t, dpv))
+
+    currents, steps, stage = block_params(d, mismatch=False)
+    write_params(os.path.join(d, "params.txt"), currents, steps, stage)
+    exe = build_model(d)
+    out = os.path.join(d, "ramp_model.txt")
+    run_model(d, exe, ["+mode=ramp", f"+out={out}", f"+clocks={RAMP_EDGES}"])
+    m = read_model_out(out, RAMP_EDGES)
+
+    sel = slice(RAMP_FIRST_EDGE, RAMP_EDGES)
+    if np.any(m[sel, 1] != tr_dp[sel]):
+        k = RAMP_FIRST_EDGE + int(np.nonzero(m[sel, 1] != tr_dp[sel])[0][0])
+        raise BenchError(f"the model's word and the circuit's differ at edge {k}: {m[k, 1]:.0f} against {tr_dp[k]:.0f}")
+    err, k = fit.largest_error(m[sel, 2], tr_v[sel])
+    np.savetxt(os.path.join(d, "ramp_compare.txt"), np.column_stack([np.arange(RAMP_EDGES)[sel], m[sel, 1], tr_v[sel], m[sel, 2]]),
+               fmt=["%d", "%d", "%.6e", "%.6e"], header="edge dp transistors model")
+    children = os.times().children_user + os.times().children_system
+    print(f"err_pct_fs = {err:.4f}")
+    print(f"err_edge = {RAMP_FIRST_EDGE + k}")
+    print(f"err_rms_mv = {1e3 * np.sqrt(np.mean((m[sel, 2] - tr_v[sel]) ** 2)):.4f}")
+    print(f"compared_edges = {RAMP_EDGES - RAMP_FIRST_EDGE}")
+    print(f"cpu_s = {time.process_time() - cpu0 + children:.1f}")
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("model", "vs_tr"):
+        print("usage: pacel_bench.py model|vs_tr", file=sys.stderr)
+        return 2
+    try:
+        bench_model() if argv[1] == "model" else bench_vs_tr()
+    except (BenchError, fit.FitError) as exc:
+        print(f"pacel_bench: {exc}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,99 @@
+#!/usr/bin/env python3
+"""PACEL model records too long for CI: static linearity over all 64 codes, SNDR against amplitude,
+and a long spectrum, from a model bench run's parameters (params.txt, noise.txt and the built
+model in that run's folder). Prints one line a result; the records are kept in OUT.
+
+    pacel_records.py RUN_DIR OUT_DIR
+"""
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import pacel_fit as fit  # noqa: E402
+
+FS = 64e6
+LSB = 1.0 / 64
+
+
+def model(run, out, args):
+    exe = os.path.join(run, "obj_dir", "pacel_model_tb")
+    p = subprocess.run([exe, f"+params={os.path.join(run, 'params.txt')}", f"+out={out}"] + args,
+                       capture_output=True, text=True)
+    if p.returncode != 0 or "$finish" not in p.stdout:
+        raise fit.FitError(f"model run failed: {p.stdout[-300:]}{p.stderr[-300:]}")
+    return fit.read_columns(out, 4)
+
+
+def noise_file(run, out, n, seed):
+    a = fit.read_columns(os.path.join(run, "noise.txt"), 2, min_rows=20)
+    np.savetxt(out, fit.noise_samples(a[:, 0], a[:, 1], FS, n, seed), fmt="%.6e")
+    return out
+
+
+def linearity(run, outdir):
+    clocks = 40 + 64 * 64 + 8
+    a = model(run, os.path.join(outdir, "codes.txt"), ["+mode=codes", f"+clocks={clocks}"])
+    dp = a[:, 1].astype(int)
+    levels = []
+    for code in range(64):
+        # the code's own hold: the run of 64 edges (32 also sits before the first hold, 0 after the last)
+        runs = np.split(np.nonzero(dp == code)[0], np.nonzero(np.diff(np.nonzero(dp == code)[0]) != 1)[0] + 1)
+        held = [r for r in runs if r.size == 64]
+        if len(held) != 1:
+            raise fit.FitError(f"code {code}: no single hold of 64 edges")
+        sel = held[0]
+        levels.append(np.mean(a[sel[40:], 2]))          # the last 24: 8 time constants of the pole on
+    levels = np.array(levels)
+    line = levels[0] + (levels[-1] - levels[0]) * np.arange(64) / 63
+    lsb = (levels[-1] - levels[0]) / 63
+    inl = (levels - line) / lsb
+    dnl = np.diff(levels) / lsb - 1
+    np.savetxt(os.path.join(outdir, "linearity.txt"), np.column_stack([np.arange(64), levels, inl, np.append(dnl, 0)]),
+               fmt=["%d", "%.6e", "%.5f", "%.5f"], header="code vout_v inl_lsb dnl_lsb (dnl of code k: k to k+1)")
+    print(f"inl_max_lsb = {np.max(np.abs(inl)):.5f}")
+    print(f"dnl_max_lsb = {np.max(np.abs(dnl)):.5f}")
+    print(f"gain_lsb_mv = {1e3 * lsb:.5f}")
+
+
+def sndr_sweep(run, outdir):
+    n, warm, bin_ = 65536, 2048, 63
+    noise = noise_file(run, os.path.join(outdir, "noise_sweep.txt"), n + warm, 7)
+    for dbfs in (-60, -50, -40, -30, -20, -12, -6, -3, -1):
+        a = model(run, os.path.join(outdir, f"sine_{-dbfs}dbfs.txt"),
+                  ["+mode=sine", f"+clocks={n + warm}", f"+bin={bin_}", f"+points={n}", f"+dbfs={dbfs}", f"+noise={noise}"])
+        rec = a[warm:]
+        print(f"sndr_{-dbfs}dbfs_db = {fit.sndr_db(rec[:, 2], FS, 500e3, bin_):.3f}  "
+              f"plain_split = {fit.sndr_db(rec[:, 3], FS, 500e3, bin_):.3f}")
+
+
+def long_spectrum(run, outdir):
+    n, warm, bin_ = 262144, 2048, 253                    # 61.8 kHz
+    noise = noise_file(run, os.path.join(outdir, "noise_long.txt"), n + warm, 11)
+    a = model(run, os.path.join(outdir, "sine_long.txt"),
+              ["+mode=sine", f"+clocks={n + warm}", f"+bin={bin_}", f"+points={n}", "+dbfs=-6", f"+noise={noise}"])
+    rec = a[warm:]
+    print(f"sndr_long_db = {fit.sndr_db(rec[:, 2], FS, 500e3, bin_):.3f}")
+    print(f"sndr_long_plain_split_db = {fit.sndr_db(rec[:, 3], FS, 500e3, bin_):.3f}")
+
+
+def main(argv):
+    if len(argv) != 3:
+        print(__doc__, file=sys.stderr)
+        return 2
+    run, outdir = argv[1], argv[2]
+    os.makedirs(outdir, exist_ok=True)
+    try:
+        linearity(run, outdir)
+        sndr_sweep(run, outdir)
+        long_spectrum(run, outdir)
+    except fit.FitError as exc:
+        print(f"pacel_records: {exc}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
