@@ -6,6 +6,10 @@
 # make test      what CI runs: unit tests, then signoff run on each configuration in signoff/
 # make block B=opamp_ol [C=tt_27C_1v80]   one block bench (benches/blocks.toml), a design aid
 # make crossings the blocks' shortest benches at the crossings (benches/crossings.toml), outside CI
+# make encoder   the encoder's cocotb bench and its Icarus reset test (tests/encoder), figures only
+# make flow     the encoder through the stock OpenROAD flow (sky130hd); route and slack figures
+# make model [C=tt_27C_1v80]   the real-number model bench at one corner (block runs, fit, SNDR)
+# make model-records [C=...]   the model's long records (linearity, SNDR against amplitude, long spectrum)
 
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
@@ -13,9 +17,9 @@ XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES     := pacel_unit pacel_latch pacel_clkdrv pacel_bias pacel_opamp pacel_fbnet
 NETLISTS   := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlist cosim layout sim test block crossings clean
+.PHONY: all netlist cosim layout sim test block crossings encoder encoder_tb encoder_reset flow clean model-build model model-records
 .NOTPARALLEL:
-all: netlist cosim layout
+all: netlist cosim layout model-build
 
 netlist: $(NETLISTS)
 
@@ -87,6 +91,45 @@ crossings: all
 	    | grep -E "^[a-z_0-9]+ = |stepping failed|stepping completed|ransient op" >> build/crossings/$$b.$$c.txt; \
 	  grep -E "^$$b |stepping failed" build/crossings/$$b.$$c.txt; \
 	done; done; exit $$rc
+
+# The encoder's logic benches, run as the sign-off runs them (figures on stdout, run folders in build/).
+encoder: encoder_tb encoder_reset
+
+encoder_tb:
+	$(PYTHON) tests/encoder/run_encoder_tb.py
+
+encoder_reset:
+	bash tests/encoder/run_reset_tb.sh
+
+# The encoder through the stock ORFS flow, one thread; run folder build/flow. The layout picture
+# (doc/encoder_layout.png is a copy) is drawn from the flow's GDS by KLayout.
+PYTHON_EXE ?= python3
+flow:
+	flow/run.sh
+	$(PYTHON_EXE) flow/layout_png.py build/flow/results/sky130hd/pacel_encoder/base/6_final.gds build/flow/encoder_layout.png
+
+# ---- the real-number model ----
+# The ramp's digital for model_vs_tr (the encoder with a ramp of the host word), for d_cosim.
+model-build: build/cosim_ramp/pacel_ramp.so
+
+build/cosim_ramp/pacel_ramp.so: benches/cosim/pacel_ramp.v rtl/pacel_encoder.sv
+	@rm -rf build/cosim_ramp && mkdir -p build/cosim_ramp
+	cd build/cosim_ramp && ngspice -b vlnggen -- -Wall $(abspath benches/cosim/pacel_ramp.v) $(abspath rtl/pacel_encoder.sv) > vlnggen.log 2>&1 \
+	  || { cat vlnggen.log; exit 1; }
+	@test -s $@ || { cat build/cosim_ramp/vlnggen.log; echo "vlnggen wrote no $@"; exit 1; }
+
+# The model bench at one corner; its run folder keeps the parameters, the noise spectrum and the
+# built model that the records use.
+MODEL_RUN = build/signoff/pacel.sim.model/spec/model/$(C)
+model: all
+	signoff sim signoff/pacel.toml model --corner $(C)
+
+# Records too long for CI, from the model bench's run at corner C (results in build/model-records/C/
+# and on the console; doc/model-records.md keeps them).
+model-records: model
+	@mkdir -p build/model-records
+	$(PYTHON) model/pacel_records.py $(MODEL_RUN) build/model-records/$(C) | tee build/model-records/$(C).txt
+	$(PYTHON) model/plot_spectrum.py $(MODEL_RUN)/sine_model.txt build/model-records/$(C)/spectrum.png "PACEL model, $(C)"
 
 clean:
 	rm -rf build

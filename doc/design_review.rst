@@ -4,8 +4,8 @@ PACEL design review
 This table keeps every fault found in the plan and in what landed, with the case that fails, its
 severity, the fix (or why there is none) and the bench or run that covers it. DR-1 to DR-6 come
 from the review of the plan before any circuit existed, R2-1 and R2-2 from its second reading, and
-R3-1 to R3-12 from the review of the first landing. R3-13 onwards were found by this round's own
-runs. Severity: *high* breaks a binding row or the function, *medium* hides or misreads a figure,
+R3-1 to R3-12 from the review of the first landing. R3-13 to R3-19 were found by that round's own
+runs, and R4-1 onwards by the runs of the model, the encoder's logic checks and its flow. Severity: *high* breaks a binding row or the function, *medium* hides or misreads a figure,
 *low* costs margin or time.
 
 Figures name the run that made them. "CI run" is the clean-clone ``bash .ci/run`` of 2026-12-22
@@ -198,19 +198,117 @@ CI prints.
    * - R3-16
      - The crossings' first pass ran the latch's block bench, whose VSWH is a fixed 1.15 V
        stand-in, and read 104 ps of skew at ss -40 C.
+     - medium
      - The crossings run the latches' skew bench on pacel_bias's VSWH (29.97 ps at ss -40 C
        1.98 V, the highest); the skew is a row at every corner at the nominal draw.
      - crossings record; latch_skew_mc (rows tr_latch_skew, tr_latch_skew_corners)
    * - R3-17
      - Settle at ff_85C_1v98: the slowest segment-A step takes 7.76 ns to stay within 1%
        (CI run), against 6 ns.
-     - Not fixed in this round; a segment-A step is one unit's 9.6 uA, and the array's current
-       differs by ~1% of it between the clock's two phases.
-     - settle bench (row array_settle, pending)
+     - medium
+     - The cause was the bench's integration, not the circuit: with the default trapezoidal rule the
+       ammeters' current (the array's ~0.3 pF on IP/IN) flips by ~2% of an A step from one 20 ps point
+       to the next until the clock's next breakpoint, 7.76 ns after the edge. The settle deck now
+       integrates with Gear (PACEL notes, settle: trapezoidal ringing); the summing nodes' recovery
+       (~0.5% of a step in the clock's low phase) stays inside the band.
+     - settle bench (row array_settle); figures in PACEL attempts, array_settle
    * - R3-18
      - The latches' skew under mismatch (30 samples, tt) read 29.1-42.1 ps in the CI run, 27 of 30
        over 30 ps, where the nominal draw reads 22.7 ps; the latch's own run before the array was
        drawn and VSWH raised read 14.7-26.1 ps.
-     - Not fixed in this round; the spread is not yet split between the latches, the clock driver
-       and the array's switch gates.
-     - latch_skew_mc (row tr_latch_skew, pending; tr_latch_skew_corners met at every corner)
+     - high
+     - Split by switching mismatch off block by block: the latches carry it (sigma 3.95/4.78 ps of
+       4.07/4.92), most of all the buffers' pull-downs MNA/MNB; the nominal 20 ps A/B gap came from
+       the drawn array's B-line wire. Fixed: seven dummy gates on each A line, buffers doubled; 30
+       samples at tt then read 9.88-16.69 ps, nominal 1.88 ps (signoff sim, 2026-12-22).
+     - latch_skew_mc (rows tr_latch_skew, tr_latch_skew_corners); PACEL attempts, tr_latch_skew
+   * - R3-19
+     - The settle bench's VSWH strap (50 Ohm, 40 fF) was older than pacel_core's (12.5 Ohm, 80 fF and
+       3.6 pF of MIM at the latch row).
+     - medium
+     - The settle deck now carries pacel_core's strap and MIM. At ff_85C_1v98 the on/off skew read
+       5.540 ps with it against 5.34 ps before (signoff sim, MPL W=11).
+     - settle bench (rows array_settle, tr_on_off_skew)
+   * - R4-1
+     - The CI run after the latch buffers were doubled read node X 0.4463 V at ss_n40C_1v62
+       (tr_node_x, at least 0.45 V): the buffers draw more charge from VSWH at each edge.
+     - high
+     - Level shift MPL W=11 -> 13 in pacel_bias: 0.4525 V at ss; W=16 gave 0.460 V but 6.52 ps of
+       on/off skew at ff against 6 ps; W=13 gives 5.90 ps (PACEL notes, bias: node X after the latch
+       buffers were doubled). Both margins are thin.
+     - sine bench (row tr_node_x); settle bench (row tr_on_off_skew)
+   * - R4-2
+     - With D undriven (X) from the clock edge on which PD rises, the encoder plays two more words
+       through its power-down synchroniser: 44 unknown output bits for two samples.
+     - low
+     - No change to the logic: the interface holds D a valid word for two clock edges after PD
+       rises (PACEL notes, encoder: the word at power-down entry); in silicon the two words are
+       valid patterns.
+     - encoder_reset (row logic_reset_unknowns): D held three clocks after PD, then floated
+   * - R4-3
+     - The encoder bench's first no-negative-count check read v2 after the 4-bit division: with the
+       offset 5 in place of 7, v2 = (5 - 11)/6 wrapped to 4, inside 0..11, and the check counted 0.
+     - medium
+     - The check reads v1 <= y before the division; on that changed copy it counts 84.
+     - encoder_tb (row logic_bench_failures)
+   * - R4-4
+     - The modular quantizer's comparison as <= in place of <: number is conserved, S stays in
+       [6, 17], the slopes hold (20.89 dB/dec); only the comparison with the reference shows it.
+     - low
+     - None needed in the design; the bench compares every output with the numpy reference
+       (66,521 failed checks on that copy).
+     - encoder_tb (row logic_bench_failures)
+   * - R4-5
+     - The flow's first pass at ss 100 C: the outputs missed setup against the latches' falling
+       edge by 0.14 ns after the clock tree (tree 0.54 + dfstp_1 1.17 + buf_6 0.24 ns).
+     - high
+     - Set flops not used, outputs not buffered (PACEL notes, encoder flow: output setup).
+     - flow (row logic_setup_slack)
+   * - R4-6
+     - The kit's slow Liberty corner is cold, not hot: ss 100 C was not the slowest; at ss -40 C
+       1.60 V the loop path d_q -> pb_q missed by 0.37 ns.
+     - high
+     - Slow corner ss -40 C 1.60 V; ABC given a 6 ns period and no adder cells (PACEL notes,
+       encoder flow: loop path at the slow corner).
+     - flow (row logic_setup_slack)
+   * - R4-7
+     - The architecture's 6 ns hold against the falling edge holds by construction (the latches
+       are transparent while their clock is low); the hazard is at the next rising edge, where they
+       close: at the fast corner the outputs move 0.45 ns after CLK and the latches close 0.19 ns
+       after it (latch_tran, ff_85C_1v98).
+     - medium
+     - The SDC also holds the outputs 0.3 ns past the rising edge (hold slack 0.153 ns at fast). The
+       whole-circuit benches' cosim moves the encoder's outputs 0.3 ns after CLK with a 150 ps edge;
+       the latch's block bench moves its data ~1 ns after CLK and was not rerun with 0.45 ns.
+     - flow (row logic_hold_slack)
+   * - R4-8
+     - The flow's library corners stop short of the range: slow 1.60 V (pessimistic), fast 1.95 V
+       against 1.98 V, so hold at 1.98 V is not timed exactly.
+     - low
+     - None: the kit's sky130_fd_sc_hd Liberty has no 1.98 V corner. Hold slack at fast is +0.153 ns.
+     - flow (row logic_hold_slack)
+   * - R4-9
+     - A one-pole op-amp around R_f || C_f in the model misses the whole circuit's kick after a
+       large step: D from 32 to 0 lifts OUTP - OUTN by ~50 mV within 2 ns before it falls; worked
+       by hand the one-pole form reads ~5% of full scale off at the next edge (not run).
+     - high
+     - The model's op-amp is a slew-limited integrator behind an output resistance, fitted to the
+       closed stage's step in the same bench run (PACEL notes, model: the I-V stage's kick).
+     - model_vs_tr (row model_agreement): 0.2796% FS at tt (signoff sim, 2026-12-22)
+   * - R4-10
+     - A planted slip in a unit current (one unit left out of a segment B element) does not move
+       the model's SNDR far enough: segment shaping absorbs it (86.7 dB in a run of the model alone
+       with stand-in parameters).
+     - low
+     - None in the design (it is the technique working). The planted circuit fault is a latch slip
+       (MNO2 at L = 1.5 um), whose P/N step asymmetry the shaping does not remove: 64.81 dB at tt.
+     - model (row model_sndr) under tests/faults/latch_swn_pulldown_length.patch; ss and ff not run
+       with the fault outside the sign-off
+   * - R4-11
+     - The model takes each element's delays from the settle deck at the nominal draw: their spread
+       under mismatch (sigma ~4.5 ps an element, latch_skew_mc) is not in its SNDR.
+     - low
+     - Open. The on/off skew is 3-6 ps at the nominal draw (settle); the mismatch spread is of the
+       same size; whether the data-weighted averaging shapes it as it shapes the unit mismatch was not
+       run.
+     - model bench; not covered

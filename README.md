@@ -20,45 +20,58 @@ between the segments is noise-shaped, and data-weighted averaging shapes the ele
 ## Results
 
 Figures of the clean-clone CI run of 2026-12-22 (`bash .ci/run` with an empty HOME, commit
-403049b; 73 minutes on 8 cores): the leaves
-from their xschem schematics, the unit-cell array drawn and extracted (capacitance only), simulated
-in ngspice with the kit's models at tt_27C_1v80, ss_n40C_1v62 and ff_85C_1v98. "Met" and "missed"
-are the sign-off's own verdicts. That run ended SIGNOFF FAIL for signoff/pacel.toml only because
-its pending list did not yet match (tr_latch_skew missed and unlisted, tr_on_off_skew met and
-listed); the list now matches the run's report, and signoff/pacel_array.toml ended SIGNOFF PASS.
+ac33d87): the leaves from their xschem schematics, the unit-cell array drawn and extracted
+(capacitance only), simulated in ngspice with the kit's models at tt_27C_1v80, ss_n40C_1v62 and
+ff_85C_1v98; the model with its parameters fitted from its own block runs at each corner; the
+encoder's RTL in cocotb and Icarus and through the stock OpenROAD flow. "Met" and "missed" are the
+sign-off's own verdicts. `.ci/run` exited 0; signoff/pacel.toml ended SIGNOFF OPEN: 31 of 32 spec items passed and
+the one failure, tr_vswh_ripple, is on the pending list. The datasheet (doc/datasheet.md) has every
+figure with its source and the plots.
 
-| row | limit | tt_27C_1v80 | ss_n40C_1v62 | ff_85C_1v98 | state |
-|---|---|---|---|---|---|
-| tr_sine_typical, tr_sine_corners: error against the ideal path | at most 2% FS | 0.895 | 1.144 | 0.767 | met |
-| tr_active_current | at most 1.6 mA (tt) | 1.559 | | | met |
-| tr_pd_current | at most 2 uA (ff) | | | 1.319 | met |
-| tr_wakeup (D = 32) | at most 2 us | 0.769 | 0.666 | 1.219 | met |
-| tr_wakeup_d63 (project row) | at most 2 us | 1.120 | 0.962 | 1.510 | met |
-| tr_pm_iv: differential margin, worst of codes 0/32/63 | at least 55 deg | 79.6 | 87.5 | 72.7 | met |
-| tr_pm_cm: common-mode margin | at least 45 deg | 66.0 | 70.2 | 62.1 | met |
-| mc_unit_sigma: 30 fixed-seed samples (tt) | at most 0.5% | 0.375 | | | met |
-| array_settle: element within 1% of its step | at most 6 ns | 5.70 | 4.94 | 7.76 | missed at ff |
-| array_settle_alone (drawn array alone) | at most 6 ns | 0.880 | 0.961 | 0.687 | met (extracted) |
-| tr_on_off_skew (project row) | at most 6 ps | 4.44 | 3.41 | 5.80 | met |
-| tr_node_x: lowest node X over the sine (project row) | at least 0.45 V | 0.486 | 0.450 | 0.505 | met |
-| tr_vswh_ripple: VSWH's settled excursion (project row) | at most 5 mV | 16.8 | 14.5 | 18.5 | missed |
-| tr_tail_headroom (project row) | at least 50 mV | 474 | 132 | 803 | met |
-| tr_unit_current (project row) | 4.95-5.05 uA | 4.985 | 4.953 | 5.011 | met |
-| tr_full_scale (project row, tt) | within 0.5% | -0.31 | | | met |
-| tr_opamp_offset: 30 samples (project row, tt) | at most 3 mV | 2.55 | | | met |
-| tr_latch_skew: 30 samples (project row, tt) | at most 30 ps | 29.1-42.1 | | | missed (27 of 30 samples) |
-| tr_latch_skew_corners (project row) | at most 30 ps | 22.7 | 19.3 | 21.6 | met |
-| tr_powerup_ocm (project row) | at most 50 mV | 0.25 | 2.48 | 1.03 | met |
-| tr_powerup_vout (project row) | at most 10 mV | 3.30 | 7.46 | 0.66 | met |
-| tr_vocm_window_ss, tr_vocm_window (project rows) | 0.60-0.68 V (ss), 0.60-0.75 V | 0.664 | 0.650 | 0.672 | met |
-| model_sndr, model_agreement, logic_* | see the specification | not built | | | pending |
+| row | limit | tt_27C_1v80 | ss_n40C_1v62 | ff_85C_1v98 | source | state |
+|---|---|---|---|---|---|---|
+| model_sndr: in-band SNDR, -6 dBFS (stretch 72 dB) | at least 66 dB | 79.17 | 79.67 | 78.27 | model | met (stretch met) |
+| model_agreement: model against transistors, 128-clock ramp | at most 0.5% FS | 0.277 | | | model, transistors | met |
+| tr_sine_typical, tr_sine_corners: error against the ideal path | at most 2% FS | 0.819 | 0.950 | 0.767 | transistors | met |
+| tr_active_current | at most 1.6 mA (tt) | 1.571 | | | transistors | met |
+| tr_pd_current | at most 2 uA (ff) | | | 1.347 | transistors | met |
+| tr_wakeup (D = 32; stretch 1 us) | at most 2 us | 0.822 | 0.698 | 1.289 | transistors | met (stretch missed at ff) |
+| tr_wakeup_d63 (project row) | at most 2 us | 1.181 | 0.979 | 1.587 | transistors | met |
+| tr_pm_iv: differential margin, worst of codes 0/32/63 | at least 55 deg | 79.6 | 87.6 | 72.7 | transistors | met |
+| tr_pm_cm: common-mode margin | at least 45 deg | 66.0 | 70.3 | 62.0 | transistors | met |
+| mc_unit_sigma: 30 fixed-seed samples (tt) | at most 0.5% | 0.367 | | | schematic | met |
+| array_settle: element within 1% of its step | at most 6 ns | 4.88 | 4.83 | 2.89 | transistors, extracted array | met |
+| array_settle_alone: the drawn array alone (signoff/pacel_array.toml) | at most 6 ns | 0.880 | 0.961 | 0.687 | extracted | met |
+| tr_on_off_skew (project row) | at most 6 ps | 4.39 | 3.32 | 5.90 | transistors | met |
+| tr_node_x: lowest node X over the sine (project row) | at least 0.45 V | 0.486 | 0.453 | 0.507 | transistors | met |
+| tr_vswh_ripple: VSWH's settled excursion (project row) | at most 5 mV | 17.3 | 14.6 | 19.5 | transistors | missed (pending) |
+| tr_tail_headroom (project row) | at least 50 mV | 473 | 131 | 803 | transistors | met |
+| tr_unit_current (project row) | 4.95-5.05 uA | 4.997 | 4.982 | 5.012 | transistors | met |
+| tr_full_scale (project row, tt) | within 0.5% | -0.083 | | | transistors | met |
+| tr_opamp_offset: 30 samples (project row, tt) | at most 3 mV | 0.03-2.16 | | | schematic | met |
+| tr_latch_skew: 30 samples (project row, tt) | at most 30 ps | 9.68-16.63 | | | transistors | met |
+| tr_latch_skew_corners (project row) | at most 30 ps | 1.88 | 2.35 | 2.64 | transistors | met |
+| tr_powerup_ocm (project row) | at most 50 mV | 0.25 | 2.51 | 1.03 | transistors | met |
+| tr_powerup_vout (project row) | at most 10 mV | 2.18 | 4.26 | 0.54 | transistors | met |
+| tr_vocm_window_ss, tr_vocm_window (project rows) | 0.60-0.68 V (ss), 0.60-0.75 V | 0.664 | 0.650 | 0.672 | transistors | met |
+| logic_bench_failures; logic_seg1_slope, logic_seg2_slope | 0; 17-23 dB/dec | 0; 20.84, 20.84 | | | RTL (cocotb) | met |
+| logic_reset_unknowns | 0 bits | 0 | | | RTL (Icarus) | met |
+| logic_route_violations; logic_setup_slack, logic_hold_slack (slow and fast, 5% derate) | 0; at least 0 ns | 0; +0.176, +0.153 | | | flow | met |
 
-The drawn array passes Magic's and KLayout's DRC and matches its schematic (LVS), and both planted
-faults (a drain via placed on the wrong track in the layout script; a VBN diode stack left out of
-the bias) are caught by `signoff run`. Every operating point converges: at tt and ss the whole
-circuit's dynamic gmin stepping fails and true gmin stepping completes; no bench falls back to a
-transient operating point. The run of signoff/pacel.toml took 30,630 s of CPU time and 68 minutes
-on 8 cores, far over CI's aim of 30 minutes on 8 cores and 90 on 2 (pending as ci_time).
+The drawn array passes Magic's and KLayout's DRC and matches its schematic (LVS) in
+signoff/pacel_array.toml, which ended SIGNOFF PASS with array_settle_alone 0.880 / 0.961 / 0.687 ns
+at tt / ss / ff (extracted; at most 6 ns). All four planted faults are caught by `signoff run`: a
+drain via on the wrong track in the layout script (LVS); a VBN diode stack left out of the bias
+(tr_unit_current, 5.73 uA); a latch pull-down drawn ten times too long (model_sndr, 64.6 / 56.1 /
+57.2 dB at tt / ss / ff); segment B's DWA pointer advanced by segment A's count in the encoder
+(logic_bench_failures, 294,651 failed checks).
+
+Every operating point converges: where the whole circuit's dynamic gmin stepping fails (68 runs at
+tt and ss), true gmin stepping completes; no source stepping and no fall-back to a transient
+operating point. The run of signoff/pacel.toml took 33,784 s of CPU time
+and 94 minutes on this machine's 8 cores (spec 66 minutes, faults 27), signoff/pacel_array.toml
+1,849 s and 11 minutes, the whole of `.ci/run` 106 minutes; CI's aim of 30 minutes
+on 8 cores and 90 on 2 is not met (pending as ci_time; PACEL attempts, CI's time).
 
 ![sine at typical](doc/sine_tt.png)
 
@@ -81,13 +94,16 @@ the design review table (doc/design_review.rst).
     make test       # what CI runs: unit tests of the measurement code, then `signoff run` on each
                     # configuration in signoff/ (with each run's CPU time), then the open items
     make crossings  # the blocks' shortest benches at the crossings of the ranges (outside CI)
+    make encoder    # the encoder's cocotb bench against its numpy reference, and its Icarus reset test
+    make model      # the real-number model bench at one corner (C=tt_27C_1v80 by default)
+    make model-records  # the model's long records: linearity, SNDR against amplitude, long spectrum
 
 `make netlist` writes the leaf netlists (xschem), `make layout` draws the unit-cell array (Magic,
 batch) and its LVS schematic, `make cosim` builds the encoder's shared library for ngspice's
 d_cosim (Verilator), and `make block B=opamp_ol C=tt_27C_1v80` runs one block bench
 (benches/blocks.toml: one leaf block with bench stand-ins, a design aid that nothing judges).
 
-Needed on the machine: ngspice (with d_cosim and vlnggen), xschem, Magic, Verilator, the sky130A
+Needed on the machine: ngspice (with d_cosim and vlnggen), xschem, Magic, Verilator, Icarus Verilog, the sky130A
 kit under PDK_ROOT, Python 3 with the packages in requirements.txt, KLayout's Python module for the
 layout picture (layout/plot_layout.py), and `signoff`, the project's sign-off command. Only
 `SIGNOFF PASS` on the last line of `signoff run` is signed off; `SIGNOFF OPEN` means every failure
@@ -101,7 +117,9 @@ stands on the pending list (signoff/pending), which CI prints.
 | spice/ | hand-written SPICE above them: pacel_array, pacel_drivers, pacel_core |
 | layout/ | the array's Magic Tcl script and the script that draws its picture |
 | rtl/ | the encoder (SystemVerilog) |
+| flow/ | the encoder's stock OpenROAD flow: config.mk, SDC, run.sh, its figure parser and layout picture |
+| model/ | the real-number model (SystemVerilog), its bench, its block decks, fit and records (Python) |
 | benches/ | the sign-off benches (plain ngspice decks), their measurement code (pacel_meas.py), the block benches (blocks.toml), the crossings (crossings.toml), the cosim top (cosim/) |
-| tests/ | tests of the measurement code; tests/cases holds inputs the project wrote, tests/faults the planted faults |
+| tests/ | tests of the measurement code; tests/encoder the encoder's cocotb bench, numpy reference and reset test; tests/cases holds inputs the project wrote, tests/faults the planted faults |
 | signoff/ | the two configurations (the macro, kind models; the drawn array, kind analog), the locked limits and the pending list |
-| doc/ | design review table, crossings record, design notes (doc/notes), attempts at missed limits (doc/attempts), plots |
+| doc/ | datasheet, model records, design review table, crossings record, design notes (doc/notes), attempts at missed limits (doc/attempts), plots |

@@ -1,0 +1,205 @@
+# PACEL datasheet
+
+PACEL is a SKY130 hard macro for a microcontroller's general-purpose analog output: a 64 MS/s
+segmented current-steering delta-sigma DAC that turns a 64-level word from the host's
+second-order modulator into 1 V peak-to-peak differential, aimed at 66 dB SNDR in a 500 kHz band,
+from 1.62 to 1.98 V and -40 to 85 C, with a power-down pin and a defined wake-up.
+
+Its technique is segment-mismatch shaping by a modular quantizer: a first-order loop with a constant
+input, whose quantizer obeys the modular rule, splits each word between a segment of 11 elements of
+weight 1 and a segment of 11 elements of weight 6, so that number is conserved (v1 + 6 v2 = D + 7)
+and each segment's error against its share of the input is first-order shaped. Data-weighted
+averaging shapes the mismatch of the elements inside each segment. (N. Sun, "High-Order
+Mismatch-Shaped Segmented Multibit Delta-Sigma DACs With Arbitrary Unit Weights", IEEE TCAS-I,
+February 2012, Sections III.A and IV.A.)
+
+## Where each figure comes from
+
+Every figure below names its source and its run:
+
+- **transistors**: ngspice with the kit's models, the leaf cells from their xschem schematics with
+  estimated wire loads and junction areas, the unit-cell array drawn in Magic and extracted
+  (capacitance only);
+- **extracted**: the drawn array alone (signoff/pacel_array.toml);
+- **model**: the real-number SystemVerilog model (model/pacel_model.sv) with the encoder's RTL,
+  whose parameters the model bench fits from its own block runs at the same corner;
+- **.noise estimate**: ngspice has no periodic noise analysis and its devices are silent in
+  transient, so the I-V stage's noise is an estimate from .noise of the stage with the array and
+  the bleed sources attached, R_f's own noise among it;
+- **RTL**: logic simulation of rtl/pacel_encoder.sv (Icarus Verilog 13 through cocotb 2.0.1);
+- **flow**: the encoder through the kit's stock OpenROAD flow (sky130hd), routed and RC-extracted
+  by the flow.
+
+"CI run" is the clean-clone `bash .ci/run` with an empty HOME of 2026-12-22 at commit ac33d87
+(`signoff run signoff/pacel.toml` and `signoff run signoff/pacel_array.toml`); its corners are
+tt_27C_1v80 (tt), ss_n40C_1v62 (ss: slow, -40 C, 1.62 V, high R and C) and ff_85C_1v98 (ff: fast,
+85 C, 1.98 V, low R and C). "Met" and "missed" are the sign-off's verdicts.
+
+## Block diagram
+
+```
+ host 2nd-order ΔΣ    rtl/pacel_encoder.sv (VDDD)                          pacel_core (transistors, VDDA)
+ D[5:0] ──────────▶ y = D+7 ─▶ modular-quantizer loop ─▶ v1 ─▶ DWA(11) ─▶ E1[10:0] ─▶ 22 × pacel_latch ─▶ pacel_array: 11 × 1 unit ─┐ SUMP/SUMN
+ CLK ──┬──────────▶ (rising edge)                     └▶ v2 ─▶ DWA(11) ─▶ E2[10:0] ─▶ (falling edge,        11 × 6 units ───────┤ ≈ 0.65 V
+ PD ───┼──▶ two-flop synchroniser: E frozen at mid-scale                               VSWH swing)          (drawn, extracted)   │◀─ bleed 2 × 192.5 µA
+ RST_N ┘   └──▶ pacel_clkdrv (PD-gated clock) ──▶ latches                                                                        │
+ IREF 10 µA ──▶ pacel_bias (cascode mirror, PD): VBN VBC VSWH VOCM, IBOA, bleed sources ────────────────────────────────────────┤
+                                          pacel_opamp + pacel_fbnet (R_f ∥ C_f each side, 2 MHz pole) ◀──────────────────────────┘──▶ OUTP, OUTN
+```
+
+Latency: D is registered on rising edge n, E1/E2 leave the encoder on rising edge n+1, and the
+latches take them on the falling edge n+1.5; the output then follows through the 2 MHz pole.
+
+## Pins
+
+| pin | direction | domain | description |
+|---|---|---|---|
+| VDDA, VSSA | supply | analog | 1.62-1.98 V; every analog block |
+| VDDD, VSSD | supply | digital | the encoder's standard cells, the same range as VDDA |
+| CLK | input | VDDD | 64 MHz sample clock; the encoder works on its rising edge, the latches on its falling edge |
+| RST_N | input | VDDD | asynchronous reset, low active: loop state, pointers and outputs to the mid-scale pattern |
+| PD | input | VDDD | power-down, high active; through a two-flop synchroniser; freezes E1/E2 at mid-scale and turns every analog bias off |
+| D[5:0] | input | VDDD | the host's word, 0-63, registered on the rising edge of CLK |
+| IREF | input (current) | VDDA | 10 uA into the pin from the SoC's reference (advised: a bandgap voltage over res_high_po, so that full scale tracks R_f) |
+| OUTP, OUTN | output | VDDA | differential output about VOCM (~0.65 V): OUTP - OUTN = R_f x 5 uA x (2D - 63) through the 2 MHz pole |
+
+Interface conditions: D and PD come from registers on CLK (the flow times them with 5.0 ns of
+input delay late and 0.5 ns early); D stays a valid word until two rising edges after PD rises, and
+may float while PD is held (PACEL notes, encoder: the word at power-down entry).
+
+## Operating conditions
+
+| parameter | min | typ | max | unit | note |
+|---|---|---|---|---|---|
+| VDDA, VDDD | 1.62 | 1.80 | 1.98 | V | |
+| temperature | -40 | 27 | 85 | C | |
+| CLK | | 64 | | MHz | 100 ps edges through 50 Ohm in the benches |
+| IREF | | 10 | | uA | the benches feed it from a cascoded PMOS mirror on VDDA |
+| load, each output | | 5 pF | | | and 20 kOhm between OUTP and OUTN (the next stage in every bench) |
+| host word | 0 | | 63 | | from a second-order modulator, OSR 64 for the 500 kHz band |
+
+## Parameters
+
+Limits are the specification's, and project rows (marked) are the project's own. Values from the
+CI run unless the source says otherwise.
+
+| parameter | limit | tt | ss | ff | source |
+|---|---|---|---|---|---|
+| in-band SNDR, -6 dBFS sine near 62.5 kHz, 500 kHz band (model_sndr; stretch 72 dB) | at least 66 dB | 79.17 | 79.67 | 78.27 | model, schematic unit sigma, extracted settling |
+| largest error against the ideal code through the same pole, -1 dBFS sine, 128 clocks (tr_sine_typical, tr_sine_corners) | at most 2% FS | 0.819 | 0.950 | 0.767 | transistors |
+| model against transistors, 128-clock ramp (model_agreement) | at most 0.5% FS | 0.277 | | | model and transistors |
+| unit current sigma about the array mean, 30 fixed-seed samples, no trim (mc_unit_sigma) | at most 0.5% | 0.367 | | | schematic, mismatch |
+| element current within 1% of its step, from the latch's clock edge (array_settle) | at most 6 ns | 4.88 | 4.83 | 2.89 | transistors, extracted array |
+| the drawn array alone, element step within 1% (array_settle_alone) | at most 6 ns | 0.880 | 0.961 | 0.687 | extracted (signoff/pacel_array.toml, CI run) |
+| phase margin, differential I-V loop, worst of codes 0/32/63 (tr_pm_iv) | at least 55 deg | 79.6 | 87.6 | 72.7 | transistors |
+| phase margin, common-mode loop (tr_pm_cm) | at least 45 deg | 66.0 | 70.3 | 62.0 | transistors |
+| wake-up from PD release at D = 32, output within 1% FS (tr_wakeup; stretch 1 us) | at most 2 us | 0.822 | 0.698 | 1.289 | transistors |
+| wake-up at D = 63 (tr_wakeup_d63, project row) | at most 2 us | 1.181 | 0.979 | 1.587 | transistors |
+| analog current in power-down, clock running (tr_pd_current) | at most 2 uA | | | 1.347 | transistors |
+| active analog current at 1.8 V (tr_active_current) | at most 1.6 mA | 1.571 | | | transistors |
+| mean unit current from IREF = 10 uA (tr_unit_current, project row) | 4.95-5.05 uA | 4.997 | 4.982 | 5.012 | transistors |
+| full scale at DC, D = 63 minus D = 0 against 63/64 V (tr_full_scale, project row) | within 0.5% | -0.083 | | | transistors |
+| I-V stage offset referred to the output, 30 samples (tr_opamp_offset, project row) | at most 3 mV | 0.03-2.16 | | | schematic, mismatch |
+| latches' crossing spread, 30 samples (tr_latch_skew, project row) | at most 30 ps | 9.68-16.63 | | | transistors, mismatch |
+| latches' crossing spread, nominal draw (tr_latch_skew_corners, project row) | at most 30 ps | 1.88 | 2.35 | 2.64 | transistors |
+| worst element's delay to P minus to N (tr_on_off_skew, project row) | at most 6 ps | 4.39 | 3.32 | 5.90 | transistors |
+| lowest node X of the units over the sine (tr_node_x, project row) | at least 0.45 V | 0.486 | 0.453 | 0.507 | transistors |
+| VSWH's settled excursion with the code (tr_vswh_ripple, project row) | at most 5 mV | 17.27 | 14.58 | 19.47 | transistors: **missed**, pending |
+| op-amp input tail's V_SD less V_dsat (tr_tail_headroom, project row) | at least 50 mV | 473 | 131 | 803 | transistors |
+| output common mode against VOCM after power-up (tr_powerup_ocm, project row) | at most 50 mV | 0.25 | 2.51 | 1.03 | transistors |
+| OUTP - OUTN after power-up at D = 63 (tr_powerup_vout, project row) | at most 10 mV | 2.18 | 4.26 | 0.54 | transistors |
+| VOCM after power-up (tr_vocm_window_ss, tr_vocm_window, project rows) | 0.60-0.68 V (ss), 0.60-0.75 V | 0.664 | 0.650 | 0.672 | transistors |
+
+Full scale follows R_f and IREF: with IREF fixed at 10 uA the kit's res_high_po corners move it
+(the model bench read R_f 1562.4 / 1723.6 / 1381.0 Ohm at tt / ss / ff in the CI run); with IREF
+made as a bandgap voltage over res_high_po, as advised, the two track.
+
+## Noise and what segment shaping buys (model)
+
+From the model bench of the CI run (`signoff run`, bench model), each corner with its own block
+runs: a -6 dBFS sine on bin 63 of 65,536 samples (61.5 kHz), 500 kHz band, Hann window.
+
+| figure | tt | ss | ff | source |
+|---|---|---|---|---|
+| SNDR, segments split by the modular quantizer (the product) | 79.17 dB | 79.67 dB | 78.27 dB | model |
+| SNDR, the same record with the segments split by the plain rule (a bench-side encoder) | 78.77 dB | 78.99 dB | 78.05 dB | model |
+| SNDR without the noise samples, modular split | 92.41 dB | 88.98 dB | 94.45 dB | model |
+| SNDR without the noise samples, plain split | 87.88 dB | 85.28 dB | 90.01 dB | model |
+| in-band output noise of the I-V stage with the array and bleed sources, 10 Hz-500 kHz | 24.7 uV rms | 25.8 uV rms | 23.9 uV rms | .noise estimate |
+
+The noise of the I-V stage and the cells is a **.noise estimate**: ngspice has no periodic noise
+analysis and its devices are silent in transient, so the model adds it as one seeded sample a clock,
+shaped to the .noise spectrum. With it, the noise sets the SNDR; without it, segment shaping is
+worth 3.7-4.5 dB over the plain split with this fixed-seed mismatch draw, whose segment mismatch is
+small (0.03-0.06%). The plan's numpy study (1% segment mismatch: 63.6 dB plain, 106 dB shaped) is
+not repeated by the model. Linearity over all 64 codes, SNDR against amplitude and a long spectrum
+are records outside CI (PACEL model and its records).
+
+## The encoder (RTL and flow)
+
+| figure | value | source |
+|---|---|---|
+| checks failed against the numpy reference (sum, counts, no negative count, DWA rule, loop state), 165,232 clocks (logic_bench_failures) | 0 (at most 0) | RTL, CI run |
+| in-band slope of each segment's error, worst of five records, 30 kHz-3 MHz (logic_seg1_slope, logic_seg2_slope) | 20.84 / 20.84 dB/dec (17-23) | RTL, CI run |
+| unknown output bits after reset and through power-down (logic_reset_unknowns) | 0 (at most 0) | RTL (Icarus), CI run |
+| detailed-route violations (logic_route_violations) | 0 (at most 0) | flow, CI run |
+| worst setup slack, ss -40 C 1.60 V and ff -40 C 1.95 V libraries, 5% derate (logic_setup_slack) | +0.176 ns (at least 0) | flow, CI run |
+| worst hold slack, same corners (logic_hold_slack) | +0.153 ns (at least 0) | flow, CI run |
+| die, cells | 0.0092 mm2 (about 96 x 96 um), 684 cells of which 43 flip-flops | flow, a `signoff sim` run of 2026-12-22 |
+
+The outputs E1/E2 must settle 6 ns before the latches' falling edge and hold 0.3 ns past the next
+rising edge, where the latches close (the flow's SDC states the reasons). The kit's hd library has
+no 1.98 V corner: the fast corner is timed at 1.95 V.
+
+## Plots
+
+Each plot names its bench, corner and run; the scripts that draw them are in the tree.
+
+![output spectrum](model_spectrum_tt.png)
+
+The model's output spectrum at tt_27C_1v80 (model/plot_spectrum.py, from a model bench run of
+2026-12-22 recorded in PACEL model and its records).
+
+![sine against ideal](sine_tt.png)
+
+The whole circuit's sine against the ideal path, transistors, tt_27C_1v80, CI run
+(benches/plot_sine.py).
+
+![wake-up](wakeup_d63.png)
+
+Wake-up at D = 63 from PD release at the three corners, transistors, CI run
+(benches/plot_datasheet.py wake).
+
+![loop gains](loops_tt.png)
+
+Loop gain of the differential and the common-mode loop at codes 0, 32 and 63, transistors,
+tt_27C_1v80, CI run (benches/plot_datasheet.py loops).
+
+![element settling](settle_tt.png)
+
+The settle bench's element steps into the I-V stage and the first one enlarged, transistors with
+the extracted array, tt_27C_1v80, CI run (benches/plot_datasheet.py settle).
+
+![the drawn array](array_layout.png)
+
+The unit-cell array as drawn (layout/plot_layout.py): 154 source halves in an 11 x 14
+common-centroid matrix with a dummy ring, the tail cells along the bottom.
+
+![the encoder's layout](encoder_layout.png)
+
+The encoder routed by the stock flow (flow/layout_png.py, from a `signoff sim` run of the flow
+bench of 2026-12-22).
+
+## Open items
+
+- tr_vswh_ripple (a project row) is missed at every corner: VSWH at the latch row moves
+  14.6-19.5 mV with the code against 5 mV; three attempts are recorded (PACEL attempts,
+  tr_vswh_ripple). The sine's error, which it would move, is met at every corner.
+- Wake-up within 1 us (the specification's stretch row) is missed at ff_85C_1v98 (1.289 us).
+- Every leaf but the unit-cell array is simulated from its schematic with estimated wire loads;
+  only the array is drawn and extracted.
+- The model takes each element's delays from the nominal draw; their spread under mismatch is not
+  in its SNDR (PACEL design review, R4-11).
+- tr_node_x and tr_on_off_skew hold by thin margins (2.5 mV at ss, 0.1 ps at ff; PACEL design
+  review, R4-1).
+- CI takes longer than the specification's aim of 30 minutes (PACEL attempts, CI's time).
