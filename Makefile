@@ -50,9 +50,9 @@ cosim: build/cosim/pacel_cosim.so
 
 # The bench-side digital (host modulator, encoder, the ideal path's word) compiled by Verilator into
 # a shared library for ngspice's d_cosim (ngspice's vlnggen script; no -march flags).
-build/cosim/pacel_cosim.so: benches/cosim/pacel_cosim.v rtl/pacel_encoder.sv
+build/cosim/pacel_cosim.so: benches/cosim/pacel_cosim.v benches/cosim/pacel_ideal_word.v rtl/pacel_encoder.sv
 	@rm -rf build/cosim && mkdir -p build/cosim
-	cd build/cosim && ngspice -b vlnggen -- -Wall $(abspath benches/cosim/pacel_cosim.v) $(abspath rtl/pacel_encoder.sv) > vlnggen.log 2>&1 \
+	cd build/cosim && ngspice -b vlnggen -- -Wall $(abspath benches/cosim/pacel_cosim.v) $(abspath benches/cosim/pacel_ideal_word.v) $(abspath rtl/pacel_encoder.sv) > vlnggen.log 2>&1 \
 	  || { cat vlnggen.log; exit 1; }
 	@test -s $@ || { cat build/cosim/vlnggen.log; echo "vlnggen wrote no $@"; exit 1; }
 
@@ -112,9 +112,9 @@ flow:
 # The ramp's digital for model_vs_tr (the encoder with a ramp of the host word), for d_cosim.
 model-build: build/cosim_ramp/pacel_ramp.so
 
-build/cosim_ramp/pacel_ramp.so: benches/cosim/pacel_ramp.v rtl/pacel_encoder.sv
+build/cosim_ramp/pacel_ramp.so: benches/cosim/pacel_ramp.v benches/cosim/pacel_ideal_word.v rtl/pacel_encoder.sv
 	@rm -rf build/cosim_ramp && mkdir -p build/cosim_ramp
-	cd build/cosim_ramp && ngspice -b vlnggen -- -Wall $(abspath benches/cosim/pacel_ramp.v) $(abspath rtl/pacel_encoder.sv) > vlnggen.log 2>&1 \
+	cd build/cosim_ramp && ngspice -b vlnggen -- -Wall $(abspath benches/cosim/pacel_ramp.v) $(abspath benches/cosim/pacel_ideal_word.v) $(abspath rtl/pacel_encoder.sv) > vlnggen.log 2>&1 \
 	  || { cat vlnggen.log; exit 1; }
 	@test -s $@ || { cat build/cosim_ramp/vlnggen.log; echo "vlnggen wrote no $@"; exit 1; }
 

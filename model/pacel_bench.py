@@ -72,6 +72,9 @@ def ngspice(deck, workdir):
     text = open(log).read()
     if rc != 0:
         raise BenchError(f"ngspice exited {rc} on {os.path.basename(deck)} (see {log})")
+    # a dynamic gmin stepping that fails and a true gmin stepping that completes is let through
+    # here: it is the op-amp's open item (signoff/pending, opamp_op_convergence), logged by every
+    # deck that holds the op-amp
     if "source stepping failed" in text.lower() or ("gmin stepping failed" in text.lower()
                                                    and "stepping completed" not in text.lower()):
         raise BenchError(f"{os.path.basename(deck)}: the operating point failed (see {log})")
@@ -198,7 +201,7 @@ def write_params(path, currents, steps, stage):
 def build_model(d):
     obj = os.path.join(d, "obj_dir")
     src = [os.path.join(MODEL, f) for f in ("pacel_model.sv", "pacel_split_plain.sv", "pacel_model_tb.sv")]
-    src.append(os.path.join(ROOT, "rtl/pacel_encoder.sv"))
+    src += [os.path.join(ROOT, "benches/cosim/pacel_ideal_word.v"), os.path.join(ROOT, "rtl/pacel_encoder.sv")]
     cmd = ["verilator", "--binary", "--timing", "-j", "1", "--unroll-count", "1", "-Wno-fatal",
            "--top-module", "pacel_model_tb", "--Mdir", obj, "-o", "pacel_model_tb"] + src
     with open(os.path.join(d, "verilator.log"), "w") as fh:

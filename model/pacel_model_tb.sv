@@ -60,13 +60,8 @@ module pacel_model_tb;
     endfunction
 
     // the ideal path's word: D through the same two rising-edge registers and one falling edge
-    logic [5:0] dq1 = 6'd32, dq2 = 6'd32, dp = 6'd32;
-    always @(posedge clk or negedge rst_n)
-        if (!rst_n) begin dq1 <= 6'd32; dq2 <= 6'd32; end
-        else        begin dq1 <= d;     dq2 <= dq1;   end
-    always @(negedge clk or negedge rst_n)
-        if (!rst_n) dp <= 6'd32;
-        else        dp <= dq2;
+    logic [5:0] dp;
+    pacel_ideal_word u_word (.clk(clk), .rst_n(rst_n), .d(d), .dp(dp));
 
     // one noise sample a clock, taken at the rising edge for the falling edge that follows
     longint edge_count = 0;

@@ -33,13 +33,8 @@ module pacel_ramp (
     wire [10:0] e1, e2;
     pacel_encoder u_enc (.clk(clk), .rst_n(rst_n), .pd(pd), .d(d), .e1(e1), .e2(e2));
 
-    reg [5:0] dq1, dq2, dp;
-    always @(posedge clk or negedge rst_n)
-        if (!rst_n) begin dq1 <= 6'd32; dq2 <= 6'd32; end
-        else        begin dq1 <= d;     dq2 <= dq1;   end
-    always @(negedge clk or negedge rst_n)
-        if (!rst_n) dp <= 6'd32;
-        else        dp <= dq2;
+    wire [5:0] dp;
+    pacel_ideal_word u_word (.clk(clk), .rst_n(rst_n), .d(d), .dp(dp));
 
     assign out = {dp, e2, e1};
     wire unused = &{1'b0, unused_mode};
