@@ -15,7 +15,10 @@ eout vout 0 OUTP OUTN 1
 .control
 set num_threads=1
 option klu
-tran 50p 2.78u 0 100p
+* Time step at most 250 ps. At tt_27C_1v80 (signoff's header and start-up file, 2026-12-22) the
+* output at every compared edge lies within 0.04 mV of a run at most 50 ps; the model's largest error
+* against them reads 0.2768 and 0.2777% FS (0.2767 at 100 ps, the step before).
+tran 50p 2.78u 0 250p
 wrdata ramp.txt v(clkn) v(vout) v(dpval)
 .endc
 .end
