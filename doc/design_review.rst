@@ -312,3 +312,13 @@ CI prints.
        same size; whether the data-weighted averaging shapes it as it shapes the unit mismatch was not
        run.
      - model bench; not covered
+   * - R4-12
+     - The op-amp's operating point is found only by ngspice's true gmin stepping: dynamic gmin
+       stepping fails in every deck that holds pacel_opamp at tt and ss (opamp_dc 3 of 3 points),
+       not at ff. The points found are the intended ones, but a transient that starts from a point
+       reached that way may still be moving, and a second DC solution has not been ruled out.
+     - medium
+     - Open (PACEL notes, the op-amp's operating point): neither anti-latch path is the cause; the
+       main amplifier and its common-mode loop are next.
+     - opamp_dc block bench at tt, ss and ff (signoff sim, 2026-12-22); the whole-circuit logs show
+       the same warning; listed on the open items

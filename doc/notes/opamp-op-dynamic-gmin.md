@@ -1,0 +1,23 @@
+# The op-amp's operating point needs ngspice's true gmin stepping
+
+**Seen.** Every deck that holds pacel_opamp logs "Warning: Dynamic gmin stepping failed" at its
+operating point, then "Note: True gmin stepping completed" (signoff sim, signoff's header and
+start-up file, 2026-12-22): the block bench opamp_dc at tt_27C_1v80 and ss_n40C_1v62 in 3 of its 3
+operating points (codes 0, 63, 32), at ff_85C_1v98 in none; opamp_ol, opamp_loops and core_dc at
+tt; the whole-circuit sine at tt, the model's settle deck and the transistor ramp of model_vs_tr at
+tt. The bias and latch block benches (bias_dc, latch_dc) and latch_skew_mc, which hold no op-amp,
+converge at the first try. The points found are the intended ones: output common mode within
+2.4 mV of VOCM and the differential output within 1 mV of the ideal at code 32 (opamp_dc, ss).
+
+**Reading.** Two copies of opamp_dc at ss_n40C_1v62 with the op-amp's anti-latch pull-ups (MIP,
+MIN) held off, and with the start-up detector's pull-down (MAL) held off, still needed true gmin
+stepping in 2 of 2 and 2 of 3 points: neither anti-latch path is the cause.
+
+**Cause.** Not found. The difficulty lies in the main amplifier and its common-mode loop; a high-gain
+fully differential stage whose common mode is set only through the CMFB is a known hard start for
+Newton's method, and a second DC solution has not been ruled out.
+
+**Fix.** None yet. A failed dynamic gmin stepping counts as a design failure here, so it stands on
+the open list (signoff/pending, row opamp_op_convergence) until the op-amp's operating point
+converges without it at every corner. Next: a DC sweep of the CMFB loop opened at its sense node
+at ss and tt, to see whether the loop has one crossing or three.
