@@ -18,3 +18,27 @@ What stays: the whole-circuit benches (sine, wakeup, wakeup63, powerup) at three
 deck on the extracted array, and again at every corner under its planted fault), model_vs_tr
 (~37 CPU-minutes at typical) and the stock flow (~8 CPU-minutes). The whole run's CPU time is the
 sum of `.ci/run`'s CPU-time lines; the figures of the last clean-clone run are in the pending row.
+
+## Attempt 4: each transient's largest time step against a much finer one
+
+Every whole-circuit and latch deck was run again at tt_27C_1v80 with its largest step changed and
+nothing else, under signoff's header and start-up file (copies of `signoff sim` run folders,
+2026-12-22; an earlier round run without the start-up file compared another circuit and was
+discarded: PACEL notes, step checks outside signoff's start-up file). Kept:
+
+- latch_skew_mc at 20 ps instead of 10 ps: mismatch sample 6 read 16.62 ps at 2 ps, 16.63 at 10 ps,
+  16.75 at 20 ps; the bench's 30 samples and nominal run took 1,304 instead of 1,921 CPU-s.
+- model_vs_tr's transistor ramp at 250 ps instead of 100 ps: every compared edge within 0.04 mV of a
+  50 ps run; err_pct_fs 0.2768 (0.2767 at 100 ps). The bench took 1,156 CPU-s with seven other runs
+  on the machine, so its saving is not told apart from the load.
+
+Tried and withdrawn:
+
+- sine at 500 ps instead of 100 ps: err_pct_fs 0.8178 / 0.8187 / 0.8184 and VDDA current
+  1.57135 / 1.57138 / 1.5713 mA at 500 / 100 / 50 ps, but node_x_min_v 0.48653 against 0.48597 at
+  both finer steps: the lowest dip of node X, a row with 2.5 mV of margin at ss, reads 0.56 mV high.
+  It saved ~6% (585 against 624 CPU-s).
+- the model's settle deck at a coarser step: not adopted; its comparison had been run without the
+  start-up file and was not repeated.
+
+What stays: as after attempt 3; the clean-clone run's CPU time is in the pending row.
