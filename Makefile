@@ -9,7 +9,7 @@
 # make encoder   the encoder's cocotb bench and its Icarus reset test (tests/encoder), figures only
 # make flow     the encoder through the stock OpenROAD flow (sky130hd); route and slack figures
 # make model [C=tt_27C_1v80]   the real-number model bench at one corner (block runs, fit, SNDR)
-# make model-records [C=...]   the model's long records (linearity, SNDR against amplitude, long spectrum)
+# make model-records [C=...]   the model's long records (linearity, SNDR against amplitude, long spectrum, delay spread)
 
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk

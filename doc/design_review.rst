@@ -308,10 +308,10 @@ CI prints.
      - The model takes each element's delays from the settle deck at the nominal draw: their spread
        under mismatch (sigma ~4.5 ps an element, latch_skew_mc) is not in its SNDR.
      - low
-     - Open. The on/off skew is 3-6 ps at the nominal draw (settle); the mismatch spread is of the
-       same size; whether the data-weighted averaging shapes it as it shapes the unit mismatch was not
-       run.
-     - model bench; not covered
+     - Open in the model bench. Run as a model record instead: each element's delays to P and to N
+       spread by sigma 4.5 ps, eight fixed-seed draws at tt, SNDR 75.4-79.2 dB against 79.17
+       nominal (PACEL model and its records, delays spread as by mismatch).
+     - model record (make model-records) at tt; not in CI, ss and ff not run
    * - R4-12
      - The op-amp's operating point is found only by ngspice's true gmin stepping: dynamic gmin
        stepping fails in every deck that holds pacel_opamp at tt and ss (opamp_dc 3 of 3 points),

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """PACEL model records too long for CI: static linearity over all 64 codes, SNDR against amplitude,
-and a long spectrum, from a model bench run's parameters (params.txt, noise.txt and the built
+a long spectrum, and SNDR with the elements' delays spread as by mismatch, from a model bench run's parameters (params.txt, noise.txt and the built
 model in that run's folder). Prints one line a result; the records are kept in OUT.
 
     pacel_records.py RUN_DIR OUT_DIR
@@ -18,9 +18,10 @@ FS = 64e6
 LSB = 1.0 / 64
 
 
-def model(run, out, args):
+def model(run, out, args, params=None):
     exe = os.path.join(run, "obj_dir", "pacel_model_tb")
-    p = subprocess.run([exe, f"+params={os.path.join(run, 'params.txt')}", f"+out={out}"] + args,
+    params = params or os.path.join(run, "params.txt")
+    p = subprocess.run([exe, f"+params={params}", f"+out={out}"] + args,
                        capture_output=True, text=True)
     if p.returncode != 0 or "$finish" not in p.stdout:
         raise fit.FitError(f"model run failed: {p.stdout[-300:]}{p.stderr[-300:]}")
@@ -79,6 +80,49 @@ def long_spectrum(run, outdir):
     print(f"sndr_long_plain_split_db = {fit.sndr_db(rec[:, 3], FS, 500e3, bin_):.3f}")
 
 
+DELAY_SIGMA = 4.5e-12    # s, one element's crossing spread under mismatch (latch_skew_mc, 30 samples)
+DELAY_DRAWS = 8
+
+
+def spread_delays(params, sigma, seed, elements=22):
+    """A copy of the parameters with each element's delay_p and delay_n moved by its own draw of
+    N(0, sigma), fixed seed; nothing else moves, and a missing delay is an error."""
+    rng = np.random.default_rng(seed)
+    p = dict(params)
+    for k in range(elements):
+        for q in ("delay_p", "delay_n"):
+            key = f"{q}_{k}"
+            if key not in p:
+                raise fit.FitError(f"no {key} in the parameters")
+            p[key] += rng.normal(0.0, sigma)
+    return p
+
+
+def delay_spread(run, outdir):
+    """The bench's -6 dBFS record with each element's delay to P and to N moved by its own draw of
+    N(0, DELAY_SIGMA), P and N independently (a fixed seed a draw), noise samples on and off."""
+    n, warm, bin_ = 65536, 2048, 63
+    base = {}
+    for line in open(os.path.join(run, "params.txt")):
+        k, v = line.split()
+        base[k] = float(v)
+    noise = noise_file(run, os.path.join(outdir, "noise_spread.txt"), n + warm, 7)
+    noisy, quiet = [], []
+    for draw in range(DELAY_DRAWS):
+        p = spread_delays(base, DELAY_SIGMA, 100 + draw)
+        path = os.path.join(outdir, f"params_spread_{draw}.txt")
+        with open(path, "w") as fh:
+            fh.write("".join(f"{k} {v:.9e}\n" for k, v in p.items()))
+        common = ["+mode=sine", f"+clocks={n + warm}", f"+bin={bin_}", f"+points={n}", "+dbfs=-6"]
+        a = model(run, os.path.join(outdir, f"sine_spread_{draw}.txt"), common + [f"+noise={noise}"], path)[warm:]
+        q = model(run, os.path.join(outdir, f"sine_spread_quiet_{draw}.txt"), common, path)[warm:]
+        noisy.append(fit.sndr_db(a[:, 2], FS, 500e3, bin_))
+        quiet.append(fit.sndr_db(q[:, 2], FS, 500e3, bin_))
+        print(f"sndr_spread_{draw}_db = {noisy[-1]:.3f}  noiseless = {quiet[-1]:.3f}")
+    print(f"sndr_spread_worst_db = {min(noisy):.3f}")
+    print(f"sndr_spread_noiseless_worst_db = {min(quiet):.3f}")
+
+
 def main(argv):
     if len(argv) != 3:
         print(__doc__, file=sys.stderr)
@@ -89,6 +133,7 @@ def main(argv):
         linearity(run, outdir)
         sndr_sweep(run, outdir)
         long_spectrum(run, outdir)
+        delay_spread(run, outdir)
     except fit.FitError as exc:
         print(f"pacel_records: {exc}", file=sys.stderr)
         return 1

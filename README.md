@@ -96,7 +96,7 @@ the design review table (doc/design_review.rst).
     make crossings  # the blocks' shortest benches at the crossings of the ranges (outside CI)
     make encoder    # the encoder's cocotb bench against its numpy reference, and its Icarus reset test
     make model      # the real-number model bench at one corner (C=tt_27C_1v80 by default)
-    make model-records  # the model's long records: linearity, SNDR against amplitude, long spectrum
+    make model-records  # the model's long records: linearity, SNDR against amplitude, long spectrum, delay spread
 
 `make netlist` writes the leaf netlists (xschem), `make layout` draws the unit-cell array (Magic,
 batch) and its LVS schematic, `make cosim` builds the encoder's shared library for ngspice's

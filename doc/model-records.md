@@ -77,6 +77,22 @@ The SNDR rises 10 dB a 10 dB of signal up to -12 dBFS, where the noise samples b
 flattens above -6 dBFS. The peak of ~84 dB at -1 dBFS is from the model only. Records at ss and ff
 were not run.
 
+## Delays spread as by mismatch (tt_27C_1v80)
+
+model/pacel_records.py delay_spread, on the parameters of a `signoff sim` model bench run at tt of
+2026-12-22 (sndr_db 79.172): the same -6 dBFS record with each element's delay to P and to N moved by
+its own draw of a normal spread of sigma 4.5 ps (P and N drawn independently; the size of one
+element's crossing spread in latch_skew_mc), eight draws at fixed seeds 100-107.
+
+| draw | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| SNDR with the noise samples (dB) | 78.56 | 75.42 | 78.20 | 78.75 | 78.83 | 79.18 | 78.46 | 79.16 |
+| SNDR without them (dB) | 88.53 | 77.21 | 86.14 | 86.63 | 87.23 | 92.77 | 87.64 | 100.90 |
+
+The worst draw loses 3.8 dB against the nominal delays and stays above the 66 dB row and the 72 dB
+stretch. The budget reads a delay difference between switching to P and to N as an error that
+follows the signal, which data-weighted averaging does not shape (PACEL architecture, Budgets). Eight draws bound nothing statistically; ss and ff were not run.
+
 ![model spectrum](model_spectrum_tt.png)
 
 doc/model_spectrum_tt.png: the tt model bench run's record, shaped and plain split (written by

@@ -13,6 +13,15 @@ converge at the first try. The points found are the intended ones: output common
 MIN) held off, and with the start-up detector's pull-down (MAL) held off, still needed true gmin
 stepping in 2 of 2 and 2 of 3 points: neither anti-latch path is the cause.
 
+Newton alone does not converge with 1,000 iterations allowed (`option itl1=1000`), and the sparse
+solver fails as KLU does. A copy with the CMFB loop opened at its sense input (MCS's gate on a swept
+source, 0.1-1.4 V, code 32, ss) found no operating point at its first point (dynamic, true gmin and
+source stepping all failed); the sweep that followed sat with both outputs at VSSA at 0.1 V and at
+VDDA from 0.2 V on. Read with care, since its start failed: without the CMFB, a rise of the output
+common mode raises the summing nodes through R_f (the array's currents are fixed) and the outputs
+with them, a positive common-mode path, so the stage has a latched branch beside its operating
+point; the anti-latch circuits were designed against it in transient.
+
 **Cause.** Not found. The difficulty lies in the main amplifier and its common-mode loop; a high-gain
 fully differential stage whose common mode is set only through the CMFB is a known hard start for
 Newton's method, and a second DC solution has not been ruled out.
