@@ -20,7 +20,7 @@ between the segments is noise-shaped, and data-weighted averaging shapes the ele
 ## Results
 
 Figures of the clean-clone CI run of 2026-12-22 (`bash .ci/run` with an empty HOME, commit
-ac33d87): the leaves from their xschem schematics, the unit-cell array drawn and extracted
+b779b99): the leaves from their xschem schematics, the unit-cell array drawn and extracted
 (capacitance only), simulated in ngspice with the kit's models at tt_27C_1v80, ss_n40C_1v62 and
 ff_85C_1v98; the model with its parameters fitted from its own block runs at each corner; the
 encoder's RTL in cocotb and Icarus and through the stock OpenROAD flow. "Met" and "missed" are the
@@ -49,8 +49,8 @@ figure with its source and the plots.
 | tr_unit_current (project row) | 4.95-5.05 uA | 4.997 | 4.982 | 5.012 | transistors | met |
 | tr_full_scale (project row, tt) | within 0.5% | -0.083 | | | transistors | met |
 | tr_opamp_offset: 30 samples (project row, tt) | at most 3 mV | 0.03-2.16 | | | schematic | met |
-| tr_latch_skew: 30 samples (project row, tt) | at most 30 ps | 9.68-16.63 | | | transistors | met |
-| tr_latch_skew_corners (project row) | at most 30 ps | 1.88 | 2.35 | 2.64 | transistors | met |
+| tr_latch_skew: 30 samples (project row, tt) | at most 30 ps | 9.81-16.75 | | | transistors | met |
+| tr_latch_skew_corners (project row) | at most 30 ps | 1.78 | 2.56 | 2.70 | transistors | met |
 | tr_powerup_ocm (project row) | at most 50 mV | 0.25 | 2.51 | 1.03 | transistors | met |
 | tr_powerup_vout (project row) | at most 10 mV | 2.18 | 4.26 | 0.54 | transistors | met |
 | tr_vocm_window_ss, tr_vocm_window (project rows) | 0.60-0.68 V (ss), 0.60-0.75 V | 0.664 | 0.650 | 0.672 | transistors | met |
@@ -66,12 +66,14 @@ drain via on the wrong track in the layout script (LVS); a VBN diode stack left 
 57.2 dB at tt / ss / ff); segment B's DWA pointer advanced by segment A's count in the encoder
 (logic_bench_failures, 294,651 failed checks).
 
-Every operating point converges: where the whole circuit's dynamic gmin stepping fails (68 runs at
-tt and ss), true gmin stepping completes; no source stepping and no fall-back to a transient
-operating point. The run of signoff/pacel.toml took 33,784 s of CPU time
-and 94 minutes on this machine's 8 cores (spec 66 minutes, faults 27), signoff/pacel_array.toml
-1,849 s and 11 minutes, the whole of `.ci/run` 106 minutes; CI's aim of 30 minutes
-on 8 cores and 90 on 2 is not met (pending as ci_time; PACEL attempts, CI's time).
+The op-amp's operating point is found only by ngspice's true gmin stepping: every deck that holds
+pacel_opamp logs a failed dynamic gmin stepping at tt and ss before true gmin stepping completes (no
+source stepping, no fall-back to a transient operating point). The points found are the intended
+ones, but this counts as a design failure and stands on the open items as opamp_op_convergence
+(PACEL notes, the op-amp's operating point; design review R4-12). The run of signoff/pacel.toml took
+13,619 s of CPU time and 42 minutes on this machine's 8 cores (spec 29 minutes, faults 13),
+signoff/pacel_array.toml 722 s and 4 minutes, the whole of `.ci/run` 50 minutes; CI's aim of 30
+minutes on 8 cores and 90 on 2 is not met (pending as ci_time; PACEL attempts, CI's time).
 
 ![sine at typical](doc/sine_tt.png)
 

@@ -30,7 +30,7 @@ Every figure below names its source and its run:
 - **flow**: the encoder through the kit's stock OpenROAD flow (sky130hd), routed and RC-extracted
   by the flow.
 
-"CI run" is the clean-clone `bash .ci/run` with an empty HOME of 2026-12-22 at commit ac33d87
+"CI run" is the clean-clone `bash .ci/run` with an empty HOME of 2026-12-22 at commit b779b99
 (`signoff run signoff/pacel.toml` and `signoff run signoff/pacel_array.toml`); its corners are
 tt_27C_1v80 (tt), ss_n40C_1v62 (ss: slow, -40 C, 1.62 V, high R and C) and ff_85C_1v98 (ff: fast,
 85 C, 1.98 V, low R and C). "Met" and "missed" are the sign-off's verdicts.
@@ -100,8 +100,8 @@ CI run unless the source says otherwise.
 | mean unit current from IREF = 10 uA (tr_unit_current, project row) | 4.95-5.05 uA | 4.997 | 4.982 | 5.012 | transistors |
 | full scale at DC, D = 63 minus D = 0 against 63/64 V (tr_full_scale, project row) | within 0.5% | -0.083 | | | transistors |
 | I-V stage offset referred to the output, 30 samples (tr_opamp_offset, project row) | at most 3 mV | 0.03-2.16 | | | schematic, mismatch |
-| latches' crossing spread, 30 samples (tr_latch_skew, project row) | at most 30 ps | 9.68-16.63 | | | transistors, mismatch |
-| latches' crossing spread, nominal draw (tr_latch_skew_corners, project row) | at most 30 ps | 1.88 | 2.35 | 2.64 | transistors |
+| latches' crossing spread, 30 samples (tr_latch_skew, project row) | at most 30 ps | 9.81-16.75 | | | transistors, mismatch |
+| latches' crossing spread, nominal draw (tr_latch_skew_corners, project row) | at most 30 ps | 1.78 | 2.56 | 2.70 | transistors |
 | worst element's delay to P minus to N (tr_on_off_skew, project row) | at most 6 ps | 4.39 | 3.32 | 5.90 | transistors |
 | lowest node X of the units over the sine (tr_node_x, project row) | at least 0.45 V | 0.486 | 0.453 | 0.507 | transistors |
 | VSWH's settled excursion with the code (tr_vswh_ripple, project row) | at most 5 mV | 17.27 | 14.58 | 19.47 | transistors: **missed**, pending |
@@ -167,8 +167,9 @@ The whole circuit's sine against the ideal path, transistors, tt_27C_1v80, CI ru
 
 ![wake-up](wakeup_d63.png)
 
-Wake-up at D = 63 from PD release at the three corners, transistors, CI run
-(benches/plot_datasheet.py wake).
+Wake-up at D = 63 from PD release at the three corners, transistors, from a `signoff sim` run of
+the bench wakeup63 on a tree whose circuits and benches are the CI run's (2026-12-22), whose t_wake_us equals the CI run's at each
+corner (benches/plot_datasheet.py wake).
 
 ![loop gains](loops_tt.png)
 
@@ -198,8 +199,14 @@ bench of 2026-12-22).
 - Wake-up within 1 us (the specification's stretch row) is missed at ff_85C_1v98 (1.289 us).
 - Every leaf but the unit-cell array is simulated from its schematic with estimated wire loads;
   only the array is drawn and extracted.
-- The model takes each element's delays from the nominal draw; their spread under mismatch is not
-  in its SNDR (PACEL design review, R4-11).
+- The model bench takes each element's delays from the nominal draw; their spread under mismatch is
+  not in its SNDR row. As a model record at tt (eight fixed-seed draws of sigma 4.5 ps on each
+  element's delay to P and to N) the SNDR reads 75.4-79.2 dB (PACEL model and its records; design
+  review R4-11).
+- The op-amp's operating point is found only by ngspice's true gmin stepping after its dynamic gmin
+  stepping fails, at tt and ss, in every deck that holds the op-amp; the points found are the
+  intended ones, the cause is open (PACEL notes, the op-amp's operating point; design review R4-12).
 - tr_node_x and tr_on_off_skew hold by thin margins (2.5 mV at ss, 0.1 ps at ff; PACEL design
   review, R4-1).
-- CI takes longer than the specification's aim of 30 minutes (PACEL attempts, CI's time).
+- CI takes longer than the specification's aim of 30 minutes: 50 minutes on 8 cores in the CI run
+  (PACEL attempts, CI's time).

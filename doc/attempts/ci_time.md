@@ -41,4 +41,18 @@ Tried and withdrawn:
 - the model's settle deck at a coarser step: not adopted; its comparison had been run without the
   start-up file and was not repeated.
 
-What stays: as after attempt 3; the clean-clone run's CPU time is in the pending row.
+Result: the clean-clone `.ci/run` of 2026-12-22 at commit b779b99 (empty HOME, 8 cores) took 50
+minutes: signoff/pacel.toml 13,619 s of user CPU and 42 minutes (spec 29, faults 13),
+signoff/pacel_array.toml 722 s and 4 minutes, the build and the unit tests about 1 minute. Every
+figure equals the run at commit ac33d87 to its printed digits but the latch rows (16.75 against
+16.63 ps at most over the 30 samples). That earlier run had taken 33,784 s and 94 minutes; attempt 4
+accounts for ~600 s of the difference, and what else the machine ran during the earlier run was not
+recorded, so the two CPU figures are not compared further.
+
+Where the time goes (wall time of each run folder in the b779b99 run, eight at a time): sine ~730 s
+a corner, powerup ~590, model ~560 (two thirds its settle deck), settle ~500, wakeup ~440,
+wakeup63 ~400, model_vs_tr 977, loops 76-233, flow 225, latch_skew_mc ~40 a sample; the planted
+latch fault runs the model bench again at all three corners. On 2 cores the sum needs about two
+hours; on 8 the spec part is bound by its total CPU time (~27 minutes at full load), so both aims
+need about 40% less simulation, which no time step or window found so far gives without moving a
+figure.
