@@ -28,5 +28,6 @@ Newton's method, and a second DC solution has not been ruled out.
 
 **Fix.** None yet. A failed dynamic gmin stepping counts as a design failure here, so it stands on
 the open list (signoff/pending, row opamp_op_convergence) until the op-amp's operating point
-converges without it at every corner. Next: a DC sweep of the CMFB loop opened at its sense node
-at ss and tt, to see whether the loop has one crossing or three.
+converges without it at every corner. Next: the same open-loop sweep started from the closed
+loop's operating point (its node voltages as .nodeset), so that it begins converged, at ss and tt,
+to see whether the loop has one crossing or three.
