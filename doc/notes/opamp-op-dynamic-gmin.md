@@ -28,6 +28,14 @@ Newton's method, and a second DC solution has not been ruled out.
 
 **Fix.** None yet. A failed dynamic gmin stepping counts as a design failure here, so it stands on
 the open list (signoff/pending, row opamp_op_convergence) until the op-amp's operating point
-converges without it at every corner. Next: the same open-loop sweep started from the closed
-loop's operating point (its node voltages as .nodeset), so that it begins converged, at ss and tt,
-to see whether the loop has one crossing or three.
+converges without it at every corner.
+
+**Later the same day.** The open-loop copy again, with every node of the closed loop's operating
+point given as .nodeset and the swept source starting at the closed loop's VCMS (0.6523 V, ss): its
+operating point still failed dynamic gmin, true gmin and source stepping, and both sweeps from there
+(up to 1.2 V, down to 0.1 V, 1 mV steps) sat with both outputs at VDDA throughout, where a working
+common-mode loop would pull them to VSSA at the top of the sweep. Without the CMFB the stage holds
+the latched state (outputs at VDDA, the summing nodes pulled up through R_f), the state the
+anti-latch circuits guard against. Whether the closed loop's DC equations keep a solution on that
+branch, which would explain the solver's trouble, was not looked for. Next: a closed-loop operating
+point started from the latched state (.nodeset with the outputs at VDDA) at ss and tt.
