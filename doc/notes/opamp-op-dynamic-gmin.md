@@ -37,5 +37,7 @@ operating point still failed dynamic gmin, true gmin and source stepping, and bo
 common-mode loop would pull them to VSSA at the top of the sweep. Without the CMFB the stage holds
 the latched state (outputs at VDDA, the summing nodes pulled up through R_f), the state the
 anti-latch circuits guard against. Whether the closed loop's DC equations keep a solution on that
-branch, which would explain the solver's trouble, was not looked for. Next: a closed-loop operating
-point started from the latched state (.nodeset with the outputs at VDDA) at ss and tt.
+branch, which would explain the solver's trouble, was looked for once: a closed-loop operating point
+started with both outputs at 1.6 V (.nodeset, ss, code 32) again needed true gmin stepping and ended
+at the intended point (outputs 0.657 and 0.648 V). Next: the closed loop's common mode swept through
+VOCM from that start, at ss and tt, and the op-amp's Newton path watched node by node.
