@@ -47,7 +47,10 @@ signoff/pacel_array.toml 722 s and 4 minutes, the build and the unit tests about
 figure equals the run at commit ac33d87 to its printed digits but the latch rows (16.75 against
 16.63 ps at most over the 30 samples). That earlier run had taken 33,784 s and 94 minutes; attempt 4
 accounts for ~600 s of the difference, and what else the machine ran during the earlier run was not
-recorded, so the two CPU figures are not compared further.
+recorded, so the two CPU figures are not compared further. A second clean-clone run at commit
+8f26138 (the same circuits and benches; documents, a model record and its tests added) gave the
+same figures in 45 minutes: 12,906 s and 40 minutes for signoff/pacel.toml, 627 s for
+signoff/pacel_array.toml.
 
 Where the time goes (wall time of each run folder in the b779b99 run, eight at a time): sine ~730 s
 a corner, powerup ~590, model ~560 (two thirds its settle deck), settle ~500, wakeup ~440,
