@@ -17,9 +17,9 @@ XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES     := pacel_unit pacel_latch pacel_clkdrv pacel_bias pacel_opamp pacel_fbnet
 NETLISTS   := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlist cosim layout sim test block crossings encoder encoder_tb encoder_reset flow clean model-build model model-records
+.PHONY: all netlist cosim layout sim test block crossings encoder encoder_tb encoder_reset flow clean model model-records
 .NOTPARALLEL:
-all: netlist cosim layout model-build
+all: netlist cosim layout
 
 netlist: $(NETLISTS)
 
@@ -109,15 +109,6 @@ flow:
 	$(PYTHON_EXE) flow/layout_png.py build/flow/results/sky130hd/pacel_encoder/base/6_final.gds build/flow/encoder_layout.png
 
 # ---- the real-number model ----
-# The ramp's digital for model_vs_tr (the encoder with a ramp of the host word), for d_cosim.
-model-build: build/cosim_ramp/pacel_ramp.so
-
-build/cosim_ramp/pacel_ramp.so: benches/cosim/pacel_ramp.v benches/cosim/pacel_ideal_word.v rtl/pacel_encoder.sv
-	@rm -rf build/cosim_ramp && mkdir -p build/cosim_ramp
-	cd build/cosim_ramp && ngspice -b vlnggen -- -Wall $(abspath benches/cosim/pacel_ramp.v) $(abspath benches/cosim/pacel_ideal_word.v) $(abspath rtl/pacel_encoder.sv) > vlnggen.log 2>&1 \
-	  || { cat vlnggen.log; exit 1; }
-	@test -s $@ || { cat build/cosim_ramp/vlnggen.log; echo "vlnggen wrote no $@"; exit 1; }
-
 # The model bench at one corner; its run folder keeps the parameters, the noise spectrum and the
 # built model that the records use.
 MODEL_RUN = build/signoff/pacel.sim.model/spec/model/$(C)

@@ -303,16 +303,14 @@ def bench_vs_tr():
             ln = f".include {os.path.join(ROOT, 'benches/lib/bench_iref.spice')}"
         keep.append(ln)
     open(os.path.join(d, "bench_macro.spice"), "w").write("\n".join(keep) + "\n")
-    so = os.path.join(ROOT, "build/cosim_ramp/pacel_ramp.so")
+    so = os.path.join(ROOT, "build/cosim/pacel_cosim.so")
     if not os.path.exists(so):
-        raise BenchError(f"{so} is missing (make model-build)")
+        raise BenchError(f"{so} is missing (make cosim)")
     deck = fill("ramp_tr.sp", os.path.join(d, "ramp_tr.sp"), HEADER=header, NETLIST=netlist, ROOT=ROOT, DIR=d)
     ngspice(deck, d)
     a = fit.read_columns(os.path.join(d, "ramp.txt"), 6, min_rows=1000)
     t, clk, vout, dpv = a[:, 0], a[:, 1], a[:, 3], a[:, 5]
-    above = clk > 0.5
-    idx = np.nonzero(~above[:-1] & above[1:])[0]
-    edges = t[idx] + (0.5 - clk[idx]) * (t[idx + 1] - t[idx]) / (clk[idx + 1] - clk[idx])
+    edges = fit.pm.crossings(t, clk, 0.5, "rise")
     if edges.size < RAMP_EDGES:
         raise BenchError(f"{edges.size} rising edges in the transistor record, expected {RAMP_EDGES}")
     edges = edges[:RAMP_EDGES]

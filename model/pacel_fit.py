@@ -104,9 +104,7 @@ def element_steps(t, clk, y, t0, t1, elements, level=0.5, window=10e-9):
     switched one way and back. The level before an edge is y's mean over the end of the clock
     before it, the level after it y's mean from edge + window to the next edge. Returns a list of
     dicts (delay_p, tau_p, delay_n, tau_n, step_p, rms_p, rms_n), one an element."""
-    above = clk > level
-    idx = np.nonzero(above[:-1] & ~above[1:])[0]
-    edges = t[idx] + (level - clk[idx]) * (t[idx + 1] - t[idx]) / (clk[idx + 1] - clk[idx])
+    edges = pm.crossings(t, clk, level, "fall")
     edges = edges[(edges >= t0) & (edges <= t1)]
     if edges.size != 2 * elements + 1:
         raise FitError(f"{edges.size} falling edges in the window, expected {2 * elements + 1}")

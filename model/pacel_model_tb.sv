@@ -9,7 +9,7 @@
 module pacel_model_tb;
     localparam int FRAC = 16;
     localparam longint ONE = 64'd1 << FRAC;
-    localparam int RAMP_START = 40;        // clocks at mid-scale before the ramp (pacel_ramp.v)
+    localparam int RAMP_START = 40;        // clocks at mid-scale before the ramp (pacel_cosim.v, mode 3)
 
     logic clk = 1'b0, rst_n = 1'b0;
     logic [5:0] d = 6'd32;

@@ -8,7 +8,9 @@
 //   out = {dp[5:0], e2[10:0], e1[10:0]}
 // mode 0: 48 clocks at mid-scale after reset, then one period of a -1 dBFS sine at fs/128, then
 //         mid-scale again (the sine bench). dBFS is taken against 1 V pp differential = 64 LSB pp.
-// mode 1: D = 32 held;  mode 2: D = 63 held;  mode 3: D = 0 held.
+// mode 1: D = 32 held;  mode 2: D = 63 held.
+// mode 3: 40 clocks at mid-scale after reset, then the ramp 0, 1, ... 63, 63, 62, ... 0 (128 clocks),
+//         then mid-scale again (model_vs_tr; the model bench, model/pacel_model_tb.sv, plays the same).
 `timescale 1ns/1ps
 module pacel_cosim (
     input  wire [4:0]  in,
@@ -25,6 +27,7 @@ module pacel_cosim (
     localparam integer ONE    = 1 << FRAC;
     localparam integer N_MID  = 48;       // clocks at mid-scale before the sine
     localparam integer N_SINE = 128;      // one period at fs/128
+    localparam integer RAMP_START = 40;   // clocks at mid-scale before the ramp
 
     integer sine_tab [0:N_SINE-1];
     integer k;
@@ -59,7 +62,10 @@ module pacel_cosim (
                 2'd0: begin d <= q[5:0]; e1q <= err; e2q <= e1q; end
                 2'd1: d <= 6'd32;
                 2'd2: d <= 6'd63;
-                default: d <= 6'd0;
+                default:
+                    if (n < RAMP_START || n >= RAMP_START + 128) d <= 6'd32;
+                    else if (n < RAMP_START + 64)                 d <= 6'(n - RAMP_START);
+                    else                                           d <= 6'(RAMP_START + 127 - n);
             endcase
         end
     end

@@ -1,6 +1,6 @@
 // The ideal path's word D': the host word D through the same two rising-edge registers as the
 // encoder's and the latches' falling edge, so that the ideal path takes each word when the array
-// does. One module for the benches' digital (pacel_cosim.v, pacel_ramp.v, run in ngspice through
+// does. One module for the benches' digital (pacel_cosim.v, run in ngspice through
 // d_cosim) and the model bench (model/pacel_model_tb.sv). Resets to mid-scale; each bench holds
 // its reset low over the first clock edges.
 // No timescale of its own: it has no delays and takes the one of the file compiled before it.

@@ -1,11 +1,12 @@
 PACEL model comparison: whole circuit (transistors) plays a 128-clock ramp from the encoder in d_cosim
-* The macro in its SoC setting as in the sine bench (benches/lib/bench_macro.spice), with the ramp's
-* digital (benches/cosim/pacel_ramp.v): D = 32 for 40 clocks after reset, then 0..63 and 63..0.
+* The macro in its SoC setting as in the sine bench (benches/lib/bench_macro.spice), the bench-side
+* digital in its ramp mode (benches/cosim/pacel_cosim.v, mode 3): D = 32 for 40 clocks after reset,
+* then 0..63 and 63..0.
 * ramp.txt: clock (0..1), OUTP - OUTN and the ideal path's word D', for reading at each rising edge.
 .include @HEADER@
 .include @NETLIST@
-.param mode_hi=0 mode_lo=0 pd_start=0 t_release=1n t_vdda=0 t_iref=0
-.model pacel_cosim d_cosim simulation="@ROOT@/build/cosim_ramp/pacel_ramp.so"
+.param mode_hi=1 mode_lo=1 pd_start=0 t_release=1n t_vdda=0 t_iref=0
+.model pacel_cosim d_cosim simulation="@ROOT@/build/cosim/pacel_cosim.so"
 .include @DIR@/bench_macro.spice
 
 bdp dpval 0 v=(32*v(a_dp5)+16*v(a_dp4)+8*v(a_dp3)+4*v(a_dp2)+2*v(a_dp1)+v(a_dp0))/vddd
