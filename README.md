@@ -94,7 +94,7 @@ the design review table (doc/design_review.rst).
 
     make sim        # the whole circuit plays its sine at typical (encoder in d_cosim); writes build/sim/sine.png
     make test       # what CI runs: unit tests of the measurement code, then `signoff run` on each
-                    # configuration in signoff/ (with each run's CPU time), then the open items
+                    # configuration in signoff/, side by side (with each run's CPU time), then the open items
     make crossings  # the blocks' shortest benches at the crossings of the ranges (outside CI)
     make encoder    # the encoder's cocotb bench against its numpy reference, and its Icarus reset test
     make model      # the real-number model bench at one corner (C=tt_27C_1v80 by default)
