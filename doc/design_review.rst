@@ -318,7 +318,14 @@ CI prints.
        not at ff. The points found are the intended ones, but a transient that starts from a point
        reached that way may still be moving, and a second DC solution has not been ruled out.
      - medium
-     - Open (PACEL notes, the op-amp's operating point): neither anti-latch path is the cause; the
-       main amplifier and its common-mode loop are next.
-     - opamp_dc block bench at tt, ss and ff (signoff sim, 2026-12-22); the whole-circuit logs show
-       the same warning; listed on the open items
+     - Open (PACEL notes, the op-amp's operating point). Cause found: the gmin path starts in the
+       op-amp's latched state, a DC solution only while every node has more than 1.55 uS (tt) or
+       1.01 uS (ss) to ground, and that branch ends in a fold that dynamic stepping cannot pass;
+       with 333 kOhm or more from each node both starts reach the intended point. A stronger
+       anti-latch moved the fold without removing it; a fix must remove the bistability (a
+       common-mode path proportional to the output common mode, or an input pair that cannot
+       starve), not yet designed.
+     - opamp_dc block bench at tt, ss and ff (signoff sim, 2026-12-22 and 2026-12-23); hand-run
+       copies of its deck with ngspice's step trace and with the stepping stopped at a fixed
+       conductance (2026-12-23); the whole-circuit logs show the same warning; listed on the open
+       items

@@ -59,3 +59,29 @@ latch fault runs the model bench again at all three corners. On 2 cores the sum 
 hours; on 8 the spec part is bound by its total CPU time (~27 minutes at full load), so both aims
 need about 40% less simulation, which no time step or window found so far gives without moving a
 figure.
+
+## Attempt 5: integration method, device bypass, the settle deck's step, and the two configurations side by side
+
+Each trial is one deck at tt_27C_1v80, a copy of a `signoff sim` run folder with only the named
+change, run under signoff's start-up file on this machine (2026-12-23, up to six other runs beside
+it), against the run folder's own result:
+
+- Gear integration (`option method=gear`) in the whole-circuit decks: wakeup 411 CPU-s against 325
+  with the trapezoidal rule, sine 581 against 585. Not adopted: nothing saved.
+- Device bypass (`option bypass=1`) in the settle deck, cut to 150 ns: 72 CPU-s against 66 without.
+  Not adopted.
+- The settle deck's largest step: at 20 ps (as committed) 7,452 of its first 7,666 time points sit
+  at the largest step, so the step bounds its time. At 40 ps it took 186 CPU-s and at 60 ps 139,
+  against 307 at 20 ps, but on_off_skew_ps read 26.31 and 16.59 against 4.39 (the element current
+  settles with a time constant near 20 ps, which a coarser grid of points cannot resolve). At 10 ps
+  (597 CPU-s) it read 4.48 ps and t_settle_ns 4.8822 against 4.8839: 20 ps stays. The model bench
+  is that deck for 84% of its time (tt, signoff sim: settle 321 s of 381 s), so the model's part
+  of CI, its planted fault and model_vs_tr cannot be shortened this way either.
+- Where the whole-circuit decks spend their steps (wakeup, tt): 20,810 time points in 3 us, 13,330
+  of them under 50 ps, most around the clock edges: data-weighted averaging moves elements at every
+  clock even at a held code, so the latches and the array switch at every edge. The time step
+  (0.5 ns at most) binds only between edges.
+
+Adopted: `make test` runs the two configurations side by side (signoff/pacel_array.toml, about
+700 CPU-seconds, beside signoff/pacel.toml), so the array's run no longer adds its 4 minutes after
+the other. Its effect is measured by the clean-clone run recorded below.
