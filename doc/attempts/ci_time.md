@@ -82,6 +82,12 @@ it), against the run folder's own result:
   clock even at a held code, so the latches and the array switch at every edge. The time step
   (0.5 ns at most) binds only between edges.
 
+- powerup's length (4.5 us, figures the means over 4-4.5 us): a copy at ff_85C_1v98 that wrote its
+  output shows OUTP - OUTN last more than 10 mV from its final value at 3.12 us and more than 1 mV
+  at 3.65 us (the reference arrives at 1.4 us, then the wake-up); over 3-3.5 us vout_err_mv reads
+  5.32 against 0.54 over 4-4.5 us. At ss_n40C_1v62 the means over 3.5-4 and 4-4.5 us agree within
+  0.01 mV. Not shortened: the last half microsecond is the margin that the fast corner uses.
+
 Adopted: `make test` runs the two configurations side by side (signoff/pacel_array.toml, about
 700 CPU-seconds, beside signoff/pacel.toml), so the array's run no longer adds its 4 minutes after
 the other. Its effect is measured by the clean-clone run recorded below.
