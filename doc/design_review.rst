@@ -324,7 +324,10 @@ CI prints.
        with 333 kOhm or more from each node both starts reach the intended point. A stronger
        anti-latch moved the fold without removing it; a fix must remove the bistability (a
        common-mode path proportional to the output common mode, or an input pair that cannot
-       starve), not yet designed.
+       starve). A bypass from the tail into X, tried in a copy, cleared the op-amp's block decks
+       at every corner but not the whole-circuit loops deck at tt and ss, where the stepping's own
+       conductance on the body nodes of the devices on TAIL makes a second such path; it cost
+       13 dB of open-loop gain at ss and was not adopted.
      - opamp_dc block bench at tt, ss and ff (signoff sim, 2026-12-22 and 2026-12-23); hand-run
        copies of its deck with ngspice's step trace and with the stepping stopped at a fixed
        conductance (2026-12-23); the whole-circuit logs show the same warning; listed on the open
