@@ -4,7 +4,7 @@ PACEL core_dc: whole-core operating point and 300 ns at the mid-scale pattern wi
 * corner (its log must not say "gmin stepping failed" or "source stepping failed"). Figures from the
 * operating point: vocm_v, vsum_v (mean of SUMP and SUMN), vsum_vocm_mv (their difference), ocm_vocm_mv
 * (output common mode less VOCM), vswh_v, node_x_v (unit A0, on), vsd_follower_v and vdsat_follower_v
-* (the VSWH follower's bias device MPT), i_iref_ua (what the bench's SoC mirror delivers with VDDA
+* (the shunt MSH of the flipped follower that holds VSWH), i_iref_ua (what the bench's SoC mirror delivers with VDDA
 * behind its 0.5 Ohm), tail_vsd_v; from 200-300 ns of the transient: vsum_vocm_tran_mv, vswh_tran_v,
 * node_x_min_v and i_vdda_ma.
 
@@ -106,7 +106,7 @@ let ocm_vocm_mv = 1e3 * ((v(OUTP) + v(OUTN)) / 2 - vocm_v)
 let vswh_v = v(VSWH)
 let node_x_v = v(xarr.xa0_x)
 let vsd_follower_v = v(VDDA) - v(VSWH)
-let vdsat_follower_v = @m.xbias.xmpt.msky130_fd_pr__pfet_01v8[vdsat]
+let vdsat_follower_v = @m.xbias.xmsh.msky130_fd_pr__pfet_01v8[vdsat]
 let i_iref_ua = 1e6 * abs(@m.xiref.xmo.msky130_fd_pr__pfet_01v8[id])
 let tail_vsd_v = v(VDDA) - v(xoa.tail)
 echo "vocm_v = $&vocm_v"
