@@ -68,13 +68,13 @@ An empty cell was not run.
 | figure | corner | before | run 1 | run 2 | final |
 |---|---|---|---|---|---|
 | sine.vswh_pp_mv | tt_27C_1v80 | 17.27 | 2.906 | 3.398 | 2.977 |
-| sine.vswh_pp_mv | ss_n40C_1v62 | 14.58 | 3.003 | 3.300 | |
+| sine.vswh_pp_mv | ss_n40C_1v62 | 14.58 | 3.003 | 3.300 | 3.047 |
 | sine.vswh_pp_mv | ff_85C_1v98 | 19.47 | 4.319 | 5.185 | 4.366 |
 | sine.err_pct_fs | tt_27C_1v80 | 0.819 | 0.8248 | 0.8247 | 0.8243 |
-| sine.err_pct_fs | ss_n40C_1v62 | 0.950 | 0.9525 | 0.9529 | |
+| sine.err_pct_fs | ss_n40C_1v62 | 0.950 | 0.9525 | 0.9529 | 0.9533 |
 | sine.err_pct_fs | ff_85C_1v98 | 0.767 | 0.7655 | 0.7662 | 0.7659 |
 | sine.node_x_min_v | tt_27C_1v80 | 0.486 | 0.4893 | 0.4900 | 0.4892 |
-| sine.node_x_min_v | ss_n40C_1v62 | 0.453 | 0.4543 | 0.4561 | |
+| sine.node_x_min_v | ss_n40C_1v62 | 0.453 | 0.4543 | 0.4561 | 0.4545 |
 | sine.node_x_min_v | ff_85C_1v98 | 0.507 | 0.5104 | 0.5116 | 0.5105 |
 | sine.i_vdda_ma (tr_active_current) | tt_27C_1v80 | 1.571 | 1.5434 | 1.5434 | 1.5434 |
 | wakeup.t_wake_us | ff_85C_1v98 | 1.289 | 1.182 | 1.196 | 1.182 |
@@ -86,8 +86,8 @@ An empty cell was not run.
 | vswh_loop.pm_deg (tr_pm_vswh) | ss_n40C_1v62 | | | 77.93 | 77.79 |
 | vswh_loop.pm_deg (tr_pm_vswh) | ff_85C_1v98 | | | 73.79 | 72.19 |
 
-Result: tr_vswh_ripple is met at tt_27C_1v80 (2.98 mV) and ff_85C_1v98 (4.37 mV) with the final
-schematic, and at ss_n40C_1v62 with runs 1 and 2 (3.00, 3.30 mV); the sine at ss_n40C_1v62 on the final schematic had not finished when this was written. The binding corner is
+Result: tr_vswh_ripple is met at every corner with the final schematic: 2.98 mV at tt_27C_1v80,
+3.05 mV at ss_n40C_1v62, 4.37 mV at ff_85C_1v98. The binding corner is
 ff 85 C, where VDDA - VSWH (0.65 V) leaves MPF the least V_SD under MSH's V_SG and the loop gain is
 lowest; 0.6 mV of margin. The rows the change touches hold: node X (lowest at ss), the on/off skew at
 ff (5.07 ps, from 5.90: VSWH's level sits where the old follower's sat under the sine's mean load,
