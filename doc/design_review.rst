@@ -332,3 +332,14 @@ CI prints.
        copies of its deck with ngspice's step trace and with the stepping stopped at a fixed
        conductance (2026-12-23); the whole-circuit logs show the same warning; listed on the open
        items
+   * - R4-13
+     - VSWH's settled level moved 14.6-19.5 mV with the code over the sine (limit 5 mV): the
+       latch row's mean load moves by 60-70 uA and the follower alone has ~0.25 kOhm.
+     - medium
+     - The follower flipped (PACEL attempts, tr_vswh_ripple, attempt 3): its current held by a
+       sink on its drain, a PMOS shunt from VDDA onto VSWH driven from that drain, RZ-CZ on the
+       drain for the loop's margin; the old bias, sense and boost removed (the shunt is the
+       boost). The new loop has its own loop-gain bench and row; the node pair's return ratio that
+       it reads sits about 10 deg above a break at the shunt's gate (one hand-run deck, tt).
+     - sine bench (row tr_vswh_ripple) and vswh_loop (row tr_pm_vswh) at every corner; wakeup
+       at ff (row tr_pd_current, 1.904 uA against 2)

@@ -56,7 +56,11 @@ the loop gain is lowest (19 dB). Sizes and the reasons are in the schematic; in 
   sense and inverter (MDM, MDP, MDI, MGP, MGU, MDOP).
 - Loop gain: new bench vswh_loop (return ratio at the node pair DF, VSWH, with the 79 pF, the strap,
   the 3.6 pF at the latch row and 22 latches, mean loads 10, 50 and 120 uA) and project row
-  tr_pm_vswh (at least 60 deg).
+  tr_pm_vswh (at least 60 deg). The node pair's return ratio is one stability function of the
+  loop, not the return ratio of one device: a hand-run deck that broke the loop at MSH's gate
+  (tt_27C_1v80, light load; not kept as a bench) read about 65 deg where the bench's method reads
+  about 10 deg more, so the row's 60 deg has less margin by that measure. Not run at the other
+  corners and loads.
 
 Figures (`signoff sim signoff/pacel.toml BENCH --corner ...`, schematic leaves, extracted array,
 2026-12-23). Before: the clean-clone CI run of 2026-12-22 (the datasheet's figures). Run 1: the
