@@ -3,7 +3,7 @@
 # make cosim     encoder and host modulator -> build/cosim/pacel_cosim.so (Verilator, for d_cosim)
 # make layout    the drawn array (Magic) -> build/layout/pacel_array.gds, and its LVS schematic
 # make sim       the whole circuit plays its sine at typical; writes build/sim/sine.png
-# make test      what CI runs: unit tests, then signoff run on each configuration in signoff/ (side by side)
+# make test      what CI runs: unit tests, then signoff run on each configuration in signoff/
 # make block B=opamp_ol [C=tt_27C_1v80]   one block bench (benches/blocks.toml), a design aid
 # make crossings the blocks' shortest benches at the crossings (benches/crossings.toml), outside CI
 # make encoder   the encoder's cocotb bench and its Icarus reset test (tests/encoder), figures only
@@ -61,20 +61,11 @@ build/cosim/pacel_cosim.so: benches/cosim/pacel_cosim.v benches/cosim/pacel_idea
 CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 PYTHON  ?= python3
 
-# The configurations run side by side (each `signoff run` whole, in its own build/signoff/NAME):
-# the first prints as it goes, the others into build/ci/NAME.log, printed when all are done.
 test: all
 	$(PYTHON) -m pytest -q tests
-	@mkdir -p build/ci; rc=0; first=$(firstword $(CONFIGS)); pids=""; \
-	for c in $(wordlist 2,$(words $(CONFIGS)),$(CONFIGS)); do n=$$(basename $$c .toml); \
-	  ( TIMEFORMAT="== CPU time of signoff run $$c: %U s user, %S s system, %R s elapsed"; \
-	    time signoff run $$c ) > build/ci/$$n.log 2>&1 & pids="$$pids $$!"; done; \
-	echo "== signoff run $$first"; \
-	TIMEFORMAT="== CPU time of signoff run $$first: %U s user, %S s system, %R s elapsed"; \
-	time signoff run $$first || rc=1; \
-	for p in $$pids; do wait $$p || rc=1; done; \
-	for c in $(wordlist 2,$(words $(CONFIGS)),$(CONFIGS)); do n=$$(basename $$c .toml); \
-	  echo "== signoff run $$c (side by side with $$first)"; cat build/ci/$$n.log; done; \
+	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; \
+	  TIMEFORMAT="== CPU time of signoff run $$c: %U s user, %S s system, %R s elapsed"; \
+	  time signoff run $$c || rc=1; done; \
 	echo "== open items (signoff/pending)"; cat signoff/pending; exit $$rc
 
 # The main job: the whole circuit plays its sine at typical; a PNG of output against ideal.

@@ -19,8 +19,8 @@ between the segments is noise-shaped, and data-weighted averaging shapes the ele
 
 ## Results
 
-Figures of the clean-clone CI run of 2026-12-22 (`bash .ci/run` with an empty HOME, commit
-b779b99): the leaves from their xschem schematics, the unit-cell array drawn and extracted
+Figures of the clean-clone CI run of 2026-12-23 (`bash .ci/run` with an empty HOME, commit
+9bd5eb3): the leaves from their xschem schematics, the unit-cell array drawn and extracted
 (capacitance only), simulated in ngspice with the kit's models at tt_27C_1v80, ss_n40C_1v62 and
 ff_85C_1v98; the model with its parameters fitted from its own block runs at each corner; the
 encoder's RTL in cocotb and Icarus and through the stock OpenROAD flow. "Met" and "missed" are the
@@ -30,30 +30,31 @@ figure with its source and the plots.
 
 | row | limit | tt_27C_1v80 | ss_n40C_1v62 | ff_85C_1v98 | source | state |
 |---|---|---|---|---|---|---|
-| model_sndr: in-band SNDR, -6 dBFS (stretch 72 dB) | at least 66 dB | 79.17 | 79.67 | 78.27 | model | met (stretch met) |
-| model_agreement: model against transistors, 128-clock ramp | at most 0.5% FS | 0.277 | | | model, transistors | met |
-| tr_sine_typical, tr_sine_corners: error against the ideal path | at most 2% FS | 0.819 | 0.950 | 0.767 | transistors | met |
-| tr_active_current | at most 1.6 mA (tt) | 1.571 | | | transistors | met |
-| tr_pd_current | at most 2 uA (ff) | | | 1.347 | transistors | met |
-| tr_wakeup (D = 32; stretch 1 us) | at most 2 us | 0.822 | 0.698 | 1.289 | transistors | met (stretch missed at ff) |
-| tr_wakeup_d63 (project row) | at most 2 us | 1.181 | 0.979 | 1.587 | transistors | met |
-| tr_pm_iv: differential margin, worst of codes 0/32/63 | at least 55 deg | 79.6 | 87.6 | 72.7 | transistors | met |
+| model_sndr: in-band SNDR, -6 dBFS (stretch 72 dB) | at least 66 dB | 79.14 | 79.65 | 78.26 | model | met (stretch met) |
+| model_agreement: model against transistors, 128-clock ramp | at most 0.5% FS | 0.279 | | | model, transistors | met |
+| tr_sine_typical, tr_sine_corners: error against the ideal path | at most 2% FS | 0.824 | 0.953 | 0.766 | transistors | met |
+| tr_active_current | at most 1.6 mA (tt) | 1.543 | | | transistors | met |
+| tr_pd_current | at most 2 uA (ff) | | | 1.904 | transistors | met |
+| tr_wakeup (D = 32; stretch 1 us) | at most 2 us | 0.869 | 0.884 | 1.182 | transistors | met (stretch missed at ff) |
+| tr_wakeup_d63 (project row) | at most 2 us | 1.056 | 0.925 | 1.259 | transistors | met |
+| tr_pm_iv: differential margin, worst of codes 0/32/63 | at least 55 deg | 79.6 | 87.6 | 72.8 | transistors | met |
 | tr_pm_cm: common-mode margin | at least 45 deg | 66.0 | 70.3 | 62.0 | transistors | met |
-| mc_unit_sigma: 30 fixed-seed samples (tt) | at most 0.5% | 0.367 | | | schematic | met |
-| array_settle: element within 1% of its step | at most 6 ns | 4.88 | 4.83 | 2.89 | transistors, extracted array | met |
+| mc_unit_sigma: 30 fixed-seed samples (tt) | at most 0.5% | 0.321 | | | schematic | met |
+| array_settle: element within 1% of its step | at most 6 ns | 4.82 | 4.83 | 2.86 | transistors, extracted array | met |
 | array_settle_alone: the drawn array alone (signoff/pacel_array.toml) | at most 6 ns | 0.880 | 0.961 | 0.687 | extracted | met |
-| tr_on_off_skew (project row) | at most 6 ps | 4.39 | 3.32 | 5.90 | transistors | met |
-| tr_node_x: lowest node X over the sine (project row) | at least 0.45 V | 0.486 | 0.453 | 0.507 | transistors | met |
-| tr_vswh_ripple: VSWH's settled excursion (project row) | at most 5 mV | 17.3 | 14.6 | 19.5 | transistors | missed (pending) |
-| tr_tail_headroom (project row) | at least 50 mV | 473 | 131 | 803 | transistors | met |
-| tr_unit_current (project row) | 4.95-5.05 uA | 4.997 | 4.982 | 5.012 | transistors | met |
-| tr_full_scale (project row, tt) | within 0.5% | -0.083 | | | transistors | met |
-| tr_opamp_offset: 30 samples (project row, tt) | at most 3 mV | 0.03-2.16 | | | schematic | met |
-| tr_latch_skew: 30 samples (project row, tt) | at most 30 ps | 9.81-16.75 | | | transistors | met |
-| tr_latch_skew_corners (project row) | at most 30 ps | 1.78 | 2.56 | 2.70 | transistors | met |
-| tr_powerup_ocm (project row) | at most 50 mV | 0.25 | 2.51 | 1.03 | transistors | met |
-| tr_powerup_vout (project row) | at most 10 mV | 2.18 | 4.26 | 0.54 | transistors | met |
-| tr_vocm_window_ss, tr_vocm_window (project rows) | 0.60-0.68 V (ss), 0.60-0.75 V | 0.664 | 0.650 | 0.672 | transistors | met |
+| tr_on_off_skew (project row) | at most 6 ps | 3.64 | 2.78 | 5.07 | transistors | met |
+| tr_node_x: lowest node X over the sine (project row) | at least 0.45 V | 0.489 | 0.455 | 0.510 | transistors | met |
+| tr_vswh_ripple: VSWH's settled excursion (project row) | at most 5 mV | 2.98 | 3.05 | 4.37 | transistors | met |
+| tr_pm_vswh: phase margin of the loop that holds VSWH (project row) | at least 60 deg | 68.7 | 77.8 | 72.2 | transistors | met |
+| tr_tail_headroom (project row) | at least 50 mV | 474 | 133 | 802 | transistors | met |
+| tr_unit_current (project row) | 4.95-5.05 uA | 4.996 | 4.982 | 5.012 | transistors | met |
+| tr_full_scale (project row, tt) | within 0.5% | -0.085 | | | transistors | met |
+| tr_opamp_offset: 30 samples (project row, tt) | at most 3 mV | 0.004-1.61 | | | schematic | met |
+| tr_latch_skew: 30 samples (project row, tt) | at most 30 ps | 9.63-17.08 | | | transistors | met |
+| tr_latch_skew_corners (project row) | at most 30 ps | 0.60 | 1.45 | 1.28 | transistors | met |
+| tr_powerup_ocm (project row) | at most 50 mV | 0.25 | 2.47 | 1.03 | transistors | met |
+| tr_powerup_vout (project row) | at most 10 mV | 2.18 | 4.27 | 0.55 | transistors | met |
+| tr_vocm_window_ss, tr_vocm_window (project rows) | 0.60-0.68 V (ss), 0.60-0.75 V | 0.664 | 0.648 | 0.673 | transistors | met |
 | logic_bench_failures; logic_seg1_slope, logic_seg2_slope | 0; 17-23 dB/dec | 0; 20.84, 20.84 | | | RTL (cocotb) | met |
 | logic_reset_unknowns | 0 bits | 0 | | | RTL (Icarus) | met |
 | logic_route_violations; logic_setup_slack, logic_hold_slack (slow and fast, 5% derate) | 0; at least 0 ns | 0; +0.176, +0.153 | | | flow | met |
@@ -94,7 +95,7 @@ the design review table (doc/design_review.rst).
 
     make sim        # the whole circuit plays its sine at typical (encoder in d_cosim); writes build/sim/sine.png
     make test       # what CI runs: unit tests of the measurement code, then `signoff run` on each
-                    # configuration in signoff/, side by side (with each run's CPU time), then the open items
+                    # configuration in signoff/ (with each run's CPU time), then the open items
     make crossings  # the blocks' shortest benches at the crossings of the ranges (outside CI)
     make encoder    # the encoder's cocotb bench against its numpy reference, and its Icarus reset test
     make model      # the real-number model bench at one corner (C=tt_27C_1v80 by default)
