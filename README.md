@@ -20,12 +20,12 @@ between the segments is noise-shaped, and data-weighted averaging shapes the ele
 ## Results
 
 Figures of the clean-clone CI run of 2026-12-23 (`bash .ci/run` with an empty HOME, commit
-9bd5eb3): the leaves from their xschem schematics, the unit-cell array drawn and extracted
+771d8a0): the leaves from their xschem schematics, the unit-cell array drawn and extracted
 (capacitance only), simulated in ngspice with the kit's models at tt_27C_1v80, ss_n40C_1v62 and
 ff_85C_1v98; the model with its parameters fitted from its own block runs at each corner; the
 encoder's RTL in cocotb and Icarus and through the stock OpenROAD flow. "Met" and "missed" are the
-sign-off's own verdicts. `.ci/run` exited 0; signoff/pacel.toml ended SIGNOFF OPEN: 31 of 32 spec items passed and
-the one failure, tr_vswh_ripple, is on the pending list. The datasheet (doc/datasheet.md) has every
+sign-off's own verdicts. `.ci/run` exited 0; signoff/pacel.toml ended SIGNOFF PASS: 33 of 33 spec items and
+3 of 3 faults passed. The datasheet (doc/datasheet.md) has every
 figure with its source and the plots.
 
 | row | limit | tt_27C_1v80 | ss_n40C_1v62 | ff_85C_1v98 | source | state |
@@ -63,18 +63,21 @@ The drawn array passes Magic's and KLayout's DRC and matches its schematic (LVS)
 signoff/pacel_array.toml, which ended SIGNOFF PASS with array_settle_alone 0.880 / 0.961 / 0.687 ns
 at tt / ss / ff (extracted; at most 6 ns). All four planted faults are caught by `signoff run`: a
 drain via on the wrong track in the layout script (LVS); a VBN diode stack left out of the bias
-(tr_unit_current, 5.73 uA); a latch pull-down drawn ten times too long (model_sndr, 64.6 / 56.1 /
-57.2 dB at tt / ss / ff); segment B's DWA pointer advanced by segment A's count in the encoder
+(tr_unit_current, 5.69-5.73 uA); a latch pull-down drawn ten times too long (model_sndr, 65.8 / 55.6 /
+57.8 dB at tt / ss / ff); segment B's DWA pointer advanced by segment A's count in the encoder
 (logic_bench_failures, 294,651 failed checks).
 
-The op-amp's operating point is found only by ngspice's true gmin stepping: every deck that holds
-pacel_opamp logs a failed dynamic gmin stepping at tt and ss before true gmin stepping completes (no
-source stepping, no fall-back to a transient operating point). The points found are the intended
-ones, but this counts as a design failure and stands on the open items as opamp_op_convergence
-(PACEL notes, the op-amp's operating point; design review R4-12). The run of signoff/pacel.toml took
-13,619 s of CPU time and 42 minutes on this machine's 8 cores (spec 29 minutes, faults 13),
-signoff/pacel_array.toml 722 s and 4 minutes, the whole of `.ci/run` 50 minutes; CI's aim of 30
-minutes on 8 cores and 90 on 2 is not met (pending as ci_time; PACEL attempts, CI's time).
+Open items (signoff/pending), neither of them a row of the sign-off: the op-amp's operating point
+is found only by ngspice's true gmin stepping. Every deck that holds pacel_opamp logs a failed
+dynamic gmin stepping at tt and ss before true gmin stepping completes (no source stepping, no
+fall-back to a transient operating point); the points found are the intended ones. The stepping
+starts in the op-amp's latched state, a DC solution only while every node has more than about
+1.5 uS to ground, and that branch folds; this counts as a design failure and stands as
+opamp_op_convergence (PACEL notes, the op-amp's operating point; design review R4-12). And CI's
+time: the run of signoff/pacel.toml took 15,091 s of user CPU and 47 minutes on this machine's 8
+cores (spec 31 minutes, faults 16), signoff/pacel_array.toml 795 s and 5 minutes, the whole of
+`.ci/run` 52 minutes; CI's aim of 30 minutes on 8 cores and 90 on 2 is not met (pending as ci_time; PACEL
+attempts, CI's time).
 
 ![sine at typical](doc/sine_tt.png)
 

@@ -6,8 +6,12 @@ to the transistors. `make crossings` runs each block's shortest bench once at ea
 (benches/crossings.toml, outside signoff/, so CI does not run it). The table below was written by
 `benches/crossings_table.py build/crossings` from the run of 2026-12-22 on commit f8d19d5, with the
 leaves as schematics and the array extracted. That commit is the circuit before the last change to
-the VSWH follower and the replica (PACEL notes, bias node X switching dip), so the bias rows show
-the earlier sizes; the other blocks are as released.
+the VSWH follower and the replica (PACEL notes, bias node X switching dip) and before the follower
+became a flipped follower with a loop of its own (PACEL attempts, tr_vswh_ripple, attempt 3), so
+the bias rows show an earlier circuit; the crossings were not run again after either change, and
+the new loop's margin (vswh_loop) has no crossing figure yet. The op-amp, the latches and the array are
+as released, but every figure that takes a bias from pacel_bias (unit_mc, latch_skew_mc, loops)
+was read with that earlier bias.
 
 | corner | process | temperature | VDDA | resistors and capacitors |
 |---|---|---|---|---|

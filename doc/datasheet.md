@@ -30,7 +30,7 @@ Every figure below names its source and its run:
 - **flow**: the encoder through the kit's stock OpenROAD flow (sky130hd), routed and RC-extracted
   by the flow.
 
-"CI run" is the clean-clone `bash .ci/run` with an empty HOME of 2026-12-22 at commit b779b99
+"CI run" is the clean-clone `bash .ci/run` with an empty HOME of 2026-12-23 at commit 771d8a0
 (`signoff run signoff/pacel.toml` and `signoff run signoff/pacel_array.toml`); its corners are
 tt_27C_1v80 (tt), ss_n40C_1v62 (ss: slow, -40 C, 1.62 V, high R and C) and ff_85C_1v98 (ff: fast,
 85 C, 1.98 V, low R and C). "Met" and "missed" are the sign-off's verdicts.
@@ -85,30 +85,31 @@ CI run unless the source says otherwise.
 
 | parameter | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| in-band SNDR, -6 dBFS sine near 62.5 kHz, 500 kHz band (model_sndr; stretch 72 dB) | at least 66 dB | 79.17 | 79.67 | 78.27 | model, schematic unit sigma, extracted settling |
-| largest error against the ideal code through the same pole, -1 dBFS sine, 128 clocks (tr_sine_typical, tr_sine_corners) | at most 2% FS | 0.819 | 0.950 | 0.767 | transistors |
-| model against transistors, 128-clock ramp (model_agreement) | at most 0.5% FS | 0.277 | | | model and transistors |
-| unit current sigma about the array mean, 30 fixed-seed samples, no trim (mc_unit_sigma) | at most 0.5% | 0.367 | | | schematic, mismatch |
-| element current within 1% of its step, from the latch's clock edge (array_settle) | at most 6 ns | 4.88 | 4.83 | 2.89 | transistors, extracted array |
+| in-band SNDR, -6 dBFS sine near 62.5 kHz, 500 kHz band (model_sndr; stretch 72 dB) | at least 66 dB | 79.14 | 79.65 | 78.26 | model, schematic unit sigma, extracted settling |
+| largest error against the ideal code through the same pole, -1 dBFS sine, 128 clocks (tr_sine_typical, tr_sine_corners) | at most 2% FS | 0.824 | 0.953 | 0.766 | transistors |
+| model against transistors, 128-clock ramp (model_agreement) | at most 0.5% FS | 0.279 | | | model and transistors |
+| unit current sigma about the array mean, 30 fixed-seed samples, no trim (mc_unit_sigma) | at most 0.5% | 0.321 | | | schematic, mismatch |
+| element current within 1% of its step, from the latch's clock edge (array_settle) | at most 6 ns | 4.82 | 4.83 | 2.86 | transistors, extracted array |
 | the drawn array alone, element step within 1% (array_settle_alone) | at most 6 ns | 0.880 | 0.961 | 0.687 | extracted (signoff/pacel_array.toml, CI run) |
-| phase margin, differential I-V loop, worst of codes 0/32/63 (tr_pm_iv) | at least 55 deg | 79.6 | 87.6 | 72.7 | transistors |
+| phase margin, differential I-V loop, worst of codes 0/32/63 (tr_pm_iv) | at least 55 deg | 79.6 | 87.6 | 72.8 | transistors |
 | phase margin, common-mode loop (tr_pm_cm) | at least 45 deg | 66.0 | 70.3 | 62.0 | transistors |
-| wake-up from PD release at D = 32, output within 1% FS (tr_wakeup; stretch 1 us) | at most 2 us | 0.822 | 0.698 | 1.289 | transistors |
-| wake-up at D = 63 (tr_wakeup_d63, project row) | at most 2 us | 1.181 | 0.979 | 1.587 | transistors |
-| analog current in power-down, clock running (tr_pd_current) | at most 2 uA | | | 1.347 | transistors |
-| active analog current at 1.8 V (tr_active_current) | at most 1.6 mA | 1.571 | | | transistors |
-| mean unit current from IREF = 10 uA (tr_unit_current, project row) | 4.95-5.05 uA | 4.997 | 4.982 | 5.012 | transistors |
-| full scale at DC, D = 63 minus D = 0 against 63/64 V (tr_full_scale, project row) | within 0.5% | -0.083 | | | transistors |
-| I-V stage offset referred to the output, 30 samples (tr_opamp_offset, project row) | at most 3 mV | 0.03-2.16 | | | schematic, mismatch |
-| latches' crossing spread, 30 samples (tr_latch_skew, project row) | at most 30 ps | 9.81-16.75 | | | transistors, mismatch |
-| latches' crossing spread, nominal draw (tr_latch_skew_corners, project row) | at most 30 ps | 1.78 | 2.56 | 2.70 | transistors |
-| worst element's delay to P minus to N (tr_on_off_skew, project row) | at most 6 ps | 4.39 | 3.32 | 5.90 | transistors |
-| lowest node X of the units over the sine (tr_node_x, project row) | at least 0.45 V | 0.486 | 0.453 | 0.507 | transistors |
-| VSWH's settled excursion with the code (tr_vswh_ripple, project row) | at most 5 mV | 17.27 | 14.58 | 19.47 | transistors: **missed**, pending |
-| op-amp input tail's V_SD less V_dsat (tr_tail_headroom, project row) | at least 50 mV | 473 | 131 | 803 | transistors |
-| output common mode against VOCM after power-up (tr_powerup_ocm, project row) | at most 50 mV | 0.25 | 2.51 | 1.03 | transistors |
-| OUTP - OUTN after power-up at D = 63 (tr_powerup_vout, project row) | at most 10 mV | 2.18 | 4.26 | 0.54 | transistors |
-| VOCM after power-up (tr_vocm_window_ss, tr_vocm_window, project rows) | 0.60-0.68 V (ss), 0.60-0.75 V | 0.664 | 0.650 | 0.672 | transistors |
+| wake-up from PD release at D = 32, output within 1% FS (tr_wakeup; stretch 1 us) | at most 2 us | 0.869 | 0.884 | 1.182 | transistors |
+| wake-up at D = 63 (tr_wakeup_d63, project row) | at most 2 us | 1.056 | 0.925 | 1.259 | transistors |
+| analog current in power-down, clock running (tr_pd_current) | at most 2 uA | | | 1.904 | transistors |
+| active analog current at 1.8 V (tr_active_current) | at most 1.6 mA | 1.543 | | | transistors |
+| mean unit current from IREF = 10 uA (tr_unit_current, project row) | 4.95-5.05 uA | 4.996 | 4.982 | 5.012 | transistors |
+| full scale at DC, D = 63 minus D = 0 against 63/64 V (tr_full_scale, project row) | within 0.5% | -0.085 | | | transistors |
+| I-V stage offset referred to the output, 30 samples (tr_opamp_offset, project row) | at most 3 mV | 0.004-1.61 | | | schematic, mismatch |
+| latches' crossing spread, 30 samples (tr_latch_skew, project row) | at most 30 ps | 9.63-17.08 | | | transistors, mismatch |
+| latches' crossing spread, nominal draw (tr_latch_skew_corners, project row) | at most 30 ps | 0.60 | 1.45 | 1.28 | transistors |
+| worst element's delay to P minus to N (tr_on_off_skew, project row) | at most 6 ps | 3.64 | 2.78 | 5.07 | transistors |
+| lowest node X of the units over the sine (tr_node_x, project row) | at least 0.45 V | 0.489 | 0.455 | 0.510 | transistors |
+| VSWH's settled excursion with the code (tr_vswh_ripple, project row) | at most 5 mV | 2.98 | 3.05 | 4.37 | transistors |
+| phase margin of the loop that holds VSWH, worst of three mean loads (tr_pm_vswh, project row) | at least 60 deg | 68.7 | 77.8 | 72.2 | transistors |
+| op-amp input tail's V_SD less V_dsat (tr_tail_headroom, project row) | at least 50 mV | 474 | 133 | 802 | transistors |
+| output common mode against VOCM after power-up (tr_powerup_ocm, project row) | at most 50 mV | 0.25 | 2.47 | 1.03 | transistors |
+| OUTP - OUTN after power-up at D = 63 (tr_powerup_vout, project row) | at most 10 mV | 2.18 | 4.27 | 0.55 | transistors |
+| VOCM after power-up (tr_vocm_window_ss, tr_vocm_window, project rows) | 0.60-0.68 V (ss), 0.60-0.75 V | 0.664 | 0.648 | 0.673 | transistors |
 
 Full scale follows R_f and IREF: with IREF fixed at 10 uA the kit's res_high_po corners move it
 (the model bench read R_f 1562.4 / 1723.6 / 1381.0 Ohm at tt / ss / ff in the CI run); with IREF
@@ -121,17 +122,17 @@ runs: a -6 dBFS sine on bin 63 of 65,536 samples (61.5 kHz), 500 kHz band, Hann 
 
 | figure | tt | ss | ff | source |
 |---|---|---|---|---|
-| SNDR, segments split by the modular quantizer (the product) | 79.17 dB | 79.67 dB | 78.27 dB | model |
-| SNDR, the same record with the segments split by the plain rule (a bench-side encoder) | 78.77 dB | 78.99 dB | 78.05 dB | model |
-| SNDR without the noise samples, modular split | 92.41 dB | 88.98 dB | 94.45 dB | model |
-| SNDR without the noise samples, plain split | 87.88 dB | 85.28 dB | 90.01 dB | model |
-| in-band output noise of the I-V stage with the array and bleed sources, 10 Hz-500 kHz | 24.7 uV rms | 25.8 uV rms | 23.9 uV rms | .noise estimate |
+| SNDR, segments split by the modular quantizer (the product) | 79.14 dB | 79.65 dB | 78.26 dB | model |
+| SNDR, the same record with the segments split by the plain rule (a bench-side encoder) | 78.83 dB | 79.25 dB | 78.03 dB | model |
+| SNDR without the noise samples, modular split | 91.36 dB | 88.76 dB | 93.24 dB | model |
+| SNDR without the noise samples, plain split | 88.25 dB | 86.43 dB | 89.33 dB | model |
+| in-band output noise of the I-V stage with the array and bleed sources, 10 Hz-500 kHz | 24.7 uV rms | 25.8 uV rms | 23.8 uV rms | .noise estimate |
 
 The noise of the I-V stage and the cells is a **.noise estimate**: ngspice has no periodic noise
 analysis and its devices are silent in transient, so the model adds it as one seeded sample a clock,
 shaped to the .noise spectrum. With it, the noise sets the SNDR; without it, segment shaping is
-worth 3.7-4.5 dB over the plain split with this fixed-seed mismatch draw, whose segment mismatch is
-small (0.03-0.06%). The plan's numpy study (1% segment mismatch: 63.6 dB plain, 106 dB shaped) is
+worth 2.3-3.9 dB over the plain split with this fixed-seed mismatch draw, whose segment mismatch is
+small (0.03-0.04%). The plan's numpy study (1% segment mismatch: 63.6 dB plain, 106 dB shaped) is
 not repeated by the model. Linearity over all 64 codes, SNDR against amplitude and a long spectrum
 are records outside CI (PACEL model and its records).
 
@@ -167,9 +168,8 @@ The whole circuit's sine against the ideal path, transistors, tt_27C_1v80, CI ru
 
 ![wake-up](wakeup_d63.png)
 
-Wake-up at D = 63 from PD release at the three corners, transistors, from a `signoff sim` run of
-the bench wakeup63 on a tree whose circuits and benches are the CI run's (2026-12-22), whose t_wake_us equals the CI run's at each
-corner (benches/plot_datasheet.py wake).
+Wake-up at D = 63 from PD release at the three corners, transistors, from the CI run's wakeup63
+bench (benches/plot_datasheet.py wake).
 
 ![loop gains](loops_tt.png)
 
@@ -193,10 +193,7 @@ bench of 2026-12-22).
 
 ## Open items
 
-- tr_vswh_ripple (a project row) is missed at every corner: VSWH at the latch row moves
-  14.6-19.5 mV with the code against 5 mV; three attempts are recorded (PACEL attempts,
-  tr_vswh_ripple). The sine's error, which it would move, is met at every corner.
-- Wake-up within 1 us (the specification's stretch row) is missed at ff_85C_1v98 (1.289 us).
+- Wake-up within 1 us (the specification's stretch row) is missed at ff_85C_1v98 (1.182 us).
 - Every leaf but the unit-cell array is simulated from its schematic with estimated wire loads;
   only the array is drawn and extracted.
 - The model bench takes each element's delays from the nominal draw; their spread under mismatch is
@@ -205,8 +202,12 @@ bench of 2026-12-22).
   review R4-11).
 - The op-amp's operating point is found only by ngspice's true gmin stepping after its dynamic gmin
   stepping fails, at tt and ss, in every deck that holds the op-amp; the points found are the
-  intended ones, the cause is open (PACEL notes, the op-amp's operating point; design review R4-12).
-- tr_node_x and tr_on_off_skew hold by thin margins (2.5 mV at ss, 0.1 ps at ff; PACEL design
-  review, R4-1).
-- CI takes longer than the specification's aim of 30 minutes: 50 minutes on 8 cores in the CI run
-  (PACEL attempts, CI's time).
+  intended ones. The stepping starts in the op-amp's latched state, a DC solution only while every
+  node has more than about 1.5 uS to ground, and that branch folds; no fix is adopted (PACEL notes,
+  the op-amp's operating point; design review R4-12).
+- Thin margins: tr_pd_current 1.904 uA against 2 uA at ff_85C_1v98 (the level shift of the
+  flipped follower that holds VSWH leaks 0.55 uA), tr_vswh_ripple 4.37 mV against 5 mV at
+  ff_85C_1v98, tr_node_x 4.5 mV at ss_n40C_1v62, tr_on_off_skew 0.9 ps at ff_85C_1v98 (PACEL
+  design review, R4-1 and R4-13). The VSWH loop's margin (tr_pm_vswh) is read as the node pair's
+  return ratio, which sat about 10 deg above a break at the shunt's gate in one hand-run deck at tt.
+- CI takes longer than the specification's aim of 30 minutes on 8 cores (PACEL attempts, CI's time).

@@ -88,6 +88,25 @@ it), against the run folder's own result:
   5.32 against 0.54 over 4-4.5 us. At ss_n40C_1v62 the means over 3.5-4 and 4-4.5 us agree within
   0.01 mV. Not shortened: the last half microsecond is the margin that the fast corner uses.
 
-Adopted: `make test` runs the two configurations side by side (signoff/pacel_array.toml, about
-700 CPU-seconds, beside signoff/pacel.toml), so the array's run no longer adds its 4 minutes after
-the other. Its effect is measured by the clean-clone run recorded below.
+- The two configurations side by side (`make test` started signoff/pacel_array.toml beside
+  signoff/pacel.toml). The clean-clone `.ci/run` of 2026-12-23 at commit 9bd5eb3 (empty HOME, 8
+  cores; the circuits of this tree, with the flipped VSWH follower and its loop bench) took 3,226 s
+  (54 minutes): signoff/pacel.toml 17,529 s of user CPU and 3,154 s elapsed (spec 2,228 s, faults
+  925 s), signoff/pacel_array.toml 994 s of user CPU in 467 s beside it. Every whole-circuit run
+  folder took about a quarter longer than in the run at b779b99 (sine 895-918 s against ~730,
+  settle 610-660 against ~500, model 692-727 against ~560, model_vs_tr 1,187 against 977); the
+  array's runs on top of eight made the machine slower for all of them, and the new loop bench
+  (vswh_loop, 26-39 s a corner) does not account for it. Withdrawn: the configurations run one
+  after the other again. The clean-clone run of that tree (commit 771d8a0, the same circuits and
+  benches, identical values.csv) took 3,148 s (52 minutes): signoff/pacel.toml 15,091 s of user CPU
+  in 2,806 s (spec 1,876 s, faults 930 s), signoff/pacel_array.toml 795 s in 279 s after it. Side
+  by side saved no wall time (54 against 52 minutes) and cost 2,400 s more user CPU.
+
+Result: no change of this attempt is kept. The final tree's clean-clone run took 52 minutes on 8
+cores against 45-50 for the tree of b779b99 and 8f26138: the new loop bench adds ~100 s, and every
+whole-circuit run folder took longer on this day's machine than in those runs (sine 650-920 s a
+corner). At about 16,000 CPU-seconds a 2-core machine would need over two hours. What is left to cut
+is the simulation itself: the settle deck's 38,000 points at 20 ps, run ten times (settle, the model
+at three corners and again under its planted fault, model_vs_tr), and the whole-circuit decks'
+steps at every clock edge. Neither the step nor the method nor the tolerances offered a saving that
+kept the figures; CI's aim stays missed.
