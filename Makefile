@@ -81,7 +81,7 @@ block: all
 
 # The crossings of the specification's ranges, each bench at each corner, one run at a time; every
 # run's output is kept in build/crossings/BENCH.CORNER.txt, failures too, and the target fails if any did.
-CROSS_BENCHES := bias_dc unit_mc latch_skew_mc opamp_ol opamp_fbnet loops
+CROSS_BENCHES := bias_dc unit_mc latch_skew_mc opamp_ol opamp_fbnet loops vswh_loop
 CROSS_CORNERS := ss_n40C_1v98 ff_85C_1v62 ss_n40C_1v62_rclow ff_85C_1v98_rchigh
 crossings: all
 	@mkdir -p build/crossings; rc=0; \

@@ -25,6 +25,7 @@ FIGURES = [
     ("loops", "pm_cm_deg", "common-mode margin, worst code (deg)"),
     ("loops", "fs_err_pct", "full scale against 63/64 V (%)"),
     ("loops", "vsum_ocm_mv", "summing nodes against VOCM (mV)"),
+    ("vswh_loop", "pm_deg", "VSWH loop's margin, worst load (deg)"),
     ("opamp_fbnet", "f_pole_mhz", "reconstruction pole (MHz)"),
     ("opamp_fbnet", "r_f_ohm", "R_f (Ohm)"),
 ]
