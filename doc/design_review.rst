@@ -200,7 +200,8 @@ CI prints.
        stand-in, and read 104 ps of skew at ss -40 C.
      - medium
      - The crossings run the latches' skew bench on pacel_bias's VSWH (29.97 ps at ss -40 C
-       1.98 V, the highest); the skew is a row at every corner at the nominal draw.
+       1.98 V, the highest, in the pass of 2026-12-22; 1.4-2.7 ps in the pass of 2026-12-23 on the
+       released circuit); the skew is a row at every corner at the nominal draw.
      - crossings record; latch_skew_mc (rows tr_latch_skew, tr_latch_skew_corners)
    * - R3-17
      - Settle at ff_85C_1v98: the slowest segment-A step takes 7.76 ns to stay within 1%
@@ -342,4 +343,5 @@ CI prints.
        boost). The new loop has its own loop-gain bench and row; the node pair's return ratio that
        it reads sits about 10 deg above a break at the shunt's gate (one hand-run deck, tt).
      - sine bench (row tr_vswh_ripple) and vswh_loop (row tr_pm_vswh) at every corner; wakeup
-       at ff (row tr_pd_current, 1.904 uA against 2)
+       at ff (row tr_pd_current, 1.904 uA against 2); vswh_loop at the four crossings (67.8-77.0
+       deg, crossings record)
