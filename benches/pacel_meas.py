@@ -156,11 +156,16 @@ def step_settling(t, y, edges, band_rel, window):
 
     t_eff is the step's effective delay: the integral of (final - y) from the edge to the next
     edge, over the step; an ideal step at the edge gives 0, one delayed by d gives d, a first-order
-    step with delay d and time constant tau gives d + tau, and a glitch adds its charge.
+    step with delay d and time constant tau gives d + tau, and a glitch adds its charge. The
+    integral runs from the edge itself to the next edge (y interpolated there), not from the
+    samples nearest them: with a simulator's varying time step the stretch between an edge and its
+    next sample changes from step to step.
 
-    The level before edge k is y's mean over [edge_k - (edge_{k+1} - edge_k - window), edge_k)
-    clipped to the previous edge, the level after it the mean over [edge_k + window, edge_{k+1}).
-    The last edge needs a following stretch: pass the end of the record as the final 'edge'.
+    The level before edge k is y's time average over [edge_k - (edge_{k+1} - edge_k - window),
+    edge_k) clipped to the previous edge, the level after it the time average over
+    [edge_k + window, edge_{k+1}): averages over time, not over samples, which a varying time step
+    would weight. The last edge needs a following stretch: pass the end of the record as the final
+    'edge'.
     """
     edges = np.asarray(edges, dtype=float)
     if edges.size < 2 or np.any(np.diff(edges) <= window):
@@ -173,9 +178,10 @@ def step_settling(t, y, edges, band_rel, window):
         seg_before = (t >= max(prev, a - (b - a - window))) & (t < a)
         if seg_after.sum() < 2 or seg_before.sum() < 2:
             raise MeasureError(f"too few samples around edge {a:g}")
-        final = float(np.mean(y[seg_after]))
-        step = final - float(np.mean(y[seg_before]))
-        if step == 0.0:
+        final = _integral(t, y, a + window, b) / (b - a - window)
+        lo = max(prev, a - (b - a - window))
+        step = final - _integral(t, y, lo, a) / (a - lo)
+        if abs(step) <= 1e-9 * max(abs(final), abs(final - step)):     # rounding of a flat line
             raise MeasureError(f"no step at edge {a:g}")
         band = abs(step) * band_rel
         inside = (t >= a) & (t < b)
@@ -188,14 +194,17 @@ def step_settling(t, y, edges, band_rel, window):
             j = np.nonzero(outside)[0][-1]
             lim = final + band if ya[j] > final else final - band
             ts = ta[j] + (lim - ya[j]) * (ta[j + 1] - ta[j]) / (ya[j + 1] - ya[j]) - a
-        t_eff = _integrate(ta, final - ya) / step
+        t_eff = (final * (b - a) - _integral(t, y, a, b)) / step
         out.append((float(ts), step, float(t_eff)))
     return out
 
 
-def _integrate(x, y):
-    """Trapezoidal integral of samples y(x)."""
-    return float(np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(x)))
+def _integral(t, y, x0, x1):
+    """Trapezoidal integral of samples y(t) from x0 to x1, y interpolated at both ends."""
+    inner = (t > x0) & (t < x1)
+    x = np.concatenate(([x0], t[inner], [x1]))
+    v = np.interp(x, t, y)
+    return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(x)))
 
 
 def on_off_skew(res):

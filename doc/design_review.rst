@@ -345,3 +345,16 @@ CI prints.
      - sine bench (row tr_vswh_ripple) and vswh_loop (row tr_pm_vswh) at every corner; wakeup
        at ff (row tr_pd_current, 1.904 uA against 2); vswh_loop at the four crossings (67.8-77.0
        deg, crossings record)
+   * - R4-14
+     - The settle bench's effective delay was integrated from the first sample after each clock
+       edge, so the stretch from the edge to that sample counted as lost charge; with a varying
+       time step tr_on_off_skew at tt read 3.6-9.9 ps for one circuit (6.3 ps with a tighter
+       tolerance alone), and elements moved by up to 5.5 ps.
+     - high
+     - The integral runs from edge to edge with the current interpolated at both, and the levels
+       are averages over time (PACEL notes, settle: the effective delay integrated from the first
+       sample after the edge). Every time-step setting tried now agrees within 0.9 ps, the fine
+       ones within 0.2 ps; the committed 20 ps deck reads 3.65 / 2.79 / 5.07 ps at tt / ss / ff.
+     - tests of the measurement (an edge between samples, a ripple sampled unevenly, each run
+       against changed copies of the code); settle bench at every corner (rows tr_on_off_skew,
+       array_settle)

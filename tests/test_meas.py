@@ -177,6 +177,49 @@ def test_effective_delay_is_delay_plus_tau():
     assert res[1][2] == pytest.approx(800e-12, abs=3e-12)
 
 
+def first_order(t, edges, steps):
+    """Exact samples at times t of a train of first-order steps [(direction, delay, tau)] at edges."""
+    y = np.zeros_like(t)
+    level = 0.0
+    for a, (d, delay, tau) in zip(edges, steps):
+        new = level + 2.0 * d
+        after = t >= a + delay
+        y[after] = new + (level - new) * np.exp(-(t[after] - a - delay) / tau)
+        y[~after & (t >= a)] = level
+        level = new
+    return y
+
+
+@pytest.mark.parametrize("offset", [3e-12, 15e-12])
+def test_effective_delay_from_the_edge_not_its_next_sample(offset):
+    # a 20 ps grid whose next sample comes `offset` after each edge: the integral must start at the
+    # edge itself (600 and 800 ps), not at the next sample (which would read 15 ps short)
+    edges = [10e-9 - offset, 50e-9 - offset]
+    t = np.arange(0.0, 80e-9 + 1e-15, 20e-12)
+    y = first_order(t, edges, [(+1, 100e-12, 0.5e-9), (-1, 300e-12, 0.5e-9)])
+    res = pm.step_settling(t, y, edges + [t[-1]], 0.01, 20e-9)
+    assert res[0][2] == pytest.approx(600e-12, abs=1e-12)
+    assert res[1][2] == pytest.approx(800e-12, abs=1e-12)
+
+
+@pytest.mark.parametrize("dense_high", [True, False])
+def test_step_levels_are_time_averages(dense_high):
+    # after the step the level rides a +-1% square ripple; one half-period of each is sampled ten
+    # times as densely as the other. The time average is the step's level (t_eff 600 ps); a mean
+    # over samples would move it by ~0.8% of the step, 0.23 ns over the 30 ns to the next edge
+    edges = [10e-9, 50e-9]
+    coarse = np.arange(0.0, 90e-9, 10e-12)
+    half = ((coarse - 20e-9) // 1e-9) % 2 == (0 if dense_high else 1)
+    fine = (coarse[:, None] + np.arange(10)[None, :] * 1e-12)[half & (coarse > 20e-9)].ravel()
+    t = np.unique(np.concatenate((coarse, fine)))
+    y = first_order(t, edges, [(+1, 100e-12, 0.5e-9), (-1, 100e-12, 0.5e-9)])
+    ripple = np.where(((t - 20e-9) // 1e-9) % 2 == 0, 0.02, -0.02) * ((t > 20e-9) & (t < 50e-9))
+    res = pm.step_settling(t, y + ripple, edges + [t[-1]], 0.02, 10e-9)
+    assert res[0][1] == pytest.approx(2.0, abs=2e-3)
+    assert res[0][2] == pytest.approx(600e-12, abs=20e-12)
+    assert res[1][1] == pytest.approx(-2.0, abs=2e-3)          # the ripple is its level before
+
+
 # one element of three has its step to N 30 ps late; elements 0 and 2 start on (to N first)
 def skew_train(skewed):
     el = []

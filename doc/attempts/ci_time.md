@@ -110,3 +110,31 @@ is the simulation itself: the settle deck's 38,000 points at 20 ps, run ten time
 at three corners and again under its planted fault, model_vs_tr), and the whole-circuit decks'
 steps at every clock edge. Neither the step nor the method nor the tolerances offered a saving that
 kept the figures; CI's aim stays missed.
+
+## Attempt 6: the settle deck's step again, after the effective delay's integral was corrected
+
+Attempt 5 rejected 40 and 60 ps because on_off_skew_ps read 26.31 and 16.59 against 4.39. Part
+of that, at least, was the measurement: its integral started at the first sample after each clock
+edge, which a varying time step moves from edge to edge (PACEL notes, settle: the effective delay
+integrated from the first sample after the edge); today's 40 ps copy (trtol 1) read 9.01 ps with
+the old code and 4.00 with the corrected one. Attempt 5's copies were not kept, so they were not
+measured again. With the integral corrected, copies of the
+settle deck at tt_27C_1v80 (2026-12-23, signoff's start-up file, up to seven other runs on the
+machine) against the committed 20 ps; the three runs at the default tolerances also wrote the
+simulator's own charge as a second reading:
+
+| largest step, tolerances | CPU-s | on_off_skew_ps | t_settle_ns | largest single-element skew difference from a 10 ps run (ps) |
+|---|---|---|---|---|
+| 20 ps, default (committed) | 413-465 | 3.65 | 4.820 | 0.2 |
+| 50 ps, default | 201 | 3.12 | 4.828 | 0.6 |
+| 100 ps, default | 146 | 2.92 | 4.848 | 0.9 |
+| 100 ps, reltol 1e-5 | 285 | 3.77 | 4.845 | 0.2 |
+
+At 50 or 100 ps with the default tolerances the segment-B elements' skews read 0.5-0.9 ps low
+(the binding figure 3.12 or 2.92 against 3.65-3.73), which is not on the safe side of a 6 ps
+limit; the simulator's own charge reads them 0.4 ps low as well, so the coarse step itself
+loses accuracy there, not just the measurement. At 100 ps with reltol 1e-5 the skews agree, but
+the settling time, read at the last exit from a band between 100 ps samples, reads 27 ps above the
+10 ps run's 4.819 ns, and a single step's up to 33 ps away (2 ps at 20 ps). Not adopted: the settle deck stays at 20 ps with the default tolerances. It would
+have saved about 2,600 CPU-s of the run's ~15,000 (ten settle decks at ~260 s each), which
+alone would not have brought CI within 30 minutes.
