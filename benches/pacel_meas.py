@@ -128,13 +128,14 @@ def counted_edges(t, clk, level, t0, t1, expect):
 
 
 def settle_time(t, y, t_edge, band, final_from):
-    """Time after t_edge until y stays within band of its final value (mean of y from final_from).
+    """Time after t_edge until y stays within band of its final value (y's average over time from
+    final_from to the end: a mean over samples would weight the simulator's denser steps).
 
     Returns (time, final); time is None when y never left the band after t_edge."""
     if not t[0] <= t_edge < final_from < t[-1]:
         raise MeasureError("need t_start <= t_edge < final_from < t_end")
     tail = y[t >= final_from]
-    final = float(np.mean(tail))
+    final = _integral(t, y, final_from, t[-1]) / (t[-1] - final_from)
     if np.max(np.abs(tail - final)) > band:
         raise MeasureError("not settled within the band over the final window")
     after = t >= t_edge

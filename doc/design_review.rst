@@ -58,7 +58,7 @@ CI prints.
      - The bias line cannot settle in the wake-up budget, and the D = 32 row cannot see it.
      - high
      - VBN diode branch at 40 uA with a boost comparator; wake-up also at D = 63.
-     - wakeup and wakeup63 benches (rows tr_wakeup, tr_wakeup_d63): at D = 32 0.769 us at tt,
+     - wakeup and wakeup63 benches (rows tr_wakeup, tr_wakeup_stretch, tr_wakeup_d63): at D = 32 0.769 us at tt,
        0.666 at ss, 1.219 at ff (CI run)
    * - DR-6
      - The summing-node window closes at ss -40 C: the input pair's tail runs out of V_SD.
@@ -355,6 +355,8 @@ CI prints.
        are averages over time (PACEL notes, settle: the effective delay integrated from the first
        sample after the edge). Every time-step setting tried now agrees within 0.9 ps, the fine
        ones within 0.2 ps; the committed 20 ps deck reads 3.65 / 2.79 / 5.07 ps at tt / ss / ff.
+       The wake-up benches' final value (a mean over samples) is an average over time as well:
+       t_wake_us moved by 6-15 ns.
      - tests of the measurement (an edge between samples, a ripple sampled unevenly, each run
        against changed copies of the code); settle bench at every corner (rows tr_on_off_skew,
-       array_settle)
+       array_settle); wakeup and wakeup63 (rows tr_wakeup, tr_wakeup_stretch, tr_wakeup_d63)

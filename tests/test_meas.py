@@ -361,6 +361,24 @@ def test_settle_final_value_is_a_mean_over_ripple(tmp_path):
     assert figs["t_wake_us"] == pytest.approx(0.99, abs=2e-3)
 
 
+@pytest.mark.parametrize("dense_high", [True, False])
+def test_settle_final_value_is_a_time_average(tmp_path, dense_high):
+    # as above, but each ripple half-period high (or low) sampled ten times as densely as the other:
+    # a mean over samples would put the final value ~5 mV off and the band's edge 5 ns later
+    coarse = np.linspace(0, 4e-6, 400001)
+    hi = (coarse % 20e-9) < 10e-9
+    pick = (hi if dense_high else ~hi) & (coarse > 2e-6)
+    t = np.unique(np.concatenate((coarse, (coarse[pick][:, None] + np.arange(1, 10)[None, :] * 1e-12).ravel())))
+    y = np.interp(t, [1e-6, 2e-6], [0.0, 1.0])
+    y = y + np.where(t > 2e-6, np.where((t % 20e-9) < 10e-9, 0.006, -0.006), 0.0)
+    f = tmp_path / "w.txt"
+    write_wrdata(f, t, y)
+    rc, figs, err = run("settle", str(f), "--t-edge", "1e-6", "--band", "0.01",
+                        "--final-from", "3e-6", "--name", "t_wake_us", "--scale", "1e6")
+    assert rc == 0, err
+    assert figs["t_wake_us"] == pytest.approx(0.99, abs=2e-3)
+
+
 @pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
 def test_settle_latest_of_several_signals(tmp_path, order):
     # OUTP and OUTN climb from 0 with tau 100 and 200 ns; their difference never leaves the band

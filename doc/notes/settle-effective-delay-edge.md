@@ -51,3 +51,12 @@ settle` (2026-12-23, schematic leaves, extracted array) reads on_off_skew_ps 3.6
 t_settle_ns 4.820 / 4.833 / 2.859 at tt / ss / ff, against 3.64 / 2.78 / 5.07 and 4.821 / 4.834 /
 2.859 from the old code in the clean-clone CI run of 2026-12-23 (commit 771d8a0). The model's own
 fit of each step (model/pacel_fit.py, element_steps) already starts at the edge and is unchanged.
+
+**The same in the wake-up measurement.** settle_time, which both wake-up benches use, took the
+final value as a mean over the samples from 2.5 us on, where the simulator steps densely at every
+clock edge and coarsely between them. It now takes the average over time, held by a test whose
+ripple is sampled ten times as densely in one half-period as in the other (a copy with the mean
+over samples fails it). On the wake.txt files of the `signoff sim signoff/pacel.toml wakeup` run of
+2026-12-23 (04:05, the released circuit), t_wake_us reads 0.859 / 0.899 / 1.176 at tt / ss / ff
+with the corrected code against 0.869 / 0.884 / 1.182 with the old one (the clean-clone CI run of
+2026-12-23 at commit 771d8a0 read 0.869 / 0.884 / 1.182).
