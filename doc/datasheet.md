@@ -205,8 +205,10 @@ bench of 2026-12-22).
   intended ones. The stepping starts in the op-amp's latched state, a DC solution only while every
   node has more than about 1.5 uS to ground, and that branch folds; no fix is adopted (PACEL notes,
   the op-amp's operating point; design review R4-12).
-- Thin margins: tr_pd_current 1.904 uA against 2 uA at ff_85C_1v98 (the level shift of the
-  flipped follower that holds VSWH leaks 0.55 uA), tr_vswh_ripple 4.37 mV against 5 mV at
+- Thin margins: tr_pd_current 1.904 uA against 2 uA at ff_85C_1v98 (in an operating-point copy
+  of the wakeup deck in power-down, 1.0 uA is the leakage of the op-amp's lvt stage-2 sources into
+  the output pull-downs and 0.75 uA the level shift of the flipped follower that holds VSWH; PACEL
+  notes, power-down current at ff 85 C), tr_vswh_ripple 4.37 mV against 5 mV at
   ff_85C_1v98, tr_node_x 4.5 mV at ss_n40C_1v62, tr_on_off_skew 0.9 ps at ff_85C_1v98 (PACEL
   design review, R4-1 and R4-13). The VSWH loop's margin (tr_pm_vswh) is read as the node pair's
   return ratio, which sat about 10 deg above a break at the shunt's gate in one hand-run deck at tt.
