@@ -36,7 +36,10 @@ bistability needs about 1.5 uS of conductance from every node to ground, far bey
 leakage, and the start-up latch that it resembles is held off by the threshold anti-latch (the
 powerup bench's rows at every corner); the one change tried, below, removed the failed stepping
 from the op-amp's block decks but not from the whole-circuit decks, and cost 13 dB of open-loop
-gain at ss, so it was not taken into the product.
+gain at ss, so it was not taken into the product. A third try, the same bypass into the cascodes'
+sources with no device body left on TAIL, cleared the block decks but not the whole-circuit loops
+and settle decks at tt and ss, and moved GBW by -7% to +28% over the corners; not adopted either
+(PACEL attempts, the op-amp's operating point without failed gmin stepping).
 
 **Tried: a tail bypass (schematic, in a copy of the tree; not adopted).** Two lvt PMOS, M1BP and M1BN (50/1.5 um, the pair's L, n-well on
 VDDA), run from TAIL into XP and XN with their gates at VB. VB is a replica of the input common mode
