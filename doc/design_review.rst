@@ -328,7 +328,11 @@ CI prints.
        starve). A bypass from the tail into X, tried in a copy, cleared the op-amp's block decks
        at every corner but not the whole-circuit loops deck at tt and ss, where the stepping's own
        conductance on the body nodes of the devices on TAIL makes a second such path; it cost
-       13 dB of open-loop gain at ss and was not adopted.
+       13 dB of open-loop gain at ss and was not adopted. A third attempt (the bypass into the
+       cascodes' sources, no device body on TAIL) cleared the block decks but not loops and
+       settle at tt and ss, where a second fold sits in the bias (the VSWH follower's n-well
+       switch), and moved GBW by -7% to +28%; not adopted (PACEL attempts, the op-amp's
+       operating point without failed gmin stepping).
      - opamp_dc block bench at tt, ss and ff (signoff sim, 2026-12-22 and 2026-12-23); hand-run
        copies of its deck with ngspice's step trace and with the stepping stopped at a fixed
        conductance (2026-12-23); the whole-circuit logs show the same warning; listed on the open

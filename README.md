@@ -73,7 +73,9 @@ dynamic gmin stepping at tt and ss before true gmin stepping completes (no sourc
 fall-back to a transient operating point); the points found are the intended ones. The stepping
 starts in the op-amp's latched state, a DC solution only while every node has more than about
 1.5 uS to ground, and that branch folds; this counts as a design failure and stands as
-opamp_op_convergence (PACEL notes, the op-amp's operating point; design review R4-12). And CI's
+opamp_op_convergence, with three circuit changes tried and recorded, none adopted (PACEL notes,
+the op-amp's operating point; PACEL attempts, the op-amp's operating point without failed gmin
+stepping; design review R4-12). And CI's
 time: the run of signoff/pacel.toml took 15,091 s of user CPU and 47 minutes on this machine's 8
 cores (spec 31 minutes, faults 16), signoff/pacel_array.toml 795 s and 5 minutes, the whole of
 `.ci/run` 52 minutes; CI's aim of 30 minutes on 8 cores and 90 on 2 is not met (pending as ci_time; PACEL

@@ -203,8 +203,9 @@ bench of 2026-12-22).
 - The op-amp's operating point is found only by ngspice's true gmin stepping after its dynamic gmin
   stepping fails, at tt and ss, in every deck that holds the op-amp; the points found are the
   intended ones. The stepping starts in the op-amp's latched state, a DC solution only while every
-  node has more than about 1.5 uS to ground, and that branch folds; no fix is adopted (PACEL notes,
-  the op-amp's operating point; design review R4-12).
+  node has more than about 1.5 uS to ground, and that branch folds; three attempts are recorded and
+  no fix is adopted (PACEL notes, the op-amp's operating point; PACEL attempts, the op-amp's
+  operating point without failed gmin stepping; design review R4-12).
 - Thin margins: tr_pd_current 1.904 uA against 2 uA at ff_85C_1v98 (in an operating-point copy
   of the wakeup deck in power-down, 1.0 uA is the leakage of the op-amp's lvt stage-2 sources into
   the output pull-downs and 0.75 uA the level shift of the flipped follower that holds VSWH; PACEL
