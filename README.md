@@ -20,7 +20,7 @@ between the segments is noise-shaped, and data-weighted averaging shapes the ele
 ## Results
 
 Figures of the clean-clone CI run of 2026-12-23 (`bash .ci/run` with an empty HOME, commit
-771d8a0): the leaves from their xschem schematics, the unit-cell array drawn and extracted
+cf21c32): the leaves from their xschem schematics, the unit-cell array drawn and extracted
 (capacitance only), simulated in ngspice with the kit's models at tt_27C_1v80, ss_n40C_1v62 and
 ff_85C_1v98; the model with its parameters fitted from its own block runs at each corner; the
 encoder's RTL in cocotb and Icarus and through the stock OpenROAD flow. "Met" and "missed" are the
@@ -35,14 +35,14 @@ figure with its source and the plots.
 | tr_sine_typical, tr_sine_corners: error against the ideal path | at most 2% FS | 0.824 | 0.953 | 0.766 | transistors | met |
 | tr_active_current | at most 1.6 mA (tt) | 1.543 | | | transistors | met |
 | tr_pd_current | at most 2 uA (ff) | | | 1.904 | transistors | met |
-| tr_wakeup (D = 32; stretch 1 us) | at most 2 us | 0.869 | 0.884 | 1.182 | transistors | met (stretch missed at ff) |
-| tr_wakeup_d63 (project row) | at most 2 us | 1.056 | 0.925 | 1.259 | transistors | met |
+| tr_wakeup (D = 32; stretch 1 us) | at most 2 us | 0.859 | 0.899 | 1.176 | transistors | met (stretch missed at ff) |
+| tr_wakeup_d63 (project row) | at most 2 us | 1.056 | 0.924 | 1.259 | transistors | met |
 | tr_pm_iv: differential margin, worst of codes 0/32/63 | at least 55 deg | 79.6 | 87.6 | 72.8 | transistors | met |
 | tr_pm_cm: common-mode margin | at least 45 deg | 66.0 | 70.3 | 62.0 | transistors | met |
 | mc_unit_sigma: 30 fixed-seed samples (tt) | at most 0.5% | 0.321 | | | schematic | met |
 | array_settle: element within 1% of its step | at most 6 ns | 4.82 | 4.83 | 2.86 | transistors, extracted array | met |
 | array_settle_alone: the drawn array alone (signoff/pacel_array.toml) | at most 6 ns | 0.880 | 0.961 | 0.687 | extracted | met |
-| tr_on_off_skew (project row) | at most 6 ps | 3.64 | 2.78 | 5.07 | transistors | met |
+| tr_on_off_skew (project row) | at most 6 ps | 3.65 | 2.79 | 5.07 | transistors | met |
 | tr_node_x: lowest node X over the sine (project row) | at least 0.45 V | 0.489 | 0.455 | 0.510 | transistors | met |
 | tr_vswh_ripple: VSWH's settled excursion (project row) | at most 5 mV | 2.98 | 3.05 | 4.37 | transistors | met |
 | tr_pm_vswh: phase margin of the loop that holds VSWH (project row) | at least 60 deg | 68.7 | 77.8 | 72.2 | transistors | met |
@@ -76,9 +76,10 @@ starts in the op-amp's latched state, a DC solution only while every node has mo
 opamp_op_convergence, with three circuit changes tried and recorded, none adopted (PACEL notes,
 the op-amp's operating point; PACEL attempts, the op-amp's operating point without failed gmin
 stepping; design review R4-12). And CI's
-time: the run of signoff/pacel.toml took 15,091 s of user CPU and 47 minutes on this machine's 8
-cores (spec 31 minutes, faults 16), signoff/pacel_array.toml 795 s and 5 minutes, the whole of
-`.ci/run` 52 minutes; CI's aim of 30 minutes on 8 cores and 90 on 2 is not met (pending as ci_time; PACEL
+time: the run of signoff/pacel.toml took 11,784 s of user CPU and 38 minutes on this machine's 8
+cores (spec 24 minutes, faults 14), signoff/pacel_array.toml 625 s and 4 minutes, the whole of
+`.ci/run` 42 minutes (the same benches took 52 minutes and 15,091 s in the run at commit 771d8a0);
+CI's aim of 30 minutes on 8 cores and 90 on 2 is not met (pending as ci_time; PACEL
 attempts, CI's time).
 
 ![sine at typical](doc/sine_tt.png)

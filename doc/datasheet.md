@@ -30,7 +30,7 @@ Every figure below names its source and its run:
 - **flow**: the encoder through the kit's stock OpenROAD flow (sky130hd), routed and RC-extracted
   by the flow.
 
-"CI run" is the clean-clone `bash .ci/run` with an empty HOME of 2026-12-23 at commit 771d8a0
+"CI run" is the clean-clone `bash .ci/run` with an empty HOME of 2026-12-23 at commit cf21c32
 (`signoff run signoff/pacel.toml` and `signoff run signoff/pacel_array.toml`); its corners are
 tt_27C_1v80 (tt), ss_n40C_1v62 (ss: slow, -40 C, 1.62 V, high R and C) and ff_85C_1v98 (ff: fast,
 85 C, 1.98 V, low R and C). "Met" and "missed" are the sign-off's verdicts.
@@ -93,8 +93,8 @@ CI run unless the source says otherwise.
 | the drawn array alone, element step within 1% (array_settle_alone) | at most 6 ns | 0.880 | 0.961 | 0.687 | extracted (signoff/pacel_array.toml, CI run) |
 | phase margin, differential I-V loop, worst of codes 0/32/63 (tr_pm_iv) | at least 55 deg | 79.6 | 87.6 | 72.8 | transistors |
 | phase margin, common-mode loop (tr_pm_cm) | at least 45 deg | 66.0 | 70.3 | 62.0 | transistors |
-| wake-up from PD release at D = 32, output within 1% FS (tr_wakeup; stretch 1 us) | at most 2 us | 0.869 | 0.884 | 1.182 | transistors |
-| wake-up at D = 63 (tr_wakeup_d63, project row) | at most 2 us | 1.056 | 0.925 | 1.259 | transistors |
+| wake-up from PD release at D = 32, output within 1% FS (tr_wakeup; stretch 1 us) | at most 2 us | 0.859 | 0.899 | 1.176 | transistors |
+| wake-up at D = 63 (tr_wakeup_d63, project row) | at most 2 us | 1.056 | 0.924 | 1.259 | transistors |
 | analog current in power-down, clock running (tr_pd_current) | at most 2 uA | | | 1.904 | transistors |
 | active analog current at 1.8 V (tr_active_current) | at most 1.6 mA | 1.543 | | | transistors |
 | mean unit current from IREF = 10 uA (tr_unit_current, project row) | 4.95-5.05 uA | 4.996 | 4.982 | 5.012 | transistors |
@@ -102,7 +102,7 @@ CI run unless the source says otherwise.
 | I-V stage offset referred to the output, 30 samples (tr_opamp_offset, project row) | at most 3 mV | 0.004-1.61 | | | schematic, mismatch |
 | latches' crossing spread, 30 samples (tr_latch_skew, project row) | at most 30 ps | 9.63-17.08 | | | transistors, mismatch |
 | latches' crossing spread, nominal draw (tr_latch_skew_corners, project row) | at most 30 ps | 0.60 | 1.45 | 1.28 | transistors |
-| worst element's delay to P minus to N (tr_on_off_skew, project row) | at most 6 ps | 3.64 | 2.78 | 5.07 | transistors |
+| worst element's delay to P minus to N (tr_on_off_skew, project row) | at most 6 ps | 3.65 | 2.79 | 5.07 | transistors |
 | lowest node X of the units over the sine (tr_node_x, project row) | at least 0.45 V | 0.489 | 0.455 | 0.510 | transistors |
 | VSWH's settled excursion with the code (tr_vswh_ripple, project row) | at most 5 mV | 2.98 | 3.05 | 4.37 | transistors |
 | phase margin of the loop that holds VSWH, worst of three mean loads (tr_pm_vswh, project row) | at least 60 deg | 68.7 | 77.8 | 72.2 | transistors |
@@ -193,7 +193,7 @@ bench of 2026-12-22).
 
 ## Open items
 
-- Wake-up within 1 us (the specification's stretch row) is missed at ff_85C_1v98 (1.182 us).
+- Wake-up within 1 us (the specification's stretch row) is missed at ff_85C_1v98 (1.176 us).
 - Every leaf but the unit-cell array is simulated from its schematic with estimated wire loads;
   only the array is drawn and extracted.
 - The model bench takes each element's delays from the nominal draw; their spread under mismatch is

@@ -138,3 +138,12 @@ the settling time, read at the last exit from a band between 100 ps samples, rea
 10 ps run's 4.819 ns, and a single step's up to 33 ps away (2 ps at 20 ps). Not adopted: the settle deck stays at 20 ps with the default tolerances. It would
 have saved about 2,600 CPU-s of the run's ~15,000 (ten settle decks at ~260 s each), which
 alone would not have brought CI within 30 minutes.
+
+Result of attempt 6's tree: the clean-clone `.ci/run` of 2026-12-23 at commit cf21c32 (empty HOME,
+8 cores; no other simulation was started on the machine during it) took 2,541 s (42 minutes):
+signoff/pacel.toml 11,784 s of user CPU in 2,270 s (spec 1,435 s, faults 835 s),
+signoff/pacel_array.toml 625 s in 213 s. Its benches and circuits are those of commit 771d8a0
+(only the settle and wake-up measurements changed), which took 52 minutes and 15,091 s; the
+decks being the same, the difference lies in what else ran on the machine then, which was not
+recorded. About 12,400 CPU-seconds would take over 100
+minutes on 2 cores. CI's aim stays missed.

@@ -3,7 +3,7 @@
 **Seen.** The settle deck at tt_27C_1v80 (a copy of the `signoff sim` run folder of 2026-12-23,
 schematic leaves, extracted array, only the named option changed, signoff's start-up file) read
 on_off_skew_ps = 3.64 as committed (largest step 20 ps, ngspice's default tolerances), 6.29 with
-`option reltol=1e-4` at the same step, 9.01 at 40 ps with `option trtol=1` and 9.85 at 100 ps.
+`option reltol=1e-4` at the same step, and 9.01 and 9.85 at 40 and 100 ps with `option trtol=1`.
 The single elements' skews moved by up to 5.5 ps from one setting to the next, and the mean
 effective delay towards P by up to 12 ps, while t_settle_ns stayed within 2 ps at 20 ps. A row
 with a 6 ps limit cannot rest on a figure that moves like that with the simulator's step.
