@@ -176,11 +176,11 @@ def step_settling(t, y, edges, band_rel, window):
         a, b = edges[k], edges[k + 1]
         seg_after = (t >= a + window) & (t < b)
         prev = edges[k - 1] if k > 0 else t[0]
-        seg_before = (t >= max(prev, a - (b - a - window))) & (t < a)
+        lo = max(prev, a - (b - a - window))
+        seg_before = (t >= lo) & (t < a)
         if seg_after.sum() < 2 or seg_before.sum() < 2:
             raise MeasureError(f"too few samples around edge {a:g}")
         final = _integral(t, y, a + window, b) / (b - a - window)
-        lo = max(prev, a - (b - a - window))
         step = final - _integral(t, y, lo, a) / (a - lo)
         if abs(step) <= 1e-9 * max(abs(final), abs(final - step)):     # rounding of a flat line
             raise MeasureError(f"no step at edge {a:g}")
