@@ -154,29 +154,6 @@ def test_steps_cli_reads_the_clock(tmp_path, taus, slow):
 
 
 # ---- on/off skew: effective delay of the step to P against the step to N, per element ----
-def delayed_train(steps):
-    """steps: [(direction +1/-1, delay, tau)], one per 40 ns; edges at 10 ns + 40 ns * k."""
-    t = np.linspace(0, 40e-9 * len(steps), 40001 * len(steps))
-    y = np.zeros_like(t)
-    level = 0.0
-    edges = []
-    for k, (d, delay, tau) in enumerate(steps):
-        a = 10e-9 + 40e-9 * k
-        edges.append(a)
-        new = level + 2.0 * d
-        after = t >= a + delay
-        y[after] = new + (level - new) * np.exp(-(t[after] - a - delay) / tau)
-        level = new
-    return t, y, edges
-
-
-def test_effective_delay_is_delay_plus_tau():
-    t, y, edges = delayed_train([(+1, 100e-12, 0.5e-9), (-1, 300e-12, 0.5e-9)])
-    res = pm.step_settling(t, y, edges + [t[-1]], 0.01, 20e-9)
-    assert res[0][2] == pytest.approx(600e-12, abs=3e-12)
-    assert res[1][2] == pytest.approx(800e-12, abs=3e-12)
-
-
 def first_order(t, edges, steps):
     """Exact samples at times t of a train of first-order steps [(direction, delay, tau)] at edges."""
     y = np.zeros_like(t)
@@ -188,6 +165,20 @@ def first_order(t, edges, steps):
         y[~after & (t >= a)] = level
         level = new
     return y
+
+
+def delayed_train(steps):
+    """steps: [(direction +1/-1, delay, tau)], one per 40 ns; edges at 10 ns + 40 ns * k."""
+    t = np.linspace(0, 40e-9 * len(steps), 40001 * len(steps))
+    edges = [10e-9 + 40e-9 * k for k in range(len(steps))]
+    return t, first_order(t, edges, steps), edges
+
+
+def test_effective_delay_is_delay_plus_tau():
+    t, y, edges = delayed_train([(+1, 100e-12, 0.5e-9), (-1, 300e-12, 0.5e-9)])
+    res = pm.step_settling(t, y, edges + [t[-1]], 0.01, 20e-9)
+    assert res[0][2] == pytest.approx(600e-12, abs=3e-12)
+    assert res[1][2] == pytest.approx(800e-12, abs=3e-12)
 
 
 @pytest.mark.parametrize("offset", [3e-12, 15e-12])
@@ -347,11 +338,16 @@ def test_settle_takes_the_last_exit_not_the_first_entry(tmp_path, sign):
     assert figs["t_wake_us"] == pytest.approx(2.8, abs=1e-3)
 
 
+def ramp_with_ripple(t):
+    """A ramp from 0 to 1 over 1-2 us, then +-6 mV of square ripple with a 20 ns period (mean 1)."""
+    y = np.interp(t, [1e-6, 2e-6], [0.0, 1.0])
+    return y + np.where(t > 2e-6, np.where((t % 20e-9) < 10e-9, 0.006, -0.006), 0.0)
+
+
 def test_settle_final_value_is_a_mean_over_ripple(tmp_path):
     # a ramp to 1 over 1 us, then +-6 mV of square ripple (mean exactly 1), ending at a peak
     t = np.linspace(0, 4e-6, 400001)
-    y = np.interp(t, [1e-6, 2e-6], [0.0, 1.0])
-    y = y + np.where(t > 2e-6, np.where((t % 20e-9) < 10e-9, 0.006, -0.006), 0.0)
+    y = ramp_with_ripple(t)
     y[-1] = 1.006
     f = tmp_path / "w.txt"
     write_wrdata(f, t, y)
@@ -369,8 +365,7 @@ def test_settle_final_value_is_a_time_average(tmp_path, dense_high):
     hi = (coarse % 20e-9) < 10e-9
     pick = (hi if dense_high else ~hi) & (coarse > 2e-6)
     t = np.unique(np.concatenate((coarse, (coarse[pick][:, None] + np.arange(1, 10)[None, :] * 1e-12).ravel())))
-    y = np.interp(t, [1e-6, 2e-6], [0.0, 1.0])
-    y = y + np.where(t > 2e-6, np.where((t % 20e-9) < 10e-9, 0.006, -0.006), 0.0)
+    y = ramp_with_ripple(t)
     f = tmp_path / "w.txt"
     write_wrdata(f, t, y)
     rc, figs, err = run("settle", str(f), "--t-edge", "1e-6", "--band", "0.01",
