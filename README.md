@@ -78,7 +78,7 @@ the op-amp's operating point; PACEL attempts, the op-amp's operating point witho
 stepping; design review R4-12). And CI's
 time: the run of signoff/pacel.toml took 11,784 s of user CPU and 38 minutes on this machine's 8
 cores (spec 24 minutes, faults 14), signoff/pacel_array.toml 625 s and 4 minutes, the whole of
-`.ci/run` 42 minutes (the same benches took 52 minutes and 15,091 s in the run at commit 771d8a0);
+`.ci/run` 42 minutes (the same benches took 48 minutes and 15,007 s in a second run at commit 1458ab5, and 52 minutes and 15,091 s at commit 771d8a0);
 CI's aim of 30 minutes on 8 cores and 90 on 2 is not met (pending as ci_time; PACEL
 attempts, CI's time).
 

@@ -147,3 +147,8 @@ signoff/pacel_array.toml 625 s in 213 s. Its benches and circuits are those of c
 decks being the same, the difference lies in what else ran on the machine then, which was not
 recorded. About 12,400 CPU-seconds would take over 100
 minutes on 2 cores. CI's aim stays missed.
+A second clean-clone run of the same decks and circuits (commit 1458ab5: the tests and documents
+changed; values.csv identical to cf21c32's), with no other simulation started on the machine,
+took 2,862 s (48 minutes): signoff/pacel.toml 15,007 s of user CPU in 2,591 s (spec 1,890 s, faults
+701 s), signoff/pacel_array.toml 613 s in 210 s. Runs of the same decks on this machine thus spread
+by about a quarter in CPU time and wall time.
