@@ -87,7 +87,9 @@ option klu
 * Time step at most 20 ps. Mismatch sample 6 at tt_27C_1v80 (signoff's header and start-up file,
 * 2026-12-22) read latch_skew_ps 16.62 at most 2 ps, 16.63 at 10 ps (the step before) and 16.75 at
 * 20 ps; the 30 samples and the nominal run took 1,304 CPU-s at 20 ps against 1,921 at 10 ps.
-tran 5p 45n 0 20p
+* Run to 41 ns, 1.2 ns past the last crossing: against 45 ns the nominal run and sample 6 at
+* tt_27C_1v80 read the same figures to every printed digit (2026-12-23).
+tran 5p 41n 0 20p
 let vh = v(VDDA)[0]/2
 * A failed meas leaves its vector as it was, so each one starts from the sentinel 1 s and is counted
 * when it did not move off it; any failure withholds the figures, and a missing figure fails the row.

@@ -303,8 +303,13 @@ CI prints.
      - low
      - None in the design (it is the technique working). The planted circuit fault is a latch slip
        (MNO2 at L = 1.5 um), whose P/N step asymmetry the shaping does not remove: 64.81 dB at tt.
-     - model (row model_sndr) under tests/faults/latch_swn_pulldown_length.patch; ss and ff not run
-       with the fault outside the sign-off
+       The sign-off caught it through model_sndr until the CI run at ef3d20a (three model runs,
+       ~1,500 CPU-s); it is now aimed at the latches' own short bench on the extracted array, which
+       sees the same slip as a late crossing towards P.
+     - latch_skew_mc at the nominal draw (row tr_latch_skew_corners) under
+       tests/faults/latch_swn_pulldown_length.patch: 67.6-113.1 ps against 30 at the three corners
+       (``signoff run --only faults``, 2026-12-23, 75 s); model_sndr under the same patch read
+       65.8 / 55.6 / 57.8 dB at tt / ss / ff in the CI run at cf21c32
    * - R4-11
      - The model takes each element's delays from the settle deck at the nominal draw: their spread
        under mismatch (sigma ~4.5 ps an element, latch_skew_mc) is not in its SNDR.

@@ -56,8 +56,10 @@ from 32 to 0; rms 1.04 mV over 135 edges; 2,237 CPU seconds, of which ~1,300 are
 tests/faults/latch_swn_pulldown_length.patch (MNO2 of pacel_latch drawn at L = 1.5): on a patched
 copy, `signoff sim ... model --corner tt_27C_1v80` read sndr_db = 64.81 (sndr_noiseless_db 64.85),
 on_off_skew_fit_ps 25.5; that run had the model's earlier one-pole I-V stage (commit 3271439). The
-final model on that run's settle record and its own stage decks read 64.17 dB. ss and ff were not
-run with the fault.
+final model on that run's settle record and its own stage decks read 64.17 dB. The sign-off's
+faults check ran the model bench under this patch until the CI run at cf21c32 (65.8 / 55.6 / 57.8 dB
+at tt / ss / ff); since then the fault is aimed at the latches' skew row (latch_skew_mc), which
+catches it in three short runs, and the model is not run under it in CI.
 
 ## Long records (make model-records, tt_27C_1v80)
 
