@@ -171,8 +171,10 @@ CI prints.
        err_pct_fs, 1.1142% FS, and wakeup63 the same t_wake_us, 0.869 us, at tt; settle 50 ps
        against 20 ps moved t_settle by 3%, so settle keeps 20 ps), settle steps every clock and
        runs half as long, the slow-cold operating point repaired, .ci/run prints each sign-off
-       run's CPU time. Still open: the whole-circuit benches on the extracted array take ~15
-       CPU-minutes each at each corner, and CI does not fit 90 minutes on 2 cores (pending ci_time).
+       run's CPU time. The planted latch fault is caught by the latches' short skew bench, not by
+       three more model runs. Still open: the whole-circuit benches on the extracted array take
+       7-15 CPU-minutes each at each corner (about 2.4 CPU-s a clock), and CI does not fit 90
+       minutes on 2 cores (pending ci_time; PACEL attempts, CI's time, attempts 1-7).
      - the CI run's time, printed by .ci/run
    * - R3-13
      - The first drawn array switched to N 36 ps later than to P (array_step, extracted, tt);

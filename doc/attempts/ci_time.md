@@ -152,3 +152,75 @@ changed; values.csv identical to cf21c32's), with no other simulation started on
 took 2,862 s (48 minutes): signoff/pacel.toml 15,007 s of user CPU in 2,591 s (spec 1,890 s, faults
 701 s), signoff/pacel_array.toml 613 s in 210 s. Runs of the same decks on this machine thus spread
 by about a quarter in CPU time and wall time.
+
+## Attempt 7: fewer long runs
+
+Each trial below is one deck at one corner, a `signoff sim` run or a copy of its run folder run
+again under the run's own start-up file, on this machine on 2026-12-23 with up to eight other
+simulations beside it, so CPU-seconds are good to about a fifth. Figures are the transistors' with
+the drawn array extracted, or the model's where the row is the model's.
+
+Where the CPU goes, `signoff sim` at tt_27C_1v80 (user CPU-seconds of the whole bench): sine 877,
+powerup 727, model 547 (its copy of the settle deck 480 of it), settle 533, wakeup63 450, wakeup
+394, loops 229, vswh_loop 30; latch_skew_mc 1,293 for its 30 mismatch samples and the nominal run
+(~43 s a run), opamp_offset 203 and unit_mc 147 for theirs, encoder_tb 37. wakeup and wakeup63 at
+ss_n40C_1v62 and ff_85C_1v98 together took 949 and 946. A whole-circuit deck in steady operation
+takes 121 time points a clock (50 around the rising edge, where the clock, the cosim's bridges and
+the latches' inputs switch; 55 around the falling edge, where the latches and the array switch;
+the rest at the 500 ps largest step), 3.5 Newton iterations a point and 16% of its points
+rejected (rusage of a 1.2 us copy of wakeup63 at tt: 8,741 points, 30,283 iterations, 1,389
+rejected, 77 of 117 s in the device load), about 2.4 CPU-seconds a clock.
+
+Kept:
+
+- The latch fault (a pull-down drawn ten times too long) is aimed at the latches' skew row at
+  the nominal draw (tr_latch_skew_corners, latch_skew_mc on the extracted array) instead of
+  model_sndr: `signoff run signoff/pacel.toml --only faults` caught it at 67.6-113.1 ps against
+  30 at the three corners in 75 s of wall time, where the model bench under it had cost ~1,500
+  CPU-s. Its effect on the model is recorded (PACEL model and its records, planted fault).
+- latch_skew_mc runs to 41 ns instead of 45 (its last crossing is at 39.8 ns): the nominal run
+  and mismatch sample 6 at tt read the same figures to every printed digit (latch_skew_ps 0.6 and
+  10.86), 35 CPU-s a run against ~39, about 110 CPU-s over the row's 33 runs.
+
+Tried and not kept:
+
+- The model's element steps from a block run without the transistor op-amp (the extracted array,
+  latches, clock driver and bias, with a behavioural single-pole stand-in of the fitted I-V stage
+  around the kit's R_f || C_f): 438 CPU-s against 429 for the settle deck on the same header at tt,
+  both 39,105 points, since the 20 ps step binds at nearly every point and the op-amp's ~50
+  transistors are not where a point's cost lies; and every element's effective delay came out
+  5.6-8.0 ps later (1.6-5.3 ps earlier with the open-loop GBW), the worst skew 4.59 ps against
+  3.64, because the charge each step loses over the clock follows the I-V stage's input impedance
+  at 10-100 MHz, which one pole does not match (PACEL notes, model: the element steps' block run).
+- A step pacer (a dummy node, tied to nothing, whose curvature holds the steps near 20 ps from
+  0.5 ns before each falling edge to 6 ns after it, 200 ps largest step elsewhere). On the settle
+  deck at tt: 235 CPU-s against 533, t_settle_ns 4.8195 against 4.8200, on_off_skew_ps 3.618
+  against 3.650; with an 8 ns window and finer steps 3.847, and with a 200 ps step and no pacer
+  5.098. The effective delay depends on the settled level at the nA level, which the coarse
+  stretch between the windows does not hold. In the model's copy of the settle deck at tt: 381
+  CPU-s against 545 for the whole model bench, but sndr_db 79.200 against 79.139,
+  sndr_noiseless_db 93.205 against 91.359 and tau_max_ps 20.44 against 25.79. Not kept in
+  either: figures move by more than their last printed digit.
+- Solver tolerances on wakeup63 at tt (450 CPU-s, t_wake_us 1.0562, i_pd_ua 0.008037): vntol
+  1e-5 with abstol 1e-11, 468 s and t_wake_us 1.0565; trtol 14, 430 s and the same figures;
+  reltol 2e-3, 355 s, t_wake_us 1.0562 and i_pd_ua 0.007999 (-0.5%). The one that saves (reltol)
+  moves the power-down current, a row read to three decimals at ff; not kept.
+- The wake-up decks cut from 3 us to 2.5 or 2.7 us, the final value taken over the last 0.5 us
+  (checked on the full records of this day's runs cut short): tt and ss unchanged, but at ff
+  t_wake_us 1.1724 (2.5 us) and 1.1752 (2.7 us) against 1.1759 at D = 32, and 1.2451 against
+  1.2587 at D = 63: the outputs still move by about 0.5 mV at 2.2-2.6 us there. Not kept.
+- The power-up rows from the start of the D = 63 wake-up deck (VDDA ramps, the macro runs, PD,
+  release) was worked out and not built: the power-up needs its 4.5 us to settle (the fast
+  corner's last half microsecond, attempt 5) and the wake-up its 2.5 us after the release, and
+  the 0.5 us of power-down between them costs what the wake-up deck's own first 0.5 us costs
+  (1,939 of its 21,151 points), so one deck of 7.5 us would save one parse and one operating
+  point, about 2 CPU-s a corner.
+- loops spends ~190 of its 205 CPU-s in seven operating points (one `op`, then one before each of
+  its six `ac` analyses), each of them through the failed dynamic gmin stepping of the op-amp's
+  open item; nothing was changed, since a simulator option that skips the stepping would only hide
+  that item. Its fix would save most of loops' ~690 CPU-s over the three corners.
+
+Result: see the clean-clone runs below. What remains is the simulated time that the rows need
+(per corner: sine 3 us, wakeup and wakeup63 3 us each, powerup 4.5 us, settle 0.77 us at 20 ps
+and the model's copy of it) at about 2.4 CPU-seconds a clock, which no change of this attempt
+shortened without moving a figure.
