@@ -18,7 +18,10 @@ array with the kit's mismatch models on at seed 1 (the row carries no samples, s
 none), each element's steps from the settle deck on the extracted array at the nominal draw, the
 op-amp's gain and GBW open loop, its slew and range overdriven, its output resistance, GBW and
 slew fitted to the closed stage's step, R_f and C_f from their admittance, and the noise from
-.noise (default sparse solver).
+.noise (default sparse solver). The steps come from the settle deck with pacel_opamp itself: a block run
+with a behavioural stand-in of the fitted I-V stage saved 70-140 CPU-s a run but read every
+element's effective delay 5-10 ps late and the worst on-off skew 0.5-1.6 ps high (PACEL attempts,
+CI's time, Attempt 7: the model's element steps from a block run).
 
 ## Model bench figures
 

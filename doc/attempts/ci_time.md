@@ -186,12 +186,12 @@ Tried and not kept:
 
 - The model's element steps from a block run without the transistor op-amp (the extracted array,
   latches, clock driver and bias, with a behavioural single-pole stand-in of the fitted I-V stage
-  around the kit's R_f || C_f): 438 CPU-s against 429 for the settle deck on the same header at tt,
-  both 39,105 points, since the 20 ps step binds at nearly every point and the op-amp's ~50
-  transistors are not where a point's cost lies; and every element's effective delay came out
-  5.6-8.0 ps later (1.6-5.3 ps earlier with the open-loop GBW), the worst skew 4.59 ps against
-  3.64, because the charge each step loses over the clock follows the I-V stage's input impedance
-  at 10-100 MHz, which one pole does not match (PACEL notes, model: the element steps' block run).
+  around the kit's R_f || C_f): 70-140 CPU-s less a model run, since the 20 ps step binds at
+  nearly every point and the op-amp's ~50 transistors are not where a point's cost lies; and
+  every element's effective delay came out 5-10 ps later at all three corners, the worst skew
+  0.5-1.6 ps higher, because the charge each step loses over the clock follows the I-V stage's
+  input impedance at 10-100 MHz, which one pole does not match (detail below; PACEL notes,
+  model: the element steps' block run).
 - A step pacer (a dummy node, tied to nothing, whose curvature holds the steps near 20 ps from
   0.5 ns before each falling edge to 6 ns after it, 200 ps largest step elsewhere). On the settle
   deck at tt: 235 CPU-s against 533, t_settle_ns 4.8195 against 4.8200, on_off_skew_ps 3.618
@@ -224,3 +224,71 @@ Result: see the clean-clone runs below. What remains is the simulated time that 
 (per corner: sine 3 us, wakeup and wakeup63 3 us each, powerup 4.5 us, settle 0.77 us at 20 ps
 and the model's copy of it) at about 2.4 CPU-seconds a clock, which no change of this attempt
 shortened without moving a figure.
+
+### Attempt 7 in detail: the model's element steps from a block run
+
+The model bench and model_vs_tr each ran the whole settle deck (bias, clock driver and 22 latches,
+the extracted array, pacel_opamp and pacel_fbnet, 765 ns at a 20 ps largest step) only to fit each
+element's delay and time constant both ways. Tried: a block run of the same circuit and data in
+which the summing nodes are held by pacel_fbnet around a behavioural stand-in of the fitted I-V
+stage instead of pacel_opamp (one pole: the open-loop DC gain, the GBW, slew and output resistance
+fitted to the closed stage's step, output common mode at the bias's VOCM; IBOA loaded by a
+diode-connected pfet_01v8_lvt; pacel_core's wire loads and VSWH decoupling; Gear, 20 ps). The stage
+decks ran first and the bench filled the block deck with their figures; everything else of the
+bench stayed. Runs of 2026-12-23 on this machine (8 cores, two or three other simulations beside
+each run), `signoff sim signoff/pacel.toml BENCH --corner C -j 1`, schematic leaves and the
+extracted array; "before" is the committed bench (settle deck), "after" the block run (commit
+058e916, its deck model/decks/steps.sp; withdrawn in the commit after it):
+
+| figure (model unless named) | before | after | run: command, corner |
+|---|---|---|---|
+| sndr_db | 79.139 | 79.191 | model, tt_27C_1v80 |
+| sndr_plain_split_db | 78.833 | 78.896 | model, tt_27C_1v80 |
+| sndr_noiseless_db | 91.359 | 92.869 | model, tt_27C_1v80 |
+| on_off_skew_fit_ps | 3.644 | 4.588 | model, tt_27C_1v80 |
+| tau_max_ps | 25.79 | 26.39 | model, tt_27C_1v80 |
+| fit_rms_max_pct | 5.235 | 5.114 | model, tt_27C_1v80 |
+| each element's delay + tau, to P and to N (ps) | | 5.6-8.0 later | model, tt_27C_1v80 |
+| bench cpu_s | 600.3 | 485.3 | model, tt_27C_1v80 |
+| err_pct_fs (row model_agreement) | 0.2768-0.2796 (earlier runs, not run again) | 0.2814 | model_vs_tr, tt_27C_1v80 |
+| err_rms_mv | 1.04 (2026-12-22) | 1.057 | model_vs_tr, tt_27C_1v80 |
+| sndr_db | 79.654 | 79.743 | model, ss_n40C_1v62 |
+| sndr_noiseless_db | 88.756 | 89.779 | model, ss_n40C_1v62 |
+| on_off_skew_fit_ps | 2.779 | 3.284 | model, ss_n40C_1v62 |
+| each element's delay + tau (ps) | | 5.0-6.9 later | model, ss_n40C_1v62 |
+| bench cpu_s | 582.4 | 447.0 | model, ss_n40C_1v62 |
+| sndr_db | 78.264 | 78.293 | model, ff_85C_1v98 |
+| sndr_noiseless_db | 93.244 | 95.468 | model, ff_85C_1v98 |
+| on_off_skew_fit_ps | 5.082 | 6.706 | model, ff_85C_1v98 |
+| each element's delay + tau (ps) | | 7.0-10.0 later | model, ff_85C_1v98 |
+| bench cpu_s | 597.2 | 452.2 | model, ff_85C_1v98 |
+
+The step decks' own times in those bench runs (the deck's log written less the deck written, one
+simulation at a time in each bench): settle deck 515 s at ss and 542 s at ff, block run 386 s at
+ss, 399 s at ff, 409 s at tt and 393 s in model_vs_tr at tt. Run by hand on the same header and
+netlist at tt under signoff's start-up file, the two decks wrote the same 39,105 time points, and
+took 495 CPU-s (settle deck) and 428 (block run) side by side with nothing else of this work
+running; an earlier pair, run at different times beside other runs, took 429 and 438. The 20 ps
+step binds at nearly every point in both, and most of a point's cost lies in the latches, the clock
+driver and the extracted array, not in the op-amp's ~50 transistors.
+
+What the stand-in moved (PACEL notes, model: the element steps' block run): every element's
+effective delay, both ways, 5-10 ps later at all three corners, and the segment B elements' two
+directions by different amounts, so the worst on-off skew read 0.5-1.6 ps higher. The operating
+point is not the cause (summing nodes 0.13 mV apart, element currents within 1 nA of the settle
+deck's at tt); most likely the summing node's movement over the clock after each step is, which
+follows the I-V stage's input impedance at 10-100 MHz where one pole does not match pacel_opamp.
+With the open-loop GBW (36.3 MHz) in place of the fitted one (29.6 MHz) the effective delays came
+out 1.6-5.3 ps early instead, and the worst skew 5.01 ps. The step pacer (a node connected to
+nothing else whose curvature makes ngspice step finely only near the falling clock edges, 200 ps
+largest step elsewhere) on the block run took 318 CPU-s (fitted GBW) and 300 (open-loop GBW) by
+hand at tt, 18,970 points, but moved the effective delays by a further 2.2-3.4 ps and the fitted
+delays and taus singly by up to 7.2 ps against the block run at 20 ps.
+
+Not adopted: the model's steps come from the settle deck with pacel_opamp, as before. The block run
+would save about 70-140 CPU-seconds a model run; it would replace seven of the settle deck's ten
+runs a CI pass (the model and its planted fault at three corners, model_vs_tr), about 500-1,000 of
+the pass's 12,000-15,000 CPU-seconds, not enough to bring CI within 30 minutes, at the cost of
+skews 0.5-1.6 ps high, and its pacer a further ~120 s at the cost of delays and taus that no longer
+follow the 20 ps run. Not run: the planted fault with the block run, model-records, the settle deck
+itself with the pacer.
