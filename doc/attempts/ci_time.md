@@ -287,7 +287,8 @@ delays and taus singly by up to 7.2 ps against the block run at 20 ps.
 
 Not adopted: the model's steps come from the settle deck with pacel_opamp, as before. The block run
 would save about 70-140 CPU-seconds a model run; it would replace seven of the settle deck's ten
-runs a CI pass (the model and its planted fault at three corners, model_vs_tr), about 500-1,000 of
+runs a CI pass as it stood before the latch fault was re-aimed (the model and its planted fault at
+three corners, model_vs_tr; four since), about 500-1,000 of
 the pass's 12,000-15,000 CPU-seconds, not enough to bring CI within 30 minutes, at the cost of
 skews 0.5-1.6 ps high, and its pacer a further ~120 s at the cost of delays and taus that no longer
 follow the 20 ps run. Not run: the planted fault with the block run, model-records, the settle deck
