@@ -20,7 +20,7 @@ between the segments is noise-shaped, and data-weighted averaging shapes the ele
 ## Results
 
 Figures of the clean-clone CI run of 2026-12-23 (`bash .ci/run` with an empty HOME, commit
-cf21c32): the leaves from their xschem schematics, the unit-cell array drawn and extracted
+d10181e, on six of this machine's cores; each figure of this table reads as in the run at cf21c32): the leaves from their xschem schematics, the unit-cell array drawn and extracted
 (capacitance only), simulated in ngspice with the kit's models at tt_27C_1v80, ss_n40C_1v62 and
 ff_85C_1v98; the model with its parameters fitted from its own block runs at each corner; the
 encoder's RTL in cocotb and Icarus and through the stock OpenROAD flow. "Met" and "missed" are the
@@ -63,8 +63,9 @@ The drawn array passes Magic's and KLayout's DRC and matches its schematic (LVS)
 signoff/pacel_array.toml, which ended SIGNOFF PASS with array_settle_alone 0.880 / 0.961 / 0.687 ns
 at tt / ss / ff (extracted; at most 6 ns). All four planted faults are caught by `signoff run`: a
 drain via on the wrong track in the layout script (LVS); a VBN diode stack left out of the bias
-(tr_unit_current, 5.69-5.73 uA); a latch pull-down drawn ten times too long (model_sndr, 65.8 / 55.6 /
-57.8 dB at tt / ss / ff); segment B's DWA pointer advanced by segment A's count in the encoder
+(tr_unit_current, 5.69-5.73 uA); a latch pull-down drawn ten times too long (tr_latch_skew_corners,
+67.6-113.1 ps against 30, from the latches' short bench; the same slip moves the model's SNDR to
+65.8 / 55.6 / 57.8 dB at tt / ss / ff, CI run at cf21c32); segment B's DWA pointer advanced by segment A's count in the encoder
 (logic_bench_failures, 294,651 failed checks).
 
 Open items (signoff/pending), neither of them a row of the sign-off: the op-amp's operating point
@@ -75,12 +76,13 @@ starts in the op-amp's latched state, a DC solution only while every node has mo
 1.5 uS to ground, and that branch folds; this counts as a design failure and stands as
 opamp_op_convergence, with three circuit changes tried and recorded, none adopted (PACEL notes,
 the op-amp's operating point; PACEL attempts, the op-amp's operating point without failed gmin
-stepping; design review R4-12). And CI's
-time: the run of signoff/pacel.toml took 11,784 s of user CPU and 38 minutes on this machine's 8
-cores (spec 24 minutes, faults 14), signoff/pacel_array.toml 625 s and 4 minutes, the whole of
-`.ci/run` 42 minutes (the same benches took 48 minutes and 15,007 s in a second run at commit 1458ab5, and 52 minutes and 15,091 s at commit 771d8a0);
-CI's aim of 30 minutes on 8 cores and 90 on 2 is not met (pending as ci_time; PACEL
-attempts, CI's time).
+stepping; design review R4-12). And CI's time: in the run at d10181e, started beside a second
+clean-clone run held to two cores, signoff/pacel.toml took 14,722 s of user CPU and 42 minutes on
+six cores (spec 41 minutes, faults 67 s, where the latch fault's three model runs had taken
+~1,500 CPU-s), signoff/pacel_array.toml 895 s and 5 minutes, the whole of `.ci/run` 49 minutes;
+the clean clone of the same commit held to two cores (`taskset -c 0,1 bash .ci/run`) was still
+in signoff/pacel.toml's spec runs after 105 minutes. CI's aim of 30 minutes on 8 cores and 90 on 2 is not met: the whole-circuit transients
+alone need about 12,000 CPU-s (pending as ci_time; PACEL attempts, CI's time, attempt 7).
 
 ![sine at typical](doc/sine_tt.png)
 

@@ -30,8 +30,8 @@ Every figure below names its source and its run:
 - **flow**: the encoder through the kit's stock OpenROAD flow (sky130hd), routed and RC-extracted
   by the flow.
 
-"CI run" is the clean-clone `bash .ci/run` with an empty HOME of 2026-12-23 at commit cf21c32
-(`signoff run signoff/pacel.toml` and `signoff run signoff/pacel_array.toml`); its corners are
+"CI run" is the clean-clone `bash .ci/run` with an empty HOME of 2026-12-23 at commit d10181e,
+whose figures read as in the run at cf21c32 to their printed digits (`signoff run signoff/pacel.toml` and `signoff run signoff/pacel_array.toml`); its corners are
 tt_27C_1v80 (tt), ss_n40C_1v62 (ss: slow, -40 C, 1.62 V, high R and C) and ff_85C_1v98 (ff: fast,
 85 C, 1.98 V, low R and C). "Met" and "missed" are the sign-off's verdicts.
 
@@ -213,4 +213,5 @@ bench of 2026-12-22).
   ff_85C_1v98, tr_node_x 4.5 mV at ss_n40C_1v62, tr_on_off_skew 0.9 ps at ff_85C_1v98 (PACEL
   design review, R4-1 and R4-13). The VSWH loop's margin (tr_pm_vswh) is read as the node pair's
   return ratio, which sat about 10 deg above a break at the shunt's gate in one hand-run deck at tt.
-- CI takes longer than the specification's aim of 30 minutes on 8 cores (PACEL attempts, CI's time).
+- CI takes longer than the specification's aim of 30 minutes on 8 cores, and longer than 90 minutes
+  on 2 (PACEL attempts, CI's time).

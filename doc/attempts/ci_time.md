@@ -293,3 +293,17 @@ the pass's 12,000-15,000 CPU-seconds, not enough to bring CI within 30 minutes, 
 skews 0.5-1.6 ps high, and its pacer a further ~120 s at the cost of delays and taus that no longer
 follow the 20 ps run. Not run: the planted fault with the block run, model-records, the settle deck
 itself with the pacer.
+
+## Result of attempt 7's tree
+
+Two clean clones of commit d10181e with empty HOMEs were started together on this machine
+(2026-12-23, 21:40). Held to six cores (`taskset -c 2-7 bash .ci/run`): rc 0, pytest 117 passed,
+signoff/pacel.toml SIGNOFF PASS (spec 33 of 33 in 2,477 s, faults 3 of 3 in 67 s against 701-835 s
+in the earlier runs; 14,722 s of user CPU in 2,545 s), signoff/pacel_array.toml SIGNOFF PASS
+(895 s of user CPU in 299 s), 2,914 s (49 minutes) in all; every figure of the README's table
+reads as in the run at cf21c32. The bench folders' wall seconds (one thread each, so about their
+CPU): sine 2,530 for three corners, powerup 2,425, model 1,623, settle 1,500, latch_skew_mc 1,463
+(33 runs), wakeup 1,411, wakeup63 1,329, model_vs_tr 1,153, loops 492, flow 261, opamp_offset 213
+(30 runs), unit_mc 177 (33 runs), vswh_loop 72, encoder_tb 41. The six-core run shared the machine
+with the two-core one, which was still in signoff/pacel.toml's spec runs after 105 minutes. CI's
+aim stays missed.
