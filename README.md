@@ -80,8 +80,9 @@ stepping; design review R4-12). And CI's time: in the run at d10181e, started be
 clean-clone run held to two cores, signoff/pacel.toml took 14,722 s of user CPU and 42 minutes on
 six cores (spec 41 minutes, faults 67 s, where the latch fault's three model runs had taken
 ~1,500 CPU-s), signoff/pacel_array.toml 895 s and 5 minutes, the whole of `.ci/run` 49 minutes;
-the clean clone of the same commit held to two cores (`taskset -c 0,1 bash .ci/run`) was still
-in signoff/pacel.toml's spec runs after 105 minutes. CI's aim of 30 minutes on 8 cores and 90 on 2 is not met: the whole-circuit transients
+the clean clone of the same commit held to two cores (`taskset -c 0,1 bash .ci/run`) ended rc 0
+with both configurations SIGNOFF PASS in 132 minutes (signoff/pacel.toml 14,148 s of user CPU in
+119 minutes, signoff/pacel_array.toml 1,061 s in 11), past CI's 120. CI's aim of 30 minutes on 8 cores and 90 on 2 is not met: the whole-circuit transients
 alone need about 12,000 CPU-s (pending as ci_time; PACEL attempts, CI's time, attempt 7).
 
 ![sine at typical](doc/sine_tt.png)

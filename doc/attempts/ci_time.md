@@ -305,5 +305,7 @@ reads as in the run at cf21c32. The bench folders' wall seconds (one thread each
 CPU): sine 2,530 for three corners, powerup 2,425, model 1,623, settle 1,500, latch_skew_mc 1,463
 (33 runs), wakeup 1,411, wakeup63 1,329, model_vs_tr 1,153, loops 492, flow 261, opamp_offset 213
 (30 runs), unit_mc 177 (33 runs), vswh_loop 72, encoder_tb 41. The six-core run shared the machine
-with the two-core one, which was still in signoff/pacel.toml's spec runs after 105 minutes. CI's
-aim stays missed.
+with the two-core one. Held to two cores (`taskset -c 0,1 bash .ci/run`): rc 0, both configurations
+SIGNOFF PASS, 7,912 s (132 minutes) in all: signoff/pacel.toml 14,148 s of user CPU in 7,165 s
+(spec 7,034 s, faults 130 s), signoff/pacel_array.toml 1,061 s in 680 s. That is past CI's 120
+minutes; CI's aim stays missed.
