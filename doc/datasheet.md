@@ -31,7 +31,9 @@ Every figure below names its source and its run:
   by the flow.
 
 "CI run" is the clean-clone `bash .ci/run` with an empty HOME of 2026-12-23 at commit d10181e,
-whose figures read as in the run at cf21c32 to their printed digits (`signoff run signoff/pacel.toml` and `signoff run signoff/pacel_array.toml`); its corners are
+whose rows' figures (values.csv of both configurations) read as in the run at cf21c32 to their
+printed digits; the model bench's other printed figures in this datasheet come from cf21c32's run
+and were not compared again (`signoff run signoff/pacel.toml` and `signoff run signoff/pacel_array.toml`); its corners are
 tt_27C_1v80 (tt), ss_n40C_1v62 (ss: slow, -40 C, 1.62 V, high R and C) and ff_85C_1v98 (ff: fast,
 85 C, 1.98 V, low R and C). "Met" and "missed" are the sign-off's verdicts.
 
