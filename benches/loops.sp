@@ -126,6 +126,10 @@ rl63 OUTP63 OUTN63 20k
 
 .control
 set num_threads=1
+* KLU: against the default sparse solver the same deck at tt_27C_1v80 printed every figure alike
+* (fs_err_pct -0.084726, pm_dm_deg 79.6355, pm_cm_deg 66.009) in 110 against ~229 CPU-s
+* (copies of a signoff sim run folder under its start-up file, 2026-12-24)
+option klu
 op
 foreach c 0 32 63
   let vs = v(SUMP$c)

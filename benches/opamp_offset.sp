@@ -38,6 +38,9 @@ rl OUTP OUTN 20k
 .save v(OUTP) v(OUTN) v(SUMP) v(SUMN) v(VOCM) v(VDDA) v(xoa.tail)
 .control
 set num_threads=1
+* KLU: against the default sparse solver, mismatch sample 5 at tt_27C_1v80 printed every figure alike
+* (out_offset_mv 0.127001) in 5.2 against 9.0 CPU-s (copies of a signoff sim run folder, 2026-12-24)
+option klu
 op
 let vos_mv = 1e3*(v(SUMP) - v(SUMN))
 let out_offset_mv = abs(vos_mv)

@@ -53,5 +53,8 @@ rdum dum 0 1k
 .save i(vmp) i(vmn) i(vsump) i(vsumn)
 .control
 set num_threads=1
+* KLU: against the default sparse solver, mismatch sample 5 at tt_27C_1v80 printed every figure alike
+* (i_unit_ua 5.13142) in 5.2 against 10.2 CPU-s (copies of a signoff sim run folder, 2026-12-24)
+option klu
 .endc
 .end
