@@ -2,6 +2,7 @@
 # make netlist   leaf schematics (xschem) -> build/netlist/CELL.spice
 # make cosim     encoder and host modulator -> build/cosim/pacel_cosim.so (Verilator, for d_cosim)
 # make layout    the drawn array (Magic) -> build/layout/pacel_array.gds, and its LVS schematic
+# make requirements   the Python packages the project imports (requirements.txt, pinned)
 # make sim       the whole circuit plays its sine at typical; writes build/sim/sine.png
 # make test      what CI runs: unit tests, then signoff run on each configuration in signoff/
 # make block B=opamp_ol [C=tt_27C_1v80]   one block bench (benches/blocks.toml), a design aid
@@ -13,11 +14,12 @@
 
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
+PYTHON     ?= python3
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES     := pacel_unit pacel_latch pacel_clkdrv pacel_bias pacel_opamp pacel_fbnet
 NETLISTS   := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlist cosim layout sim test block crossings encoder encoder_tb encoder_reset flow clean model model-records
+.PHONY: requirements all netlist cosim layout sim test block crossings encoder encoder_tb encoder_reset flow clean model model-records
 .NOTPARALLEL:
 all: netlist cosim layout
 
@@ -56,12 +58,16 @@ build/cosim/pacel_cosim.so: benches/cosim/pacel_cosim.v benches/cosim/pacel_idea
 	  || { cat vlnggen.log; exit 1; }
 	@test -s $@ || { cat build/cosim/vlnggen.log; echo "vlnggen wrote no $@"; exit 1; }
 
+# The Python packages that the measurement, the plots, the model's fit and the tests import, at the
+# versions of requirements.txt; a no-op once they are installed.
+requirements:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
 # Unit tests of the project's own measurement code, then the sign-off of every configuration in
 # signoff/ (each NAME.toml beside its locked NAME.limits.toml), then the open items.
 CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
-PYTHON  ?= python3
 
-test: all
+test: all requirements
 	$(PYTHON) -m pytest -q tests
 	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; \
 	  TIMEFORMAT="== CPU time of signoff run $$c: %U s user, %S s system, %R s elapsed"; \
@@ -69,13 +75,13 @@ test: all
 	echo "== open items (signoff/pending)"; cat signoff/pending; exit $$rc
 
 # The main job: the whole circuit plays its sine at typical; a PNG of output against ideal.
-sim: all
+sim: all requirements
 	signoff sim signoff/pacel.toml sine --corner tt_27C_1v80
 	$(PYTHON) benches/plot_sine.py build/signoff/pacel.sim.sine/spec/sine/tt_27C_1v80/sine.txt build/sim/sine.png
 
 # One block bench at one corner (benches/blocks.toml: leaf blocks with bench stand-ins; not judged).
 C ?= tt_27C_1v80
-block: all
+block: all requirements
 	@test -n "$(B)" || { echo "make block B=BENCH [C=CORNER]"; exit 1; }
 	signoff sim benches/blocks.toml $(B) --corner $(C)
 
@@ -83,7 +89,7 @@ block: all
 # run's output is kept in build/crossings/BENCH.CORNER.txt, failures too, and the target fails if any did.
 CROSS_BENCHES := bias_dc unit_mc latch_skew_mc opamp_ol opamp_fbnet loops vswh_loop
 CROSS_CORNERS := ss_n40C_1v98 ff_85C_1v62 ss_n40C_1v62_rclow ff_85C_1v98_rchigh
-crossings: all
+crossings: all requirements
 	@mkdir -p build/crossings; rc=0; \
 	for b in $(CROSS_BENCHES); do for c in $(CROSS_CORNERS); do \
 	  echo "== $$b $$c"; signoff sim benches/crossings.toml $$b --corner $$c > build/crossings/$$b.$$c.txt 2>&1 || rc=1; \
@@ -95,7 +101,7 @@ crossings: all
 # The encoder's logic benches, run as the sign-off runs them (figures on stdout, run folders in build/).
 encoder: encoder_tb encoder_reset
 
-encoder_tb:
+encoder_tb: requirements
 	$(PYTHON) tests/encoder/run_encoder_tb.py
 
 encoder_reset:
@@ -112,12 +118,12 @@ flow:
 # The model bench at one corner; its run folder keeps the parameters, the noise spectrum and the
 # built model that the records use.
 MODEL_RUN = build/signoff/pacel.sim.model/spec/model/$(C)
-model: all
+model: all requirements
 	signoff sim signoff/pacel.toml model --corner $(C)
 
 # Records too long for CI, from the model bench's run at corner C (results in build/model-records/C/
 # and on the console; doc/model-records.md keeps them).
-model-records: model
+model-records: model requirements
 	@mkdir -p build/model-records
 	$(PYTHON) model/pacel_records.py $(MODEL_RUN) build/model-records/$(C) | tee build/model-records/$(C).txt
 	$(PYTHON) model/plot_spectrum.py $(MODEL_RUN)/sine_model.txt build/model-records/$(C)/spectrum.png "PACEL model, $(C)"

@@ -116,7 +116,8 @@ d_cosim (Verilator), and `make block B=opamp_ol C=tt_27C_1v80` runs one block be
 (benches/blocks.toml: one leaf block with bench stand-ins, a design aid that nothing judges).
 
 Needed on the machine: ngspice (with d_cosim and vlnggen), xschem, Magic, Verilator, Icarus Verilog, the sky130A
-kit under PDK_ROOT, Python 3 with the packages in requirements.txt, KLayout's Python module for the
+kit under PDK_ROOT, Python 3 with pip (the targets that run Python, `make sim` and `make test` among
+them, install the pinned packages of requirements.txt themselves through `make requirements`), KLayout's Python module for the
 layout picture (layout/plot_layout.py), and `signoff`, the project's sign-off command. Only
 `SIGNOFF PASS` on the last line of `signoff run` is signed off; `SIGNOFF OPEN` means every failure
 stands on the pending list (signoff/pending), which CI prints.
