@@ -202,7 +202,9 @@ Tried and not kept:
   sndr_noiseless_db 93.205 against 91.359 and tau_max_ps 20.44 against 25.79. Not kept in
   either: figures move by more than their last printed digit.
 - Solver tolerances on wakeup63 at tt (450 CPU-s, t_wake_us 1.0562, i_pd_ua 0.008037): vntol
-  1e-5 with abstol 1e-11, 468 s and t_wake_us 1.0565; trtol 14, 430 s and the same figures;
+  1e-5 with abstol 1e-11, 468 s and t_wake_us 1.0565; trtol 14, 430 s and the same figures (a void trial, found in attempt 8: with the cosim's XSPICE
+  devices in the deck ngspice sets trtol to 1 whatever `option trtol` says, so that run was the
+  committed deck again, and its 430 against 450 s the machine's load);
   reltol 2e-3, 355 s, t_wake_us 1.0562 and i_pd_ua 0.007999 (-0.5%). The one that saves (reltol)
   moves the power-down current, a row read to three decimals at ff; not kept.
 - The wake-up decks cut from 3 us to 2.5 or 2.7 us, the final value taken over the last 0.5 us
@@ -309,3 +311,48 @@ with the two-core one. Held to two cores (`taskset -c 0,1 bash .ci/run`): rc 0, 
 SIGNOFF PASS, 7,912 s (132 minutes) in all: signoff/pacel.toml 14,148 s of user CPU in 7,165 s
 (spec 7,034 s, faults 130 s), signoff/pacel_array.toml 1,061 s in 680 s. That is past CI's 120
 minutes; CI's aim stays missed.
+
+## Attempt 8: the linear solver of the DC and small-signal decks, and the cosim decks' truncation tolerance
+
+Copies of `signoff sim` run folders of the present tree, run again under their own start-up file
+(`SPICE_USERINIT_DIR=<folder>/spice ngspice -b run.sp`) with one change each, on this machine on
+2026-12-24 with up to seven other simulations beside them (CPU-seconds good to about a fifth);
+"before" is the same folder run unchanged beside it, or the run folder's own result.
+
+Kept: KLU (`option klu`) in the decks that still used ngspice's default sparse solver, each of which
+printed every figure alike to its last digit:
+
+| deck, corner | CPU-s before | CPU-s with KLU | figures compared |
+|---|---|---|---|
+| loops, tt_27C_1v80 | ~229 (attempt 7) | 110 | fs_err_pct -0.084726, the six margins (pm_dm_deg 79.6355, pm_cm_deg 66.009) |
+| unit_mc, tt_27C_1v80, mismatch sample 5 | 10.2 | 5.2 | every printed current (i_unit_ua 5.13142, unit_err_pct -0.0453897) |
+| opamp_offset, tt_27C_1v80, mismatch sample 5 | 9.0 | 5.2 | vos_mv -0.127001 and the rest |
+| vswh_loop, tt_27C_1v80 | 39.5 | 23.3 | pm_deg 68.7431 at the three loads; `signoff sim` of the committed deck read the same |
+
+Over a CI pass that is about 360 CPU-s in loops (three corners), 165 in unit_mc's 33 runs, 125 in
+opamp_offset's 31 and 50 in vswh_loop: about 700 of ~15,000. (loops keeps its seven operating
+points through the failed dynamic gmin stepping of the op-amp's open item; KLU makes each cheaper.)
+
+Tried and not kept: the truncation-error tolerance of the decks that hold the encoder in d_cosim
+(sine, powerup, wakeup, wakeup63 and model_vs_tr's ramp). With any XSPICE device in a circuit,
+ngspice lowers trtol from its default 7 to 1 ("Reducing trtol to 1 for xspice 'A' devices" in
+every such log) unless `set xtrtol` gives another value, so these decks have run at a seven times
+tighter local-error bound than the project's decks without the cosim (settle, latch_skew_mc). With
+`set xtrtol=7`:
+
+| deck, corner | CPU-s trtol 1 | CPU-s xtrtol 7 | figures, trtol 1 against xtrtol 7 |
+|---|---|---|---|
+| wakeup63, ff_85C_1v98 | 521 | 347 | t_wake_us 1.2587 / 1.2586; i_pd_ua 1.90436 / 1.90573; vout_final 0.4344713 / 0.4344712 V |
+| wakeup63, ss_n40C_1v62 | (CI run) | 394 | t_wake_us 0.9244 / 0.9246; i_pd_ua 0.395613 / 0.395699 |
+| powerup, tt_27C_1v80 | 727 (attempt 7) | 599 | ocm_err_mv 0.246819 / 0.246822; vout_err_mv 2.182 / 2.1815; vocm_v 0.6635715 / 0.6635714 |
+| sine, tt_27C_1v80 | 1,042 | 754 | err_pct_fs 0.8243 / 0.8255; node_x_min_v 0.489175 / 0.492468; i_vdda_ma 1.54337 / 1.54386; vswh_pp_mv 2.9766 / 2.9700 |
+
+The power-down phase alone (the wake-up deck to 0.55 us, ff_85C_1v98) read i_pd_ua 1.90436
+(trtol 1, 500 ps largest step, the committed deck), 1.90476 (trtol 1, 20 ps), 1.90573 (xtrtol 7,
+500 ps) and 1.90592 (xtrtol 7, 20 ps): the tolerance, not the step, moves it, and the committed
+setting sits nearest the finest run. In the sine, node X's lowest dip read 3.3 mV high at xtrtol 7
+(the row tr_node_x has 5 mV of margin at ss), the kind of under-resolved dip that attempt 4
+rejected at 500 ps. Saved 17-33% a deck, but moved figures by more than their last printed digit
+(t_wake_us by 2 at ss, vout_err_mv by 5 in the fourth decimal, i_pd_ua by 0.07%); not kept.
+
+Result: see the clean-clone runs below.
