@@ -5,7 +5,7 @@ This table keeps every fault found in the plan and in what landed, with the case
 severity, the fix (or why there is none) and the bench or run that covers it. DR-1 to DR-6 come
 from the review of the plan before any circuit existed, R2-1 and R2-2 from its second reading, and
 R3-1 to R3-12 from the review of the first landing. R3-13 to R3-19 were found by that round's own
-runs, and R4-1 onwards by the runs of the model, the encoder's logic checks and its flow. Severity: *high* breaks a binding row or the function, *medium* hides or misreads a figure,
+runs, and R4-1 onwards by the runs of the model, the encoder's logic checks and its flow. R5-1 onwards come from the review of the landing at ef3d20a. Severity: *high* breaks a binding row or the function, *medium* hides or misreads a figure,
 *low* costs margin or time.
 
 Figures name the run that made them. "CI run" is the clean-clone ``bash .ci/run`` of 2026-12-22
@@ -371,3 +371,34 @@ CI prints.
      - tests of the measurement (an edge between samples, a ripple sampled unevenly, each run
        against changed copies of the code); settle bench at every corner (rows tr_on_off_skew,
        array_settle); wakeup and wakeup63 (rows tr_wakeup, tr_wakeup_stretch, tr_wakeup_d63)
+   * - R5-9
+     - The encoder's checks were not independent. With two segments, number conservation makes
+       segment B's error the negative of segment A's, so logic_seg2_slope repeats
+       logic_seg1_slope (20.84 and 20.84) and neither sees data-weighted averaging: with DWA
+       removed, or under the planted pointer fault, both stay at 18.6-20.3 dB/dec. The numpy
+       reference transcribed the RTL (the doubled loop state, threshold, reset value and pointer
+       rule), so a misreading both shared passed. The reset test looked only at E1 and E2: Icarus
+       takes the else branch of ``if (x)``, so with s_q left out of the reset and power-down
+       branches the split came out wrong and unknown_outputs read 0.
+     - medium
+     - Three independent checks. (1) Each segment's element-mismatch error, sum_i delta_i e_i -
+       mean(delta) n over four fixed-seed draws, whose mean spectrum's in-band slope is about 20
+       dB/dec only while DWA rotates the elements (project rows logic_seg1_element_slope and
+       logic_seg2_element_slope, 17-23 dB/dec). (2) The algorithm's properties, written without
+       its registers (tests/encoder/encoder_props.py): n1 + 6 n2 = y, n1 = y mod 6, both counts in
+       0..11, the running sum of n1 - 5.5 within +/-3 since each restart, and every element of a
+       segment used equally often to within one over every window of up to 64 clocks in a run;
+       the bit-for-bit comparison with the reference stays as a second check. (3) The reset test
+       also counts unknown bits of the loop state, both pointers, the synchroniser's flops and the
+       input register while the word is driven (project row logic_reset_state_unknowns).
+     - encoder_tb (rows logic_bench_failures, logic_seg1_element_slope 21.11,
+       logic_seg2_element_slope 19.71 dB/dec, ``signoff sim`` 2026-12-24) and encoder_reset
+       (unknown_state_bits 0). Changed copies run by hand on 2026-12-24: the planted pointer fault
+       reads 10,403,244 failures (dwa_balance 10,108,593) and segment B's element slope -1.29
+       dB/dec; DWA removed (every run from element 0): element slopes -5.16 and -15.86, dwa_balance
+       20,744,952; the loop's threshold misread alike in the RTL and the reference (2r + 2 for
+       2r + 6): bit for bit 0, loop_bound 54,992; s_q left out of reset and power-down:
+       unknown_outputs 0, unknown_state_bits 6,115. Tests of the property code
+       (tests/test_encoder_props.py), each run against changed copies (windows of one clock only,
+       the bound read at a run's last clock only, the mean's part left in the element error, the
+       mean spectrum taken from the first draw only): every copy fails a test.

@@ -1,4 +1,18 @@
-"""cocotb bench of rtl/pacel_encoder.sv against the numpy reference (encoder_ref)."""
+"""cocotb bench of rtl/pacel_encoder.sv: the algorithm's properties (encoder_props), and bit for bit
+against the numpy reference (encoder_ref), a second and dependent check.
+
+Failures are counted per check. Properties: unknown (an output bit not 0 or 1), sum (n1 + 6 n2 = y
+with the word's latency), negative (the loop's counts for the next clock within 0..11 and v1 <= y),
+residue (n1 = y mod 6), range (both counts 0..11), loop_bound (segment A's integrated error within
++/-3), dwa_balance (every element of a segment used equally often, to within one, over every window
+of up to 64 clocks in a run). Against the reference: counts, dwa (the enables) and state (the loop
+state and both pointers).
+
+Figures beside the failures: each segment's error against its share of the input (its in-band
+slope), and each segment's element-mismatch error sum_i delta_i e_i - mean(delta) n over four
+fixed-seed mismatch draws (the slope of their mean spectrum), the worst of five records each: about
+20 dB/dec when data-weighted averaging works, about 0 without it.
+"""
 import json
 import os
 
@@ -8,6 +22,7 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge
 
+import encoder_props as props
 import encoder_ref as ref
 import shaping
 
@@ -15,6 +30,8 @@ FS = 64e6
 PERIOD_PS = 15625
 SEED = 20261222
 SINE_WORDS = 32768
+MISMATCH_SEED = 20261224
+MISMATCH_DRAWS = 4
 SINES = [                      # (name, frequency in Hz, level in dBFS)
     ("sine_56k_m1dbfs", 56.25e3, -1.0),
     ("sine_437k_m1dbfs", 437.5e3, -1.0),
@@ -63,9 +80,12 @@ async def encoder_against_reference(dut):
     rng = np.random.default_rng(SEED)
     steps = stimulus(rng)
     model = ref.Encoder()
-    failures = {"unknown": 0, "sum": 0, "counts": 0, "negative": 0, "dwa": 0, "state": 0}
+    failures = {"unknown": 0, "sum": 0, "counts": 0, "negative": 0, "dwa": 0, "state": 0,
+                "residue": 0, "range": 0, "loop_bound": 0, "dwa_balance": 0}
     first = {}
     records = {}
+    seq = {"e1": [], "e2": [], "y": [], "running": []}    # for the property checks after the run
+    words = {}                                           # each record's enables, for the mismatch slopes
 
     def fail(check, k, text):
         failures[check] += 1
@@ -99,9 +119,14 @@ async def encoder_against_reference(dut):
         e1, e2 = dut.e1.value, dut.e2.value
         if not (e1.is_resolvable and e2.is_resolvable):
             fail("unknown", k, f"e1 {e1} e2 {e2}")
+            for key, val in (("e1", 0), ("e2", 0), ("y", y_out), ("running", False)):
+                seq[key].append(val)
             continue
         e1, e2 = int(e1), int(e2)
         n1, n2 = popcount(e1), popcount(e2)
+        # the loop runs (not reset, not held by power-down) when the reference formed counts
+        for key, val in (("e1", e1), ("e2", e2), ("y", y_out), ("running", bool(rst_n) and model.v1 is not None)):
+            seq[key].append(val)
 
         # number is conserved with the word's latency, and the counts are the reference's
         if n1 + ref.WEIGHT_B * n2 != y_out:
@@ -130,6 +155,22 @@ async def encoder_against_reference(dut):
             rec = records.setdefault(name, ([], []))
             rec[0].append(n1 - 5.5)
             rec[1].append(ref.WEIGHT_B * n2 - (y_out - 5.5))
+            w = words.setdefault(name, ([], []))
+            w[0].append(e1)
+            w[1].append(e2)
+
+    # the algorithm's properties over the whole run
+    e1s, e2s = np.array(seq["e1"]), np.array(seq["e2"])
+    n1s, n2s = props.popcounts(e1s), props.popcounts(e2s)
+    running = np.array(seq["running"])
+    by_prop = props.count_failures(np.array(seq["y"])[running], n1s[running], n2s[running])
+    failures["residue"] += by_prop["residue"]
+    failures["range"] += by_prop["range"]
+    failures["loop_bound"] += props.loop_bound_failures(n1s, running)
+    failures["dwa_balance"] += props.dwa_failures(e1s, running) + props.dwa_failures(e2s, running)
+    for check in ("residue", "range", "loop_bound", "dwa_balance"):
+        if failures[check]:
+            first.setdefault(check, f"{failures[check]} clocks or windows over the run")
 
     # each segment's error against its share of the input; the first outputs of a record still
     # carry the record before it (two clocks of latency)
@@ -140,10 +181,21 @@ async def encoder_against_reference(dut):
     seg1 = shaping.worst_slope([s[0] for s in slopes.values()])
     seg2 = shaping.worst_slope([s[1] for s in slopes.values()])
 
+    # element mismatch: the same fixed-seed draws for every record and both segments
+    deltas = np.random.default_rng(MISMATCH_SEED).standard_normal((MISMATCH_DRAWS, props.ELEMENTS))
+    element_slopes = {}
+    for name, (w1, w2) in words.items():
+        element_slopes[name] = tuple(
+            shaping.mean_slope_db_per_decade(props.element_error(np.array(w[2:]), deltas), FS) for w in (w1, w2))
+    elem1 = shaping.worst_slope([s[0] for s in element_slopes.values()])
+    elem2 = shaping.worst_slope([s[1] for s in element_slopes.values()])
+
     for check, text in first.items():
         dut._log.warning("first %s failure: %s", check, text)
     for name, (s1, s2) in slopes.items():
         dut._log.info("%s: segment A %.2f dB/dec, segment B %.2f dB/dec", name, s1, s2)
+    for name, (s1, s2) in element_slopes.items():
+        dut._log.info("%s: element mismatch, segment A %.2f dB/dec, segment B %.2f dB/dec", name, s1, s2)
     result = {
         "clocks": len(steps),
         "failures": sum(failures.values()),
@@ -152,6 +204,9 @@ async def encoder_against_reference(dut):
         "slopes": slopes,
         "seg1_slope_db_dec": seg1,
         "seg2_slope_db_dec": seg2,
+        "element_slopes": element_slopes,
+        "seg1_element_slope_db_dec": elem1,
+        "seg2_element_slope_db_dec": elem2,
     }
     with open(os.environ["ENCODER_TB_RESULT"], "w") as fh:
         json.dump(result, fh, indent=1)

@@ -1,4 +1,9 @@
-// Reset and power-down test of pacel_encoder: every output bit must be 0 or 1 from the first reset on.
+// Reset and power-down test of pacel_encoder: every output bit must be 0 or 1 from the first reset on,
+// and so must the state that the outputs come from: the loop state s_q, both DWA pointers, the
+// power-down synchroniser's two flops, and the input register d_q whenever the word was driven at
+// the last rising edge (it takes the undriven word by design while the host lets it float in
+// power-down). Icarus takes the else branch of `if (x)`, so an unknown loop state can leave the
+// outputs known and wrong: the state is checked itself.
 `timescale 1ns/1ps
 
 module reset_tb;
@@ -12,6 +17,8 @@ module reset_tb;
     logic [10:0] e1, e2;
 
     int unknown_bits = 0;
+    int unknown_state = 0;
+    bit d_known_at_edge = 1'b0;     // the word was 0s and 1s at the last rising edge
     int seed = 20261222;
     int samples = 0;
     string phase = "power-up";
@@ -34,7 +41,27 @@ module reset_tb;
         if (bad != 0 && unknown_bits < 200)
             $display("%t, %s: %0d unknown bits, e1 %b e2 %b", $realtime, phase, bad, e1, e2);
         unknown_bits += bad;
+        check_state();
     endtask
+
+    function automatic int unknown_in(logic [7:0] v, int width);
+        int n = 0;
+        for (int i = 0; i < width; i++) if (v[i] !== 1'b0 && v[i] !== 1'b1) n++;
+        return n;
+    endfunction
+
+    task automatic check_state();
+        int bad;
+        bad = unknown_in(8'(dut.s_q), 5) + unknown_in(8'(dut.pa_q), 4) + unknown_in(8'(dut.pb_q), 4)
+            + unknown_in(8'(dut.pd_meta), 1) + unknown_in(8'(dut.pd_sync), 1);
+        if (d_known_at_edge || rst_n === 1'b0) bad += unknown_in(8'(dut.d_q), 6);
+        if (bad != 0 && unknown_state < 200)
+            $display("%t, %s: %0d unknown state bits, s_q %b pa_q %b pb_q %b pd_meta %b pd_sync %b d_q %b",
+                     $realtime, phase, bad, dut.s_q, dut.pa_q, dut.pb_q, dut.pd_meta, dut.pd_sync, dut.d_q);
+        unknown_state += bad;
+    endtask
+
+    always @(posedge clk) d_known_at_edge = (^d !== 1'bx);
 
     task automatic clocks(int n, bit random_word);
         repeat (n) begin
@@ -149,6 +176,7 @@ module reset_tb;
 
         $display("reset test done: %0d samples of e1 and e2", samples);
         $display("unknown_outputs = %0d", unknown_bits);
+        $display("unknown_state_bits = %0d", unknown_state);
         $finish;
     end
 

@@ -48,9 +48,13 @@ def main():
         print(f"first {check} failure: {text}", file=sys.stderr)
     for name, (seg1, seg2) in result["slopes"].items():
         print(f"{name}: segment A {seg1:.2f} dB/dec, segment B {seg2:.2f} dB/dec", file=sys.stderr)
+    for name, (seg1, seg2) in result["element_slopes"].items():
+        print(f"{name}: element mismatch, segment A {seg1:.2f} dB/dec, segment B {seg2:.2f} dB/dec", file=sys.stderr)
     print(f"failures = {result['failures']}")
     print(f"seg1_slope_db_dec = {result['seg1_slope_db_dec']:.3f}")
     print(f"seg2_slope_db_dec = {result['seg2_slope_db_dec']:.3f}")
+    print(f"seg1_element_slope_db_dec = {result['seg1_element_slope_db_dec']:.3f}")
+    print(f"seg2_element_slope_db_dec = {result['seg2_element_slope_db_dec']:.3f}")
 
 
 if __name__ == "__main__":
