@@ -7,7 +7,12 @@
 Block runs (ngspice, $SIGNOFF_HEADER and $SIGNOFF_NETLIST, in $SIGNOFF_DIR): each element's current
 at DC (units.sp), each element's steps to P and to N (benches/settle.sp on the extracted array),
 the op-amp open loop and R_f || C_f (stage_ac.sp), its slew and output range (stage_slew.sp) and,
-for the sine, the output noise (noise.sp, a .noise estimate). For the sine, the element currents
+for the sine, the output noise at codes 0, 32 and 63 (noise.sp, a .noise estimate each). The three
+spectra give the noise that does not follow the code, added at the output, and the bias chain's
+relative current noise, which scales every element's current (pacel_fit.gain_noise_split); both go
+into the model as fixed-seed samples, one of each a clock. The sine is -6 dBFS of the run's own full
+scale (codes 0 to 63); the model's output at codes 0 and 63 is printed as its full scale, and the
+tone's level against it. For the sine, the element currents
 come from the schematic array with the kit's mismatch models switched on at a fixed seed, since the
 model_sndr row carries no samples and the header then carries none; for the ramp, from the
 extracted array at the nominal draw, as the transistors run it. Any failed run or fit exits 1 and
@@ -36,6 +41,10 @@ SINE_WARM = 2048           # clocks before the record
 SINE_BIN = 63              # 61.5 kHz, odd so the record holds no repeated phase
 SINE_DBFS = -6.0
 BAND = 500e3
+NOISE_BAND_LOW = 10.0      # the .noise estimates' band: 10 Hz to BAND
+# the noise decks' codes, as the encoder holds them from reset (y = D + 7 = v1 + 6 v2, the first v1
+# elements of segment A and the first v2 of segment B on P)
+NOISE_CODES = {0: (7, 0), 32: (3, 6), 63: (4, 11)}
 RAMP_FIRST_EDGE = 40       # compared from here (the ramp starts at clock 40 after reset)
 RAMP_EDGES = 175
 
@@ -170,11 +179,39 @@ def run_stage(d, header, netlist):
     return figs
 
 
+def noise_gates(code):
+    """The array's gate lines for a held code: SWPA0-10, SWNA0-10, SWPB0-10, SWNB0-10, on = VSWH."""
+    v1, v2 = NOISE_CODES[code]
+    if v1 + 6 * v2 != code + 7:
+        raise BenchError(f"code {code}: pattern {v1} + 6 * {v2} is not D + 7")
+    pa = ["VSWH" if k < v1 else "0" for k in range(11)]
+    pb = ["VSWH" if k < v2 else "0" for k in range(11)]
+    flip = {"VSWH": "0", "0": "VSWH"}
+    rows = (pa, [flip[x] for x in pa], pb, [flip[x] for x in pb])
+    return "\n".join("+ " + " ".join(r) for r in rows)
+
+
 def run_noise(d, header, netlist):
-    deck = fill("noise.sp", os.path.join(d, "noise.sp"), HEADER=header, NETLIST=netlist, ROOT=ROOT)
-    ngspice(deck, d)
-    a = fit.read_columns(os.path.join(d, "noise.txt"), 2, min_rows=20)
-    return a[:, 0], a[:, 1]
+    """Output noise at codes 0, 32 and 63 (.noise, one deck a code). Returns f, the three output
+    densities (V/rtHz, shape (3, nf)), their DC outputs (V) and the stage's transfer |V/I| (Ohm) at
+    code 32."""
+    f = None
+    dens, vout = [], []
+    for code in NOISE_CODES:
+        deck = fill("noise.sp", os.path.join(d, f"noise_c{code}.sp"), HEADER=header, NETLIST=netlist, ROOT=ROOT,
+                    CODE=str(code), GATES=noise_gates(code))
+        vout.append(fit.read_figures(ngspice(deck, d), ["vout_dc"])["vout_dc"])
+        a = fit.read_columns(os.path.join(d, f"noise_c{code}.txt"), 4, min_rows=20)
+        if f is None:
+            f = a[:, 0]
+        elif a.shape[0] != f.size or np.any(a[:, 0] != f):
+            raise BenchError("the noise decks' frequency grids differ")
+        if np.any(a[:, 3] <= 0):
+            raise BenchError(f"code {code}: no input-referred noise to take the transfer from")
+        dens.append(a[:, 1])
+        if code == 32:
+            transfer = a[:, 1] / a[:, 3]
+    return f, np.array(dens), np.array(vout), transfer
 
 
 def block_params(d, mismatch):
@@ -234,40 +271,91 @@ def bench_model():
     d = env("SIGNOFF_DIR")
     cpu0 = time.process_time()
     currents, steps, stage = block_params(d, mismatch=True)
-    f, psd = run_noise(d, env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"))
+    f, dens, vcode, transfer = run_noise(d, env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"))
     write_params(os.path.join(d, "params.txt"), currents, steps, stage)
 
-    # noise samples: one a clock at the rising edge, sized from the .noise spectrum
+    # the noise that does not follow the code (S_a), the bias chain's gain noise (S_e, as the output
+    # shows it) and their cross density, from the three codes; the stage's transfer normalised at
+    # the lowest frequency undoes the stage's filtering of the gain noise
+    s_a, c_ae, s_e = fit.gain_noise_split(dens ** 2, vcode)
+    hn = transfer / transfer[0]
+    np.savetxt(os.path.join(d, "noise_split.txt"), np.column_stack([f, s_a, c_ae, s_e, hn]), fmt="%.6e",
+               header="f_hz s_a_v2_per_hz c_v_per_hz s_e_per_hz transfer_norm")
+
+    # noise samples: one of each a clock, taken at the rising edge for the falling edge that follows
     clocks = SINE_WARM + SINE_POINTS
-    noise = fit.noise_samples(f, psd, FS, clocks, NOISE_SEED)
+    noise, gain, clipped = fit.noise_pair_samples(f, s_a, c_ae, s_e, hn, FS, clocks, NOISE_SEED)
     np.savetxt(os.path.join(d, "noise_samples.txt"), noise, fmt="%.6e")
+    np.savetxt(os.path.join(d, "gain_samples.txt"), gain, fmt="%.6e")
 
     exe = build_model(d)
-    out = os.path.join(d, "sine_model.txt")
-    run_model(d, exe, ["+mode=sine", f"+out={out}", f"+clocks={clocks}", f"+bin={SINE_BIN}",
-                       f"+points={SINE_POINTS}", f"+dbfs={SINE_DBFS}", f"+noise={os.path.join(d, 'noise_samples.txt')}"])
-    a = read_model_out(out, clocks)
-    rec = a[SINE_WARM:]
+
+    # the model's own full scale: its output at codes 63 and 0, each held
+    codes = os.path.join(d, "codes_model.txt")
+    run_model(d, exe, ["+mode=codes", f"+out={codes}", f"+clocks={40 + 64 * 64 + 8}"])
+    a = fit.read_columns(codes, 4, min_rows=64 * 64)
+    levels = fit.held_levels(a[:, 1], a[:, 2])
+    full_scale = levels[63] - levels[0]
+    if not full_scale > 0:
+        raise BenchError(f"the model's full scale is {full_scale:g} V")
+
+    sine = ["+mode=sine", f"+clocks={clocks}", f"+bin={SINE_BIN}", f"+points={SINE_POINTS}",
+            f"+amp={fit.tone_amp_codes(SINE_DBFS):.9f}"]
+    noise_arg = f"+noise={os.path.join(d, 'noise_samples.txt')}"
+    gain_arg = f"+gain={os.path.join(d, 'gain_samples.txt')}"
+    records = {}
+    for name, extra in (("full", [noise_arg, gain_arg]), ("no_gain", [noise_arg]), ("noiseless", [])):
+        out = os.path.join(d, f"sine_model_{name}.txt")
+        run_model(d, exe, sine + [f"+out={out}"] + extra)
+        records[name] = read_model_out(out, clocks)[SINE_WARM:]
+    rec, alone, q = records["full"], records["no_gain"], records["noiseless"]
     sndr = fit.sndr_db(rec[:, 2], FS, BAND, SINE_BIN)
     sndr_plain = fit.sndr_db(rec[:, 3], FS, BAND, SINE_BIN)
-
-    # the same record without the noise samples: what the split alone does
-    quiet = os.path.join(d, "sine_model_noiseless.txt")
-    run_model(d, exe, ["+mode=sine", f"+out={quiet}", f"+clocks={clocks}", f"+bin={SINE_BIN}",
-                       f"+points={SINE_POINTS}", f"+dbfs={SINE_DBFS}"])
-    q = read_model_out(quiet, clocks)[SINE_WARM:]
+    sndr_alone = fit.sndr_db(alone[:, 2], FS, BAND, SINE_BIN)
     sndr_quiet = fit.sndr_db(q[:, 2], FS, BAND, SINE_BIN)
     sndr_quiet_plain = fit.sndr_db(q[:, 3], FS, BAND, SINE_BIN)
+
+    # the noise the SNDR counted: each injected part's share of the record over the SNDR's own bins
+    low = fit.band_low_edge(FS, SINE_POINTS)
+    counted = fit.band_noise(alone[:, 2] - q[:, 2], FS, BAND, SINE_BIN)
+    counted_gain = fit.band_noise(rec[:, 2] - alone[:, 2], FS, BAND, SINE_BIN)
+    tone = fit.tone_amplitude(q[:, 2], SINE_BIN)
+
+    def band(x, lo=NOISE_BAND_LOW):
+        return fit.band_noise_of_density(f, np.sqrt(np.clip(x, 0.0, None)), lo, BAND)
+
+    def band_signed(x):
+        m = (f >= NOISE_BAND_LOW) & (f <= BAND)
+        return float(np.sum(0.5 * (x[m][1:] + x[m][:-1]) * np.diff(f[m])))
 
     unit = np.concatenate([currents[:11], currents[11:] / 6.0])
     skew = [abs((s["delay_p"] + s["tau_p"]) - (s["delay_n"] + s["tau_n"])) for s in steps]
     children = os.times().children_user + os.times().children_system
     print(f"sndr_db = {sndr:.3f}")
     print(f"sndr_plain_split_db = {sndr_plain:.3f}")
+    print(f"sndr_without_gain_noise_db = {sndr_alone:.3f}")
     print(f"sndr_noiseless_db = {sndr_quiet:.3f}")
     print(f"sndr_plain_split_noiseless_db = {sndr_quiet_plain:.3f}")
-    print(f"noise_inband_uv = {1e6 * fit.inband_noise(f, psd, BAND):.3f}")
+    print(f"full_scale_v = {full_scale:.5f}")
+    print(f"tone_dbfs = {20 * np.log10(tone / (full_scale / 2)):.3f}")
+    # .noise estimates, 10 Hz to 500 kHz
+    print(f"noise_inband_uv = {1e6 * band(dens[1] ** 2):.3f}")
+    print(f"noise_inband_c0_uv = {1e6 * band(dens[0] ** 2):.3f}")
+    print(f"noise_inband_c63_uv = {1e6 * band(dens[2] ** 2):.3f}")
+    print(f"vout_c0_v = {vcode[0]:.5f}")
+    print(f"vout_c63_v = {vcode[2]:.5f}")
+    print(f"noise_code_independent_uv = {1e6 * band(s_a):.3f}")
+    print(f"gain_noise_inband_ppm = {1e6 * band(s_e / hn ** 2):.2f}")
+    # in-band correlation of the two parts (0: the gain noise is symmetric between codes 0 and 63)
+    print(f"gain_noise_correlation = {band_signed(c_ae) / (band(s_a) * band(s_e)):.4f}")
+    print(f"split_clipped_pct = {100 * clipped:.2f}")
+    # what the SNDR's bins hold: from band_low_hz to 500 kHz
+    print(f"band_low_hz = {low:.1f}")
+    print(f"noise_band_estimate_uv = {1e6 * band(s_a, low):.3f}")
+    print(f"noise_counted_uv = {1e6 * counted:.3f}")
+    print(f"gain_noise_counted_uv = {1e6 * counted_gain:.3f}")
     print(f"noise_sample_rms_uv = {1e6 * np.std(noise):.3f}")
+    print(f"gain_sample_rms_ppm = {1e6 * np.std(gain):.2f}")
     print(f"unit_mean_ua = {1e6 * np.mean(unit):.4f}")
     print(f"unit_sigma_pct = {100 * np.std(currents[:11]) / np.mean(currents[:11]):.4f}")
     print(f"segment_mismatch_pct = {100 * (np.mean(currents[11:]) / (6 * np.mean(currents[:11])) - 1):.4f}")

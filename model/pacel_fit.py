@@ -254,6 +254,145 @@ def noise_samples(f, psd, fs, n, seed):
     return np.fft.irfft(spec, n)
 
 
+def gain_noise_split(s, v):
+    """Split output noise measured at three codes into a code-independent part and a gain noise.
+
+    s: three one-sided output power densities (V^2/Hz) on one frequency grid, shape (3, nf), from
+    .noise of the same deck at three codes; v: the three codes' DC differential outputs (V) from
+    the same runs. The output noise at code D is taken as n_D = a + v_D * e: a, noise that does not
+    follow the code (the I-V stage, each cell's own noise, the bleed sources), and e, a relative
+    noise shared by every element's current (the bias chain's), which the code's output carries as
+    a gain. With a and e jointly stationary,
+
+        S_D = S_a + 2 v_D C + v_D^2 S_e,    C = Re S_ae,
+
+    three equations in S_a, C and S_e at each frequency; three distinct v_D solve them exactly.
+    The imaginary part of the cross density does not show in any power and is not found.
+    Returns (S_a in V^2/Hz, C in V/Hz, S_e in 1/Hz), each of shape (nf,)."""
+    s = np.asarray(s, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if s.ndim != 2 or s.shape[0] != 3 or v.shape != (3,):
+        raise FitError("gain noise needs three densities and three outputs")
+    if not (np.all(np.isfinite(s)) and np.all(np.isfinite(v))) or np.any(s < 0):
+        raise FitError("bad noise densities or outputs")
+    gaps = np.abs(v[:, None] - v[None, :])[np.triu_indices(3, 1)]
+    if np.min(gaps) < 1e-3 * np.max(np.abs(v)) or np.max(np.abs(v)) == 0.0:
+        raise FitError("the three codes' outputs are not distinct")
+    m = np.column_stack([np.ones(3), 2.0 * v, v ** 2])
+    s_a, c, s_e = np.linalg.solve(m, s)
+    return s_a, c, s_e
+
+
+def noise_pair_samples(f, s_a, c, s_e, hn, fs, n, seed):
+    """n samples at fs of the code-independent output noise a (V) and the relative gain noise e,
+    from gain_noise_split's densities on the grid f, with a fixed seed.
+
+    Densities are interpolated on log frequency (flat below and above the grid) and negative
+    values left by the split taken as 0. At each frequency e's output-referred part is
+    sqrt(S_e) z1 and a = (C / sqrt(S_e)) z1 + sqrt(S_a - C^2 / S_e) z2 (z1, z2 independent complex
+    normal), so a and e have the densities and the cross density found. e is then divided by hn,
+    the I-V stage's transfer normalised to 1 at low frequency: .noise gives e as it appears at the
+    output, after the stage, and the model scales the element currents before it.
+    Returns (a, e) and the share of bins where C^2 > S_a S_e had to be clipped."""
+    f, s_a, c, s_e, hn = (np.asarray(x, dtype=float) for x in (f, s_a, c, s_e, hn))
+    if f.size < 2 or np.any(np.diff(f) <= 0) or not all(x.shape == f.shape for x in (s_a, c, s_e, hn)):
+        raise FitError("bad noise grid")
+    if np.any(hn <= 0) or not all(np.all(np.isfinite(x)) for x in (s_a, c, s_e, hn)):
+        raise FitError("bad noise densities or transfer")
+    rng = np.random.default_rng(seed)
+    fk = np.fft.rfftfreq(n, 1.0 / fs)
+    lf = np.log(np.clip(fk, f[0], f[-1]))
+    lg = np.log(f)
+    sa = np.clip(np.interp(lf, lg, s_a), 0.0, None)
+    se = np.clip(np.interp(lf, lg, s_e), 0.0, None)
+    cc = np.interp(lf, lg, c)
+    h = np.interp(lf, lg, hn)
+    ok = se > 0
+    k = np.where(ok, cc / np.sqrt(np.where(ok, se, 1.0)), 0.0)     # a's part that moves with e
+    rest = sa - k ** 2
+    clipped = float(np.mean(rest < 0))
+    rest = np.clip(rest, 0.0, None)
+    z1 = (rng.standard_normal(fk.size) + 1j * rng.standard_normal(fk.size)) / np.sqrt(2.0)
+    z2 = (rng.standard_normal(fk.size) + 1j * rng.standard_normal(fk.size)) / np.sqrt(2.0)
+    if n % 2 == 0:
+        z1[-1], z2[-1] = rng.standard_normal(), rng.standard_normal()
+    scale = np.sqrt(fs * n / 2.0)
+    spec_e = scale * np.sqrt(se) * z1 / h
+    spec_a = scale * (k * z1 + np.sqrt(rest) * z2)
+    spec_e[0] = spec_a[0] = 0.0
+    return np.fft.irfft(spec_a, n), np.fft.irfft(spec_e, n), clipped
+
+
+def band_noise(x, fs, f_band, signal_bin, guard=2):
+    """rms (same unit as x) of a record's part in the bins that sndr_db counts as noise: bins
+    guard + 1 .. floor(f_band n / fs) less the tone's signal_bin +- guard, Hann window, scaled so
+    that a white noise of variance s^2 gives s^2 times the share of the bins counted. The band's
+    lower edge is bin guard + 1's lower side, (guard + 0.5) fs / n."""
+    x = np.asarray(x, dtype=float)
+    n = x.size
+    if n < 64 or not np.all(np.isfinite(x)):
+        raise FitError("record too short or not finite")
+    band_bin = int(np.floor(f_band * n / fs))
+    w = np.hanning(n + 1)[:n]
+    p = np.abs(np.fft.rfft((x - np.mean(x)) * w)) ** 2
+    bins = np.arange(p.size)
+    keep = (bins > guard) & (bins <= band_bin) & (np.abs(bins - signal_bin) > guard)
+    # Parseval with the window: a one-sided bin k (0 < k < n/2) holds 2 |X_k|^2 / (n sum w^2) of x's variance
+    return float(np.sqrt(2.0 * p[keep].sum() / (n * np.sum(w ** 2))))
+
+
+def band_low_edge(fs, n, guard=2):
+    """The lowest frequency sndr_db's noise bins reach (Hz): the lower side of bin guard + 1."""
+    return (guard + 0.5) * fs / n
+
+
+def band_noise_of_density(f, psd, f_lo, f_hi):
+    """Integrated noise (V rms) of a one-sided density psd (V/rtHz) from f_lo to f_hi (trapezoids
+    on the grid, the ends interpolated)."""
+    if f.size < 2 or np.any(np.diff(f) <= 0) or f[0] > f_lo or f[-1] < f_hi or not f_lo < f_hi:
+        raise FitError("noise grid does not cover the band")
+    m = (f > f_lo) & (f < f_hi)
+    fb = np.concatenate(([f_lo], f[m], [f_hi]))
+    p = np.concatenate(([np.interp(f_lo, f, psd)], psd[m], [np.interp(f_hi, f, psd)])) ** 2
+    return float(np.sqrt(np.sum(0.5 * (p[1:] + p[:-1]) * np.diff(fb))))
+
+
+def tone_amp_codes(dbfs):
+    """Peak amplitude in codes of a tone at dbfs of full scale. The output spans codes 0 to 63, so
+    full scale's peak is 31.5 codes whatever the currents and R_f of a run: a tone of this many codes
+    is at dbfs of that run's own full scale (its output at code 63 less code 0, over 2)."""
+    return 31.5 * 10.0 ** (dbfs / 20.0)
+
+
+def held_levels(dp, v, codes=64, hold=64, skip=40):
+    """Each code's output from a codes record (the model bench's +mode=codes): dp, the word at each
+    edge, v the output. Each code must appear in exactly one run of 'hold' edges; its level is v's
+    mean over that run after the first 'skip' edges. Returns the levels, one a code."""
+    dp = np.asarray(dp).astype(int)
+    levels = []
+    for code in range(codes):
+        at = np.nonzero(dp == code)[0]
+        runs = np.split(at, np.nonzero(np.diff(at) != 1)[0] + 1) if at.size else []
+        held = [r for r in runs if r.size == hold]
+        if len(held) != 1:
+            raise FitError(f"code {code}: no single hold of {hold} edges")
+        levels.append(float(np.mean(np.asarray(v)[held[0][skip:]])))
+    return np.array(levels)
+
+
+def tone_amplitude(x, signal_bin, guard=2):
+    """Peak amplitude of a coherent record's tone on signal_bin: the power of bins signal_bin +-
+    guard under the Hann window that sndr_db uses, as an amplitude."""
+    x = np.asarray(x, dtype=float)
+    n = x.size
+    if n < 64 or not np.all(np.isfinite(x)) or not guard < signal_bin < n // 2 - guard:
+        raise FitError("record too short, not finite, or its tone outside it")
+    w = np.hanning(n + 1)[:n]
+    p = np.abs(np.fft.rfft((x - np.mean(x)) * w)) ** 2
+    sig = p[signal_bin - guard:signal_bin + guard + 1].sum()
+    return float(np.sqrt(4.0 * sig / (n * np.sum(w ** 2))))
+
+
 # ---- spectrum ----
 
 def sndr_db(x, fs, f_band, signal_bin, guard=2):

@@ -2,8 +2,11 @@
 // and the current-to-voltage stage. Each element has its own current and its own delay and time
 // constant switching to P and switching to N, taken from the circuit's block runs. In the I-V stage
 // the op-amp is an integrator at its GBW with finite DC gain, slew limit and output range, behind
-// an output resistance, around R_f || C_f; it is integrated in sub-steps of the clock. Its noise
-// and the cells' comes in as one sample a clock.
+// an output resistance, around R_f || C_f; it is integrated in sub-steps of the clock. Noise comes
+// in as two samples a clock: 'noise', the output noise that does not follow the code (the I-V
+// stage's, each cell's own, the bleed sources'), added at the output, and 'gain', the bias chain's
+// relative current noise shared by every element, which scales each element's current by
+// (1 + gain) for that clock, so its share of the output follows the code.
 `timescale 1ns/1ps
 
 package pacel_model_pkg;
@@ -100,7 +103,8 @@ endpackage
 
 // The analog core: latches, elements and the I-V stage. e1/e2 are taken at the falling edge of
 // clk; the period that follows is computed at that edge, and vout is the differential output at
-// the next rising edge (half a period later), plus the noise sample of that clock.
+// the next rising edge (half a period later), plus the noise sample of that clock. Every element's
+// current in the period is p.current[k] * (1 + gain), gain taken at the falling edge.
 module pacel_model_core
     import pacel_model_pkg::*;
 (
@@ -108,6 +112,7 @@ module pacel_model_core
     input  logic [10:0] e1,
     input  logic [10:0] e2,
     input  real         noise,
+    input  real         gain,
     output real         vout
 );
     params_t p;
@@ -125,7 +130,7 @@ module pacel_model_core
 
     always @(negedge clk) begin
         real next[ELEMENTS];
-        real h, a, b, i_half, v_sum, dv, delay, tau, w;
+        real h, a, b, i_half, v_sum, dv, delay, tau, w, g;
 
         for (int k = 0; k < ELEMENTS; k++)
             next[k] = (k < 11 ? e1[k] : e2[k - 11]) ? 1.0 : -1.0;
@@ -139,6 +144,7 @@ module pacel_model_core
             started = 1'b1;
         end
 
+        g = 1.0 + gain;                    // the shared bias noise scales every element's current
         h = p.tclk / SUBSTEPS;
         w = 6.283185307179586 * p.gbw;
         for (int s = 0; s < SUBSTEPS; s++) begin
@@ -148,11 +154,11 @@ module pacel_model_core
             // element currents: the old level plus each switching element's step, averaged over [a, b)
             i_half = 0.0;
             for (int k = 0; k < ELEMENTS; k++) begin
-                i_half += state[k] * p.current[k];
+                i_half += state[k] * p.current[k] * g;
                 if (next[k] != state[k]) begin
                     delay = next[k] > 0.0 ? p.delay_p[k] : p.delay_n[k];
                     tau   = next[k] > 0.0 ? p.tau_p[k]   : p.tau_n[k];
-                    i_half += (next[k] - state[k]) * p.current[k]
+                    i_half += (next[k] - state[k]) * p.current[k] * g
                               * (step_area(b, delay, tau) - step_area(a, delay, tau)) / h;
                 end
             end
@@ -187,9 +193,10 @@ module pacel_model
     input  logic       pd,
     input  logic [5:0] d,
     input  real        noise,
+    input  real        gain,
     output real        vout
 );
     logic [10:0] e1, e2;
     pacel_encoder u_enc (.clk(clk), .rst_n(rst_n), .pd(pd), .d(d), .e1(e1), .e2(e2));
-    pacel_model_core u_core (.clk(clk), .e1(e1), .e2(e2), .noise(noise), .vout(vout));
+    pacel_model_core u_core (.clk(clk), .e1(e1), .e2(e2), .noise(noise), .gain(gain), .vout(vout));
 endmodule

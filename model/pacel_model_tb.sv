@@ -3,7 +3,11 @@
 // core behind the plain split. One line a rising clock edge: edge, D' (D through the encoder's two
 // rising-edge registers and the latches' falling edge), output with the shaped split, output with
 // the plain split (V, differential).
-//   +params=FILE +out=FILE +mode=sine|ramp|codes [+noise=FILE] +clocks=N [+bin=K +points=N +dbfs=X]
+//   +params=FILE +out=FILE +mode=sine|ramp|codes [+noise=FILE] [+gain=FILE] +clocks=N
+//   [+bin=K +points=N +amp=X]
+// noise: one output noise sample (V) a line; gain: one relative current noise sample a line (the
+// bias chain's, shared by every element); one of each a clock. amp: the sine's amplitude in codes
+// (the bench sets it from the run's own full scale).
 // codes: after the ramp's 40 clocks at mid-scale, every code from 0 to 63 held for 64 clocks.
 `timescale 1ps/1ps
 module pacel_model_tb;
@@ -13,21 +17,21 @@ module pacel_model_tb;
 
     logic clk = 1'b0, rst_n = 1'b0;
     logic [5:0] d = 6'd32;
-    real noise = 0.0, vout_shaped, vout_plain;
+    real noise = 0.0, gain = 0.0, vout_shaped, vout_plain;
     logic [10:0] e1_plain, e2_plain;
 
-    string mode, out_path, noise_path;
-    int clocks, bin, points, fd_out, fd_noise;
-    real dbfs, amp;
+    string mode, out_path, noise_path, gain_path;
+    int clocks, bin, points, fd_out, fd_noise, fd_gain;
+    real amp;
     longint n = 0, e1q = 0, e2q = 0;
 
     // 64 MHz; the reset lifts at 10 ns as in the transistor benches
     always #7812 clk = ~clk;
     initial #10000 rst_n = 1'b1;
 
-    pacel_model u_shaped (.clk(clk), .rst_n(rst_n), .pd(1'b0), .d(d), .noise(noise), .vout(vout_shaped));
+    pacel_model u_shaped (.clk(clk), .rst_n(rst_n), .pd(1'b0), .d(d), .noise(noise), .gain(gain), .vout(vout_shaped));
     pacel_split_plain u_split (.clk(clk), .rst_n(rst_n), .d(d), .e1(e1_plain), .e2(e2_plain));
-    pacel_model_core u_plain (.clk(clk), .e1(e1_plain), .e2(e2_plain), .noise(noise), .vout(vout_plain));
+    pacel_model_core u_plain (.clk(clk), .e1(e1_plain), .e2(e2_plain), .noise(noise), .gain(gain), .vout(vout_plain));
 
     initial begin
         if (!$value$plusargs("mode=%s", mode)) $fatal(1, "no +mode");
@@ -36,13 +40,18 @@ module pacel_model_tb;
         if (mode == "sine") begin
             if (!$value$plusargs("bin=%d", bin)) $fatal(1, "no +bin");
             if (!$value$plusargs("points=%d", points)) $fatal(1, "no +points");
-            if (!$value$plusargs("dbfs=%f", dbfs)) $fatal(1, "no +dbfs");
-            amp = 32.0 * 10.0 ** (dbfs / 20.0);
+            if (!$value$plusargs("amp=%f", amp)) $fatal(1, "no +amp");
+            if (amp <= 0.0 || amp > 31.5) $fatal(1, "+amp=%f outside 0..31.5 codes", amp);
         end else if (mode != "ramp" && mode != "codes") $fatal(1, "unknown mode %s", mode);
         fd_noise = 0;
         if ($value$plusargs("noise=%s", noise_path)) begin
             fd_noise = $fopen(noise_path, "r");
             if (fd_noise == 0) $fatal(1, "cannot open %s", noise_path);
+        end
+        fd_gain = 0;
+        if ($value$plusargs("gain=%s", gain_path)) begin
+            fd_gain = $fopen(gain_path, "r");
+            if (fd_gain == 0) $fatal(1, "cannot open %s", gain_path);
         end
         fd_out = $fopen(out_path, "w");
         if (fd_out == 0) $fatal(1, "cannot open %s", out_path);
@@ -73,6 +82,10 @@ module pacel_model_tb;
         if (fd_noise != 0) begin
             if ($fscanf(fd_noise, "%f\n", sample) != 1) $fatal(1, "noise file ran out at edge %0d", edge_count);
             noise <= sample;
+        end
+        if (fd_gain != 0) begin
+            if ($fscanf(fd_gain, "%f\n", sample) != 1) $fatal(1, "gain file ran out at edge %0d", edge_count);
+            gain <= sample;
         end
         if (edge_count + 1 >= clocks) begin
             $fclose(fd_out);

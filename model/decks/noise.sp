@@ -1,8 +1,11 @@
-PACEL model: output noise of the I-V stage with the array and the bleed sources attached, code 32 (.noise estimate)
-* pacel_bias (IREF from the SoC's mirror), the extracted array steering code 32's pattern (A0-A2 and
-* B0-B5 on P) from VSWH and VSSA, pacel_opamp with pacel_fbnet and the next stage's load. The AC
-* source iin between the summing nodes carries no DC and no noise. Default sparse solver (KLU
-* breaks .noise). The output spectrum goes to noise.txt.
+PACEL model: output noise of the I-V stage with the array and the bleed sources attached, code @CODE@ (.noise estimate)
+* pacel_bias (IREF from the SoC's mirror), the extracted array steering code @CODE@'s pattern from
+* VSWH and VSSA (encoder from reset, y = D + 7 = v1 + 6 v2, the first elements of each segment on;
+* the bench writes the gate lines), pacel_opamp with pacel_fbnet and the next stage's load. The AC
+* source iin between the summing nodes carries no DC and no noise; the input-referred spectrum is
+* the output's over |V(OUTP,OUTN)/I(iin)|, so the two give the stage's transfer. Default sparse
+* solver (KLU breaks .noise). Columns of noise_c@CODE@.txt: f, output density (V/rtHz), f, input
+* density (A/rtHz).
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/benches/lib/bench_iref.spice
@@ -14,10 +17,7 @@ vpd pd_src 0 0
 rpd pd_src PD 200
 xbias VDDA 0 PD IREF VBN VBC VSWH VOCM SUMP SUMN IBOA pacel_bias
 xarr 0 VBN VBC
-+ VSWH VSWH VSWH 0 0 0 0 0 0 0 0
-+ 0 0 0 VSWH VSWH VSWH VSWH VSWH VSWH VSWH VSWH
-+ VSWH VSWH VSWH VSWH VSWH VSWH 0 0 0 0 0
-+ 0 0 0 0 0 0 VSWH VSWH VSWH VSWH VSWH
+@GATES@
 + SUMP SUMN pacel_array
 iin SUMP SUMN dc 0 ac 1
 xoa VDDA 0 PD SUMN SUMP OUTP OUTN VOCM IBOA pacel_opamp
@@ -33,6 +33,6 @@ let vout_dc = v(OUTP)-v(OUTN)
 echo "vout_dc = $&vout_dc"
 noise v(OUTP,OUTN) iin dec 20 10 32meg
 setplot noise1
-wrdata noise.txt onoise_spectrum
+wrdata noise_c@CODE@.txt onoise_spectrum inoise_spectrum
 .endc
 .end
