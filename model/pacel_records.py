@@ -1,7 +1,10 @@
 #!/usr/bin/env python3
 """PACEL model records too long for CI: static linearity over all 64 codes, SNDR against amplitude,
-a long spectrum, and SNDR with the elements' delays spread as by mismatch, from a model bench run's parameters (params.txt, noise.txt and the built
-model in that run's folder). Prints one line a result; the records are kept in OUT.
+a long spectrum, and SNDR with the elements' delays spread as by mismatch, from a model bench run's parameters (params.txt, noise_split.txt and the built
+model in that run's folder). The noise samples are drawn as the bench draws them: the noise that does
+not follow the code and the bias chain's gain noise (pacel_fit.noise_pair_samples). Every tone is at
+its dBFS of the run's own full scale (pacel_fit.tone_amp_codes). Prints one line a result; the
+records are kept in OUT.
 
     pacel_records.py RUN_DIR OUT_DIR
 """
@@ -29,25 +32,23 @@ def model(run, out, args, params=None):
 
 
 def noise_file(run, out, n, seed):
-    a = fit.read_columns(os.path.join(run, "noise.txt"), 2, min_rows=20)
-    np.savetxt(out, fit.noise_samples(a[:, 0], a[:, 1], FS, n, seed), fmt="%.6e")
-    return out
+    """Noise and gain samples for n clocks from the run's split densities; returns the model's two
+    arguments."""
+    a = fit.read_columns(os.path.join(run, "noise_split.txt"), 5, min_rows=20)
+    noise, gain, _ = fit.noise_pair_samples(a[:, 0], a[:, 1], a[:, 2], a[:, 3], a[:, 4], FS, n, seed)
+    gain_out = out.replace(".txt", "_gain.txt")
+    np.savetxt(out, noise, fmt="%.6e")
+    np.savetxt(gain_out, gain, fmt="%.6e")
+    return f"+noise={out}", f"+gain={gain_out}"
 
 
 def linearity(run, outdir):
     clocks = 40 + 64 * 64 + 8
     a = model(run, os.path.join(outdir, "codes.txt"), ["+mode=codes", f"+clocks={clocks}"])
     dp = a[:, 1].astype(int)
-    levels = []
-    for code in range(64):
-        # the code's own hold: the run of 64 edges (32 also sits before the first hold, 0 after the last)
-        runs = np.split(np.nonzero(dp == code)[0], np.nonzero(np.diff(np.nonzero(dp == code)[0]) != 1)[0] + 1)
-        held = [r for r in runs if r.size == 64]
-        if len(held) != 1:
-            raise fit.FitError(f"code {code}: no single hold of 64 edges")
-        sel = held[0]
-        levels.append(np.mean(a[sel[40:], 2]))          # the last 24: 8 time constants of the pole on
-    levels = np.array(levels)
+    # each code's own hold of 64 edges (32 also sits before the first hold, 0 after the last); its
+    # last 24 edges, 8 time constants of the pole on
+    levels = fit.held_levels(dp, a[:, 2])
     line = levels[0] + (levels[-1] - levels[0]) * np.arange(64) / 63
     lsb = (levels[-1] - levels[0]) / 63
     inl = (levels - line) / lsb
@@ -64,7 +65,7 @@ def sndr_sweep(run, outdir):
     noise = noise_file(run, os.path.join(outdir, "noise_sweep.txt"), n + warm, 7)
     for dbfs in (-60, -50, -40, -30, -20, -12, -6, -3, -1):
         a = model(run, os.path.join(outdir, f"sine_{-dbfs}dbfs.txt"),
-                  ["+mode=sine", f"+clocks={n + warm}", f"+bin={bin_}", f"+points={n}", f"+dbfs={dbfs}", f"+noise={noise}"])
+                  ["+mode=sine", f"+clocks={n + warm}", f"+bin={bin_}", f"+points={n}", f"+amp={fit.tone_amp_codes(dbfs):.9f}", *noise])
         rec = a[warm:]
         print(f"sndr_{-dbfs}dbfs_db = {fit.sndr_db(rec[:, 2], FS, 500e3, bin_):.3f}  "
               f"plain_split = {fit.sndr_db(rec[:, 3], FS, 500e3, bin_):.3f}")
@@ -74,7 +75,7 @@ def long_spectrum(run, outdir):
     n, warm, bin_ = 262144, 2048, 253                    # 61.8 kHz
     noise = noise_file(run, os.path.join(outdir, "noise_long.txt"), n + warm, 11)
     a = model(run, os.path.join(outdir, "sine_long.txt"),
-              ["+mode=sine", f"+clocks={n + warm}", f"+bin={bin_}", f"+points={n}", "+dbfs=-6", f"+noise={noise}"])
+              ["+mode=sine", f"+clocks={n + warm}", f"+bin={bin_}", f"+points={n}", f"+amp={fit.tone_amp_codes(-6):.9f}", *noise])
     rec = a[warm:]
     print(f"sndr_long_db = {fit.sndr_db(rec[:, 2], FS, 500e3, bin_):.3f}")
     print(f"sndr_long_plain_split_db = {fit.sndr_db(rec[:, 3], FS, 500e3, bin_):.3f}")
@@ -113,8 +114,8 @@ def delay_spread(run, outdir):
         path = os.path.join(outdir, f"params_spread_{draw}.txt")
         with open(path, "w") as fh:
             fh.write("".join(f"{k} {v:.9e}\n" for k, v in p.items()))
-        common = ["+mode=sine", f"+clocks={n + warm}", f"+bin={bin_}", f"+points={n}", "+dbfs=-6"]
-        a = model(run, os.path.join(outdir, f"sine_spread_{draw}.txt"), common + [f"+noise={noise}"], path)[warm:]
+        common = ["+mode=sine", f"+clocks={n + warm}", f"+bin={bin_}", f"+points={n}", f"+amp={fit.tone_amp_codes(-6):.9f}"]
+        a = model(run, os.path.join(outdir, f"sine_spread_{draw}.txt"), common + list(noise), path)[warm:]
         q = model(run, os.path.join(outdir, f"sine_spread_quiet_{draw}.txt"), common, path)[warm:]
         noisy.append(fit.sndr_db(a[:, 2], FS, 500e3, bin_))
         quiet.append(fit.sndr_db(q[:, 2], FS, 500e3, bin_))

@@ -193,6 +193,153 @@ def test_noise_refuses_a_grid_short_of_the_band():
         fit.inband_noise(f, np.ones_like(f), 500e3)
 
 
+# ---- the bias chain's gain noise from three codes (pacel_fit.gain_noise_split) ----
+# Known answer: densities made from a chosen code-independent part S_a, cross density C and gain
+# noise S_e as S_D = S_a + 2 v_D C + v_D^2 S_e at the noise decks' three outputs must give them back.
+V3 = np.array([-0.4918, 0.0078, 0.4918])
+
+
+def known_split(nf=40):
+    f = np.logspace(1, np.log10(32e6), nf)
+    s_a = (30e-9) ** 2 * (1 + 1e3 / f)                 # 30 nV/rtHz with a 1 kHz flicker corner
+    s_e = (400e-9) ** 2 * (1 + 1e4 / f)                # 400 ppm/rtHz (relative) with its own corner
+    c = -0.3 * np.sqrt(s_a * s_e)                      # partly correlated, negative
+    s = np.array([s_a + 2 * v * c + v ** 2 * s_e for v in V3])
+    return f, s_a, c, s_e, s
+
+
+def test_gain_noise_split_gives_back_its_parts():
+    f, s_a, c, s_e, s = known_split()
+    got_a, got_c, got_e = fit.gain_noise_split(s, V3)
+    assert np.allclose(got_a, s_a, rtol=1e-9)
+    assert np.allclose(got_c, c, rtol=1e-6)            # sign kept: a swapped cross term fails here
+    assert np.allclose(got_e, s_e, rtol=1e-9)
+    # the brief's tt figures: 166.8 uV at codes 0 and 63 against 23.9 uV at 32 over 0.49 V each way
+    # give a gain noise of sqrt(166.8^2 - 23.9^2) / 0.4918 = 335 ppm in band
+    flat = np.array([[166.8e-6 ** 2], [23.9e-6 ** 2], [166.8e-6 ** 2]])
+    a, cc, e = fit.gain_noise_split(flat, np.array([-0.4918, 0.0, 0.4918]))
+    assert np.sqrt(e[0]) == pytest.approx(np.sqrt(166.8 ** 2 - 23.9 ** 2) * 1e-6 / 0.4918, rel=1e-9)
+    assert np.sqrt(a[0]) == pytest.approx(23.9e-6, rel=1e-9)
+    assert cc[0] == pytest.approx(0.0, abs=1e-20)
+
+
+def test_gain_noise_split_refuses_bad_input():
+    f, s_a, c, s_e, s = known_split()
+    with pytest.raises(fit.FitError):
+        fit.gain_noise_split(s[:2], V3[:2])                              # two codes
+    with pytest.raises(fit.FitError):
+        fit.gain_noise_split(s, np.array([0.49, 0.49, -0.49]))            # two codes at one output
+    with pytest.raises(fit.FitError):
+        fit.gain_noise_split(np.where(s > s.mean(), np.nan, s), V3)      # garbled density
+    with pytest.raises(fit.FitError):
+        fit.gain_noise_split(-s, V3)
+
+
+def flat_split(rho, hn=1.0, nf=30):
+    f = np.logspace(1, np.log10(32e6), nf)
+    s_a = np.full(nf, (100e-9) ** 2)
+    s_e = np.full(nf, (300e-9) ** 2)
+    return f, s_a, rho * np.sqrt(s_a * s_e), s_e, np.full(nf, hn)
+
+
+def test_noise_pair_samples_have_the_densities_and_correlation():
+    n = 65536
+    f, s_a, c, s_e, hn = flat_split(0.5)
+    a, e, clipped = fit.noise_pair_samples(f, s_a, c, s_e, hn, FS, n, seed=3)
+    assert clipped == 0.0
+    assert np.std(a) == pytest.approx(100e-9 * np.sqrt(FS / 2), rel=0.02)
+    assert np.std(e) == pytest.approx(300e-9 * np.sqrt(FS / 2), rel=0.02)
+    assert np.corrcoef(a, e)[0, 1] == pytest.approx(0.5, abs=0.02)
+    a2, e2, _ = fit.noise_pair_samples(f, s_a, c, s_e, hn, FS, n, seed=3)
+    assert np.array_equal(a, a2) and np.array_equal(e, e2)
+    # the stage's transfer at half: e doubles (it is undone before the stage), a does not move
+    f, s_a, c, s_e, hn = flat_split(0.0, hn=0.5)
+    a3, e3, _ = fit.noise_pair_samples(f, s_a, c, s_e, hn, FS, n, seed=3)
+    assert np.std(e3) == pytest.approx(2 * 300e-9 * np.sqrt(FS / 2), rel=0.02)
+    assert np.std(a3) == pytest.approx(100e-9 * np.sqrt(FS / 2), rel=0.02)
+
+
+def test_noise_pair_samples_rebuild_each_codes_noise():
+    # the output at each code, a + v_D e, carries that code's density again: the round trip from
+    # three measured spectra to the model's two sample streams and back
+    n = 65536
+    f, s_a, c, s_e, s = known_split()
+    got_a, got_c, got_e = fit.gain_noise_split(s, V3)
+    a, e, clipped = fit.noise_pair_samples(f, got_a, got_c, got_e, np.ones_like(f), FS, n, seed=9)
+    assert clipped == 0.0
+    for v, sd in zip(V3, s):
+        x = a + v * e
+        # power over 100 kHz - 1 MHz from the samples against the density's integral there
+        spec = np.abs(np.fft.rfft(x)) ** 2 * 2 / (FS * n)
+        fk = np.fft.rfftfreq(n, 1 / FS)
+        m = (fk > 1e5) & (fk < 1e6)
+        expect = np.interp(fk[m], f, sd).sum() * FS / n
+        assert spec[m].sum() * FS / n == pytest.approx(expect, rel=0.08)
+
+
+def test_noise_pair_samples_refuse_bad_input():
+    f, s_a, c, s_e, hn = flat_split(0.5)
+    with pytest.raises(fit.FitError):
+        fit.noise_pair_samples(f, s_a, c, s_e, np.zeros_like(hn), FS, 1024, seed=1)
+    with pytest.raises(fit.FitError):
+        fit.noise_pair_samples(f[::-1], s_a, c, s_e, hn, FS, 1024, seed=1)
+    with pytest.raises(fit.FitError):
+        fit.noise_pair_samples(f, s_a[:-1], c, s_e, hn, FS, 1024, seed=1)
+    # a cross density beyond sqrt(S_a S_e) cannot be drawn: clipped, and the share reported
+    f, s_a, c, s_e, hn = flat_split(1.5)
+    _, _, clipped = fit.noise_pair_samples(f, s_a, c, s_e, hn, FS, 1024, seed=1)
+    assert clipped == pytest.approx(1.0)
+
+
+# ---- the band the SNDR counts, the tone's level, the run's full scale ----
+def test_band_noise_counts_what_sndr_counts():
+    n, sigma = 65536, 20e-6
+    x = np.random.default_rng(4).normal(0, sigma, n)
+    # bins 3..512 less the tone's five: 505 of 32768
+    assert fit.band_noise(x, FS, 500e3, 63) == pytest.approx(sigma * np.sqrt(505 / 32768), rel=0.05)
+    assert fit.band_noise(2 * x, FS, 500e3, 63) == pytest.approx(2 * fit.band_noise(x, FS, 500e3, 63), rel=1e-12)
+    # a tone on the signal bin and one far above the band are not counted
+    y = x + sine(n, 63, 0.25) + sine(n, 2000, 0.25)
+    assert fit.band_noise(y, FS, 500e3, 63) == pytest.approx(fit.band_noise(x, FS, 500e3, 63), rel=1e-3)
+    # and the SNDR agrees with it
+    s = fit.sndr_db(sine(n, 63, 0.25) + x, FS, 500e3, 63)
+    assert s == pytest.approx(20 * np.log10(0.25 / np.sqrt(2) / fit.band_noise(x, FS, 500e3, 63)), abs=0.05)
+    assert fit.band_low_edge(FS, n) == pytest.approx(2.5 * 976.5625)
+    with pytest.raises(fit.FitError):
+        fit.band_noise(np.array([0.0, np.nan] * 64), FS, 500e3, 10)
+
+
+def test_band_noise_of_a_flat_density_between_edges():
+    f = np.logspace(1, np.log10(32e6), 200)
+    psd = np.full_like(f, 100e-9)
+    assert fit.band_noise_of_density(f, psd, 2441.4, 500e3) == pytest.approx(100e-9 * np.sqrt(500e3 - 2441.4), rel=1e-6)
+    flicker = 1e-6 / np.sqrt(f)
+    assert fit.band_noise_of_density(f, flicker, 2441.4, 500e3) == pytest.approx(1e-6 * np.sqrt(np.log(500e3 / 2441.4)), rel=5e-3)
+    with pytest.raises(fit.FitError):
+        fit.band_noise_of_density(f, psd, 1.0, 500e3)                  # below the grid
+    with pytest.raises(fit.FitError):
+        fit.band_noise_of_density(f, psd, 500e3, 2441.4)
+
+
+def test_tone_amplitude_and_codes():
+    assert fit.tone_amplitude(sine(65536, 63, 0.25), 63) == pytest.approx(0.25, rel=1e-4)
+    assert fit.tone_amp_codes(0.0) == pytest.approx(31.5)
+    assert fit.tone_amp_codes(-6.0) == pytest.approx(31.5 * 0.501187, rel=1e-5)
+    with pytest.raises(fit.FitError):
+        fit.tone_amplitude(sine(65536, 63, 0.25), 32767)
+
+
+def test_held_levels_of_a_codes_record():
+    # 40 edges at 32, then each code held 64 edges at level 0.01 (code - 31.5), then 8 at 0
+    dp = np.concatenate([np.full(40, 32), np.repeat(np.arange(64), 64), np.zeros(8)])
+    v = 0.01 * (dp - 31.5)
+    levels = fit.held_levels(dp, v)
+    assert levels[63] - levels[0] == pytest.approx(0.63)
+    assert levels[32] == pytest.approx(0.005)
+    with pytest.raises(fit.FitError):
+        fit.held_levels(dp[:-100], v[:-100])                           # code 63's hold cut short
+
+
 # ---- bad input: files and logs ----
 def test_read_columns_refuses_garbled_short_and_missing_files(tmp_path):
     with pytest.raises(fit.FitError):
