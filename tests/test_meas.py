@@ -1,4 +1,21 @@
-"""Tests of the bench measurements (benches/pacel_meas.py): known answers, both orders, bad input."""
+"""Tests of the bench measurements (benches/pacel_meas.py): known answers, both orders, bad input.
+
+Changed copies of pacel_meas.py that these tests must fail (each made in a scratch folder outside
+the repository and run against this file, 60 tests, 2026-12-24; every copy failed at least one):
+
+| change in the copy | failed by |
+|---|---|
+| latest_settling takes OUTP and OUTN only, not OUTP - OUTN | test_settle_difference_settles_last (difference in the third column: 2 of 3 orders) |
+| step_settling looks for the last exit only in the first 10 ns after the edge | test_step_that_leaves_its_band_after_10_ns (both signs) |
+| the level before a step is the one sample at the edge, not the mean before it | test_step_level_before_the_edge_is_a_mean_through_ripple, test_on_off_skew_cli_through_ripple |
+| sine: the error at the last edge only | test_sine_error_found_at_any_edge (first and middle edge, both signs) |
+| sine: the error over the second half of the edges only | test_sine_error_found_at_any_edge (first edge, both signs) |
+| settle_time: the first entry into the band, not the last exit | test_settle_takes_the_last_exit_not_the_first_entry (both signs) |
+| step_settling: the first entry into the band, not the last exit | test_step_takes_the_last_exit_of_a_ringing_step, test_step_that_leaves_its_band_after_10_ns (both signs each) |
+| settle_time: the final value from the last sample, not a time average | test_settle_final_value_is_a_mean_over_ripple, test_settle_final_value_is_a_time_average (both) |
+
+No case here fails on the product code (no listed misses).
+"""
 import os
 import subprocess
 import sys
@@ -475,3 +492,79 @@ def test_rail_edge_count_and_garbage_fail(tmp_path):
     rc, figs, _ = run("rail", os.path.join(CASES, "garbled_wrdata.txt"), "--t0", "0", "--t1", "1",
                       "--edges", "1", "--name", "vswh")
     assert rc == 1 and not figs
+
+
+# ---- the difference settling last; a step that leaves its band late; ripple through the edge ----
+def wake_signals(t, t_edge):
+    """OUTP and OUTN climb with their common mode (tau 50 ns, to 0.63 V) while OUTP - OUTN opens
+    to 0.5 V with tau 200 ns: each output is within 10 mV of its final value from
+    200 ns * ln(25) = 0.644 us on, the difference only from 200 ns * ln(50) = 0.782 us."""
+    x = np.clip(t - t_edge, 0.0, None)
+    on = t >= t_edge
+    cm = np.where(on, 0.63 * (1 - np.exp(-x / 50e-9)), 0.0)
+    d = np.where(on, 0.5 * (1 - np.exp(-x / 200e-9)), 0.0)
+    return [cm + d / 2, cm - d / 2, d]
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (1, 0, 2), (2, 0, 1)])
+def test_settle_difference_settles_last(tmp_path, order):
+    # the wake-up benches write OUTP, OUTN, OUTP - OUTN; whichever column holds the difference,
+    # its 0.782 us is the figure, not the outputs' 0.644 us
+    t = np.linspace(0, 3e-6, 300001)
+    sig = wake_signals(t, 0.5e-6)
+    f = tmp_path / "w.txt"
+    write_wrdata(f, t, *[sig[k] for k in order])
+    rc, figs, err = run("settle", str(f), "--t-edge", "0.5e-6", "--band", "0.01",
+                        "--final-from", "2.5e-6", "--signals", "3", "--name", "t_wake_us",
+                        "--scale", "1e6")
+    assert rc == 0, err
+    assert figs["t_wake_us"] == pytest.approx(0.2 * np.log(50), rel=2e-3)       # 0.782 us
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_step_that_leaves_its_band_after_10_ns(sign):
+    # a fast step (tau 0.2 ns) at 10 ns, then a 5 % bump from 24 to 28 ns after the edge (a late
+    # kick, as from the I-V stage): the step is settled only at its last exit, 28 ns minus the bump's
+    # fall back into the 1 % band, not at 0.92 ns
+    t = np.linspace(0, 80e-9, 160001)
+    x = np.clip(t - 10e-9, 0.0, None)
+    y = np.where(t >= 10e-9, 1 - np.exp(-x / 0.2e-9), 0.0)
+    y = y + np.interp(x, [24e-9, 25e-9, 27e-9, 28e-9], [0.0, 0.05, 0.05, 0.0], left=0.0, right=0.0)
+    res = pm.step_settling(t, sign * y, [10e-9, 50e-9], 0.01, 30e-9)
+    # the bump falls from 0.05 to 0 over 27-28 ns: inside 1 % at 27.8 ns
+    assert res[0][0] == pytest.approx(27.8e-9, abs=5e-12)
+    assert res[0][1] == pytest.approx(sign * 1.0, abs=1e-6)
+
+
+def rippled_train(steps, amp=0.02, period=2e-9):
+    """delayed_train with a ripple amp * cos that runs through every edge at its peak (whole periods
+    between edges, so every level's time average is the ripple-free one)."""
+    t, y, edges = delayed_train(steps)
+    return t, y + amp * np.cos(2 * np.pi * (t - edges[0]) / period), edges
+
+
+def test_step_level_before_the_edge_is_a_mean_through_ripple():
+    # steps of +-2 with 100 ps delay and 0.5 ns tau (t_eff 600 ps) under +-20 mV of ripple at its
+    # peak at each edge: the level before the edge is the ripple's mean, not the sample at the edge,
+    # which would make the step 1 % short one way and long the other (6 ps each way, 12 ps of skew)
+    t, y, edges = rippled_train([(+1, 100e-12, 0.5e-9), (-1, 100e-12, 0.5e-9)])
+    res = pm.step_settling(t, y, edges + [t[-1]], 0.05, 20e-9)
+    assert res[0][1] == pytest.approx(2.0, abs=1e-3)
+    assert res[1][1] == pytest.approx(-2.0, abs=1e-3)
+    assert res[0][2] == pytest.approx(600e-12, abs=2e-12)
+    assert res[1][2] == pytest.approx(600e-12, abs=2e-12)
+    (p, n), = pm.on_off_skew(res)
+    assert abs(p - n) < 2e-12
+
+
+def test_on_off_skew_cli_through_ripple(tmp_path):
+    # the skew_train of the CLI test under ripple through every edge: element 0's 30 ps stays 30 ps
+    t, y, edges = rippled_train(skew_train(0) + [(+1, 100e-12, 0.4e-9)])
+    clk = np.where(((t - 10e-9) % 40e-9) >= 20e-9, 1.0, 0.0)
+    f = tmp_path / "s.txt"
+    write_wrdata(f, t, clk, y)
+    rc, figs, err = run("steps", str(f), "--t0", "5e-9", "--t1", f"{t[-1] - 1e-12:.6e}", "--band-rel", "0.05",
+                        "--settle-window", "20e-9", "--pairs", "1", "--expect", "6")
+    assert rc == 0, err
+    assert figs["skew_element"] == 0
+    assert figs["skew_signed_ps"] == pytest.approx(-30.0, abs=1.5)
