@@ -19,7 +19,18 @@ and outputs solve it exactly (pacel_fit.gain_noise_split, tested with a known an
 is divided by the stage's normalised transfer |V/I(iin)| from the same run, since .noise shows it
 after the I-V stage and the model applies it before. Fixed-seed samples of a (added at the output)
 and e (each element's current times 1 + e for the clock) go into the model, one of each a clock.
-At tt the split gives a = 24.5 uV in-band, e = 346 ppm rms in-band, no correlation between them
-(codes 0 and 63 give equal noise), and model_sndr reads 69.89 dB with the gain noise against
-77.86 dB without it (91.23 dB noiseless). The project row tr_noise_d63 (bench noise63) now holds
-the code-63 noise against the budget.
+Model bench, `signoff sim`, 2026-12-24, each corner (model's figures; noise a .noise estimate):
+
+| | tt_27C_1v80 | ss_n40C_1v62 | ff_85C_1v98 |
+|---|---|---|---|
+| noise at code 0 / 32 / 63, 10 Hz-500 kHz (uV) | 171.1 / 24.7 / 171.2 | 194.2 / 25.8 / 194.2 | 149.7 / 23.8 / 149.7 |
+| a, in-band (uV) | 24.54 | 25.64 | 23.73 |
+| e, in-band (ppm rms) | 346 | 358 | 340 |
+| sndr_db with the gain noise (model_sndr) | 69.89 | 69.88 | 69.74 |
+| without it | 77.86 | 78.29 | 77.05 |
+| noiseless | 91.23 | 88.67 | 93.08 |
+
+a and e show no correlation (codes 0 and 63 give equal noise). model_sndr holds 66 dB at every
+corner and misses the 72 dB stretch; the project row tr_noise_d63 (bench noise63: 171.1, 194.1,
+149.6 uV against at most 75) holds the code-63 noise against the budget, which is what the bias
+chain's own noise has to meet.
