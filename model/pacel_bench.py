@@ -279,8 +279,9 @@ def bench_model():
     # the lowest frequency undoes the stage's filtering of the gain noise
     s_a, c_ae, s_e = fit.gain_noise_split(dens ** 2, vcode)
     hn = transfer / transfer[0]
-    np.savetxt(os.path.join(d, "noise_split.txt"), np.column_stack([f, s_a, c_ae, s_e, hn]), fmt="%.6e",
-               header="f_hz s_a_v2_per_hz c_v_per_hz s_e_per_hz transfer_norm")
+    # columns: f (Hz), S_a (V^2/Hz), C (V/Hz), S_e (1/Hz), the normalised transfer; no header line, so
+    # that the records (model/pacel_records.py) read it with the measurement code's reader
+    np.savetxt(os.path.join(d, "noise_split.txt"), np.column_stack([f, s_a, c_ae, s_e, hn]), fmt="%.9e")
 
     # noise samples: one of each a clock, taken at the rising edge for the falling edge that follows
     clocks = SINE_WARM + SINE_POINTS
