@@ -214,9 +214,18 @@ def run_noise(d, header, netlist):
     return f, np.array(dens), np.array(vout), transfer
 
 
+# Each element's fixed error from the drawn array's VSSA wiring (layout/vssa_drop.py: Magic's
+# resistance extraction at DC, metal only), which neither the schematic array nor the
+# capacitance-only extraction holds; the element currents are scaled by it.
+VSSA_ERRORS = os.path.join(MODEL, "vssa_element_errors.txt")
+
+
 def block_params(d, mismatch):
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     currents = run_units(d, header, netlist, mismatch)
+    wiring = fit.read_element_errors(VSSA_ERRORS)
+    print(f"vssa_err_max_pct = {np.max(np.abs(wiring)):.4f}")
+    currents = [c * (1 + e / 100) for c, e in zip(currents, wiring)]
     steps = run_settle(d, header, netlist)
     stage = run_stage(d, header, netlist)
     return currents, steps, stage

@@ -430,3 +430,31 @@ def largest_error(a, b, fs_v=1.0):
     e = np.abs(a - b)
     k = int(np.argmax(e))
     return float(100.0 * e[k] / fs_v), k
+
+
+def read_element_errors(path, elements=22):
+    """Each element's fixed error in % (a0..a10, then b0..b10) from the drawn array's VSSA record
+    (model/vssa_element_errors.txt, written by layout/vssa_drop.py); a missing element, a name out of
+    order or a line that is not a number is an error."""
+    names = [f"a{k}" for k in range(11)] + [f"b{k}" for k in range(11)]
+    if elements != len(names):
+        raise ValueError("22 elements expected")
+    vals = []
+    with open(path) as fh:
+        for line in fh:
+            if not line.strip() or line.startswith("#"):
+                continue
+            parts = line.split()
+            if len(vals) == len(names) or len(parts) != 2 or parts[0] != names[len(vals)]:
+                raise ValueError(f"{path}: unexpected line {line.strip()[:60]!r}")
+            try:
+                v = float(parts[1])
+            except ValueError:
+                raise ValueError(f"{path}: {parts[0]} is not a number")
+            if not np.isfinite(v):
+                raise ValueError(f"{path}: {parts[0]} is not a number")
+            vals.append(v)
+    if len(vals) != len(names):
+        raise ValueError(f"{path}: {len(vals)} elements, 22 expected")
+    return np.array(vals)
+

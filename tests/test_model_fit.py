@@ -368,3 +368,32 @@ def test_bench_without_signoff_fails_and_prints_no_figure(tmp_path):
                            cwd=os.path.join(HERE, ".."))
         assert p.returncode != 0
         assert " = " not in p.stdout
+
+
+# ---- the drawn array's fixed element errors (model/vssa_element_errors.txt) ----
+def _errors_file(tmp_path, lines):
+    p = tmp_path / "errors.txt"
+    p.write_text("# header\n" + "\n".join(lines) + "\n")
+    return str(p)
+
+
+NAMES = [f"a{k}" for k in range(11)] + [f"b{k}" for k in range(11)]
+
+
+def test_element_errors_read_in_order(tmp_path):
+    vals = [0.01 * k - 0.1 for k in range(22)]
+    got = fit.read_element_errors(_errors_file(tmp_path, [f"{n} {v}" for n, v in zip(NAMES, vals)]))
+    assert got == pytest.approx(vals)
+
+
+def test_element_errors_refuse_a_missing_swapped_or_garbled_line(tmp_path):
+    good = [f"{n} 0.001" for n in NAMES]
+    for bad in (good[:-1], [good[1], good[0]] + good[2:], good[:5] + ["a5 x"] + good[6:], good + ["b11 0"]):
+        with pytest.raises(ValueError):
+            fit.read_element_errors(_errors_file(tmp_path, bad))
+
+
+def test_the_committed_record_reads():
+    errs = fit.read_element_errors(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model",
+                                                "vssa_element_errors.txt"))
+    assert errs.shape == (22,) and np.all(np.abs(errs) < 1)
