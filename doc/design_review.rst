@@ -371,6 +371,47 @@ CI prints.
      - tests of the measurement (an edge between samples, a ripple sampled unevenly, each run
        against changed copies of the code); settle bench at every corner (rows tr_on_off_skew,
        array_settle); wakeup and wakeup63 (rows tr_wakeup, tr_wakeup_stretch, tr_wakeup_d63)
+   * - R5-5
+     - The measurement tests let three of five changed copies of the measurement pass (53 tests):
+       the latest of OUTP, OUTN and OUTP - OUTN taken from the first two only (wakeup63 would read
+       1.0101 instead of 1.0562 us at tt), the step's window cut to the first 10 ns after the
+       edge, the level before the edge from the one sample at the edge (tr_on_off_skew at ff 4.72
+       instead of 5.07 ps). And the model printed noise_inband_uv = 24.686 while its SNDR's bins
+       held 20.56 uV: the noise below the record's first bins (1/f below ~2.9 kHz) was dropped.
+     - medium
+     - Cases where OUTP - OUTN settles last (the difference in each of three columns), a step that
+       leaves its band 24-28 ns after the edge (both signs), ripple that runs through the edge
+       (directly and through the command line). The model prints the band's lower edge
+       (band_low_hz, 2441.4 Hz: bin 3's lower side of its 65,536-sample record), the noise the
+       SNDR counted over its own bins (noise_counted_uv, gain_noise_counted_uv) and the .noise
+       estimate over the same band (noise_band_estimate_uv) beside the one from 10 Hz
+       (noise_inband_uv); the flicker noise below 2.4 kHz, about 11 uV at tt, is outside the
+       SNDR's band and said so (PACEL notes, model: the band its SNDR counts).
+     - tests/test_meas.py, 60 tests, each of eight changed copies (these three and the five of
+       R3-2) run against them on 2026-12-24: every copy fails at least one (the table in the
+       file's docstring); model bench at tt: 22.68 uV counted against 21.93 estimated over the
+       band and 24.54 from 10 Hz (``signoff sim``, 2026-12-24)
+   * - R5-8
+     - Each matrix row's VSSA bus was 0.70 um of metal1 fed from its left end into one 0.8 um
+       metal1 strap; each row carries 35 uA, the array 385 uA. The drop curved across the matrix
+       (common centroid cancels its linear part only) and left fixed element errors larger than
+       the random budget of a six-unit element (0.14%); the B elements' mean squared distances
+       from the centre differed by a factor of three. Capacitance-only extraction and
+       pacel_core's lumped 1 Ohm see none of it.
+     - high
+     - A VSSA mesh: a 3.6 um met3 strap over every row's bus, joined to it by a via1-via2 stack in
+       every slot's middle and at the left strap; 12 um met4 verticals over every slot's middle;
+       an 8 um met4 strap at each side down to a 10 um met4 rail below the tail row that carries
+       the pin, so the matrix is fed from both sides. Each B element takes one inner, one middle
+       and one outer slot pair (layout/place_b.py): mean squared distances 2,386-2,568 um^2
+       against 1,184-3,931 before. The model scales each element's current by its wiring error
+       from the record (model/vssa_element_errors.txt).
+     - layout/vssa_drop.py (Magic's resistance extraction at DC, metal only, tt; record PACEL
+       array: the VSSA drop, 2026-12-24): before, sources 5.18-7.66 mV above the pin, a 2.48 mV
+       spread, element errors -0.273 to +0.300% (A) and -0.104 to +0.141% (B); now 0.322-0.367
+       mV, a 0.045 mV spread, -0.0052 to +0.0079% (A) and -0.0013 to +0.0014% (B). DRC and LVS of
+       the array pass (``signoff run signoff/pacel_array.toml``); the model bench at every corner
+       (model_sndr) holds the term
    * - R5-9
      - The encoder's checks were not independent. With two segments, number conservation makes
        segment B's error the negative of segment A's, so logic_seg2_slope repeats
