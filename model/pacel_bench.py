@@ -225,7 +225,7 @@ def block_params(d, mismatch):
     currents = run_units(d, header, netlist, mismatch)
     wiring = fit.read_element_errors(VSSA_ERRORS)
     print(f"vssa_err_max_pct = {np.max(np.abs(wiring)):.4f}")
-    currents = [c * (1 + e / 100) for c, e in zip(currents, wiring)]
+    currents = np.asarray(currents) * (1 + wiring / 100)
     steps = run_settle(d, header, netlist)
     stage = run_stage(d, header, netlist)
     return currents, steps, stage
