@@ -14,7 +14,7 @@
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-LEAVES     := pacel_unit pacel_latch pacel_clkdrv pacel_bias pacel_opamp pacel_fbnet
+LEAVES     := pacel_unit pacel_ls pacel_latch pacel_clkdrv pacel_bias pacel_opamp pacel_fbnet
 NETLISTS   := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 
 .PHONY: all netlist cosim layout sim test block crossings encoder encoder_tb encoder_reset flow clean model model-records

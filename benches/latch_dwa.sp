@@ -15,6 +15,10 @@ PACEL latch_dwa: mean VDDA and VSWH current of pacel_drivers with the encoder's 
 .include $ROOT/spice/pacel_drivers.spice
 
 vdda VDDA 0 {vdd}
+* the encoder's supply VDDD (the macro's level shifters' input side), through 0.5 ohm with 1 nF
+vdig vdig_src 0 {vddd}
+rvdig vdig_src VDDD 0.5
+cvdig VDDD 0 1n
 vsw vsw_src 0 {vswh}
 rsw vsw_src VSWH 50
 csw VSWH 0 100p
@@ -170,7 +174,7 @@ veb10 eb10_s 0 pwl(0 {0*vddd} 16.625n {0*vddd} 16.725n {1*vddd} 32.250n {1*vddd}
 reb10 eb10_s EB10 200
 
 * ---- device under test and its load ----
-xdrv VDDA 0 VSWH CLK PD
+xdrv VDDA VDDD 0 VSWH CLK PD
 + EA0 EA1 EA2 EA3 EA4 EA5 EA6 EA7 EA8 EA9 EA10
 + EB0 EB1 EB2 EB3 EB4 EB5 EB6 EB7 EB8 EB9 EB10
 + SWPA0 SWPA1 SWPA2 SWPA3 SWPA4 SWPA5 SWPA6 SWPA7 SWPA8 SWPA9 SWPA10

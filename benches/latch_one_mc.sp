@@ -1,5 +1,5 @@
 PACEL latch_one_mc: one latch's clock-to-crossing delay both ways, for a mismatch look at a single element
-* pacel_clkdrv drives one pacel_latch (CKL loaded by 125 fF for the other 21 latches' CK inputs and the
+* pacel_clkdrv drives one pacel_latch, its data through pacel_ls (CKL loaded by 125 fF for the other 21 latches' CK inputs and the
 * clock wire); the latch drives a segment-B element's load, six pacel_unit switch pairs and 10 fF of
 * wire per line. VBN, VBC and VSWH are bench stand-ins at the levels pacel_bias gives at tt (VSWH
 * through 50 ohm with 100 pF); the unit outputs sit at 0.65 V. CLK (0/{vddd}, 64 MHz, 100 ps edges)
@@ -13,18 +13,24 @@ PACEL latch_one_mc: one latch's clock-to-crossing delay both ways, for a mismatc
 .param tclk=15.625n
 
 vdda VDDA 0 {vdd}
+* the encoder's supply VDDD (the macro's level shifters' input side), through 0.5 ohm with 1 nF
+vdig vdig_src 0 {vddd}
+rvdig vdig_src VDDD 0.5
+cvdig VDDD 0 1n
 vsw vsw_src 0 1.3288
 rsw vsw_src VSWH 50
 csw VSWH 0 100p
 vclk clk_src 0 pulse(0 {vddd} 0 100p 100p {tclk/2-100p} {tclk})
 rclk clk_src CLK 50
 vpd PD 0 0
-xclk VDDA 0 CLK PD CKL pacel_clkdrv
+xclk VDDA VDDD 0 CLK PD CKL pacel_clkdrv
 * the other 21 latches' CK inputs and the clock wire
 cckl CKL 0 125f
 vd d_src 0 pwl(0 0 {tclk+1n} 0 {tclk+1.1n} {vddd} {2*tclk+1n} {vddd} {2*tclk+1.1n} 0)
 rd d_src D 200
-xl VDDA 0 VSWH CKL D SWP SWN pacel_latch
+* the element's level shifter, as in pacel_drivers
+xs VDDA VDDD 0 D DL pacel_ls
+xl VDDA 0 VSWH CKL DL SWP SWN pacel_latch
 cwp SWP 0 10f
 cwn SWN 0 10f
 vbn VBN 0 0.7275

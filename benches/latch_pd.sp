@@ -14,6 +14,10 @@ PACEL latch_pd: VDDA current of pacel_drivers in power-down with the clock runni
 .include $ROOT/spice/pacel_drivers.spice
 
 vdda VDDA 0 {vdd}
+* the encoder's supply VDDD (the macro's level shifters' input side), through 0.5 ohm with 1 nF
+vdig vdig_src 0 {vddd}
+rvdig vdig_src VDDD 0.5
+cvdig VDDD 0 1n
 vsw vsw_src 0 {vswh}
 rsw vsw_src VSWH 50
 csw VSWH 0 100p
@@ -49,7 +53,7 @@ reb9 d0_src EB9 200
 reb10 d0_src EB10 200
 
 * ---- device under test and its load ----
-xdrv VDDA 0 VSWH CLK PD
+xdrv VDDA VDDD 0 VSWH CLK PD
 + EA0 EA1 EA2 EA3 EA4 EA5 EA6 EA7 EA8 EA9 EA10
 + EB0 EB1 EB2 EB3 EB4 EB5 EB6 EB7 EB8 EB9 EB10
 + SWPA0 SWPA1 SWPA2 SWPA3 SWPA4 SWPA5 SWPA6 SWPA7 SWPA8 SWPA9 SWPA10

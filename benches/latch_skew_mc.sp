@@ -3,8 +3,9 @@ PACEL latch_skew_mc: spread of the 22 latches' switching instants at two clock e
 * pacel_unit, the real gate loads, with the drivers' wire and dummy loads) as in pacel_core. pacel_bias
 * gives VSWH, VBN and VBC with their real source impedance, from IREF through the SoC's mirror
 * (bench_iref). The I-V stage's virtual grounds are stand-ins: the array's outputs and the bleed
-* sources sit on 0.65 V sources. VDDA from {vdd} through 0.5 ohm with 1 nF; CLK (0/{vdd}, 64 MHz,
-* 100 ps edges) and PD (low) through 50 ohm; the data through 200 ohm with 100 ps edges, changing
+* sources sit on 0.65 V sources. VDDA from {vdd} and VDDD from {vddd}, each through 0.5 ohm with 1 nF;
+* CLK (0/{vddd}, 64 MHz, 100 ps edges) and PD (low) through 50 ohm; the data (0/{vddd}) through 200 ohm
+* with 100 ps edges, into the level shifters of pacel_drivers, changing
 * 1 ns after rising edges 1 and 2 of CLK as from the encoder. Even-numbered elements start at 0 and
 * odd ones at 1, so at each of the falling edges 2 and 3 of CLK every element switches, 11 each way,
 * and each element switches both ways once.
@@ -24,15 +25,19 @@ PACEL latch_skew_mc: spread of the 22 latches' switching instants at two clock e
 vdda vdda_src 0 {vdd}
 rvdda vdda_src VDDA 0.5
 cvdda VDDA 0 1n
+* the encoder's supply VDDD (the macro's level shifters' input side), through 0.5 ohm with 1 nF
+vdig vdig_src 0 {vddd}
+rvdig vdig_src VDDD 0.5
+cvdig VDDD 0 1n
 xiref VDDA IREF bench_iref
-vclk clk_src 0 pulse(0 {vdd} 0 100p 100p {tclk/2-100p} {tclk})
+vclk clk_src 0 pulse(0 {vddd} 0 100p 100p {tclk/2-100p} {tclk})
 rclk clk_src CLK 50
 vpd pd_src 0 0
 rpd pd_src PD 50
 
 * ---- data: even-numbered elements rise 1 ns after rising edge 1 and fall after edge 2, odd ones the reverse ----
-vde de_src 0 pwl(0 0 {tclk+1n} 0 {tclk+1.1n} {vdd} {2*tclk+1n} {vdd} {2*tclk+1.1n} 0)
-vdo do_src 0 pwl(0 {vdd} {tclk+1n} {vdd} {tclk+1.1n} 0 {2*tclk+1n} 0 {2*tclk+1.1n} {vdd})
+vde de_src 0 pwl(0 0 {tclk+1n} 0 {tclk+1.1n} {vddd} {2*tclk+1n} {vddd} {2*tclk+1.1n} 0)
+vdo do_src 0 pwl(0 {vddd} {tclk+1n} {vddd} {tclk+1.1n} 0 {2*tclk+1n} 0 {2*tclk+1.1n} {vddd})
 rea0 de_src EA0 200
 rea1 do_src EA1 200
 rea2 de_src EA2 200
@@ -60,7 +65,7 @@ reb10 de_src EB10 200
 xbias VDDA 0 PD IREF VBN VBC VSWH VOCM SUMP SUMN IBOA pacel_bias
 * the op-amp's bias input: a diode-connected pfet_01v8_lvt from VDDA, as in unit_mc
 xoad IBOA IBOA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 mult=1 m=1
-xdrv VDDA 0 VSWH CLK PD
+xdrv VDDA VDDD 0 VSWH CLK PD
 + EA0 EA1 EA2 EA3 EA4 EA5 EA6 EA7 EA8 EA9 EA10
 + EB0 EB1 EB2 EB3 EB4 EB5 EB6 EB7 EB8 EB9 EB10
 + SWPA0 SWPA1 SWPA2 SWPA3 SWPA4 SWPA5 SWPA6 SWPA7 SWPA8 SWPA9 SWPA10

@@ -21,6 +21,10 @@ PACEL settle: each element's current step after the latch's clock edge, latches 
 vdda vdda_src 0 {vdd}
 rvdda vdda_src VDDA 0.5
 cvdda VDDA 0 1n
+* the encoder's supply VDDD (the macro's level shifters' input side), through 0.5 ohm with 1 nF
+vdig vdig_src 0 {vddd}
+rvdig vdig_src VDDD 0.5
+cvdig VDDD 0 1n
 xiref VDDA IREF bench_iref
 vclk clk_src 0 pulse(0 {vddd} 0 100p 100p {tclk/2-100p} {tclk})
 rclk clk_src CLK 50
@@ -76,7 +80,7 @@ reb10 eb10_s EB10 200
 
 * ---- blocks as in pacel_core, with ammeters on the array's outputs ----
 xbias VDDA 0 PD IREF VBN VBC VSWH VOCM SUMP SUMN IBOA pacel_bias
-xdrv VDDA 0 VSWHL CLK PD
+xdrv VDDA VDDD 0 VSWHL CLK PD
 + EA0 EA1 EA2 EA3 EA4 EA5 EA6 EA7 EA8 EA9 EA10
 + EB0 EB1 EB2 EB3 EB4 EB5 EB6 EB7 EB8 EB9 EB10
 + SWPA0 SWPA1 SWPA2 SWPA3 SWPA4 SWPA5 SWPA6 SWPA7 SWPA8 SWPA9 SWPA10

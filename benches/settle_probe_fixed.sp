@@ -19,6 +19,10 @@ PACEL settle_probe_fixed: settle_probe with bench stand-ins for pacel_bias and t
 vdda vdda_src 0 {vdd}
 rvdda vdda_src VDDA 0.5
 cvdda VDDA 0 1n
+* the encoder's supply VDDD (the macro's level shifters' input side), through 0.5 ohm with 1 nF
+vdig vdig_src 0 {vddd}
+rvdig vdig_src VDDD 0.5
+cvdig VDDD 0 1n
 vclk clk_src 0 pulse(0 {vddd} 0 100p 100p {tclk/2-100p} {tclk})
 rclk clk_src CLK 50
 vpd PD 0 0
@@ -58,7 +62,7 @@ vbc VBC 0 1.0302
 vsw vsw_src 0 1.3288
 rsw vsw_src VSWH 50
 csw VSWH 0 100p
-xdrv VDDA 0 VSWH CLK PD
+xdrv VDDA VDDD 0 VSWH CLK PD
 + EA0 EA1 EA2 EA3 EA4 EA5 EA6 EA7 EA8 EA9 EA10
 + EB0 EB1 EB2 EB3 EB4 EB5 EB6 EB7 EB8 EB9 EB10
 + SWPA0 SWPA1 SWPA2 SWPA3 SWPA4 SWPA5 SWPA6 SWPA7 SWPA8 SWPA9 SWPA10

@@ -22,6 +22,10 @@ PACEL vswh_loop: loop gain of the flipped follower that holds VSWH in pacel_bias
 
 vdda vdda_src 0 {vdd}
 rvdda vdda_src VDDA 0.5
+* the encoder's supply VDDD (the macro's level shifters' input side), through 0.5 ohm with 1 nF
+vdig vdig_src 0 {vddd}
+rvdig vdig_src VDDD 0.5
+cvdig VDDD 0 1n
 xiref VDDA IREF bench_iref
 vpd pd_src 0 0
 rpd pd_src PD 200
@@ -42,7 +46,7 @@ vhi hi_s 0 {vdd}
 rhi hi_s EHI 200
 vlo lo_s 0 0
 rlo lo_s ELO 200
-xdrv VDDA 0 VSWHL CLK PD
+xdrv VDDA VDDD 0 VSWHL CLK PD
 + EHI EHI EHI ELO ELO ELO ELO ELO ELO ELO ELO
 + EHI EHI EHI EHI EHI EHI ELO ELO ELO ELO ELO
 + SWPA0 SWPA1 SWPA2 SWPA3 SWPA4 SWPA5 SWPA6 SWPA7 SWPA8 SWPA9 SWPA10

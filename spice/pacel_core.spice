@@ -1,7 +1,10 @@
 * pacel_core: the PACEL analog macro, hand-written SPICE above the leaf cells.
-* Ports: supplies VDDA VSSA; CLK (64 MHz) and PD (high = power down) from the SoC; IREF (10 uA
-* flows into the pin); E1[10:0], E2[10:0] from the encoder (segment A weight 1, segment B weight
+* Ports: supplies VDDA, VDDD and VSSA; CLK (64 MHz) and PD (high = power down) from the SoC; IREF
+* (10 uA flows into the pin); E1[10:0], E2[10:0] from the encoder (segment A weight 1, segment B weight
 * 6, taken by the latches on the falling edge of CLK); OUTP, OUTN (1 V pp differential about VOCM).
+* CLK, PD and E come at the levels of VDDD, the encoder's supply (1.62-1.98 V, above or below VDDA);
+* VDDD feeds only the input side of the level shifters that bring them into VDDA (pacel_ls for PD
+* here and for each data bit in pacel_drivers, the clock's own in pacel_clkdrv).
 *
 * Signal path (PACEL architecture, Analog blocks): 22 latches drive the switch pairs of 11 + 11
 * elements (77 unit cells); the array sinks I_P = 5 uA * (D + 7) from SUMP and I_N = 5 uA * (70 - D)
@@ -10,16 +13,19 @@
 * through the 2 MHz pole.
 * The op-amp convention is OUTP - OUTN = A * (INP - INN), so SUMP (fed back from OUTP) is its INN.
 
-.subckt pacel_core VDDA VSSA CLK PD IREF
+.subckt pacel_core VDDA VDDD VSSA CLK PD IREF
 + E1_10 E1_9 E1_8 E1_7 E1_6 E1_5 E1_4 E1_3 E1_2 E1_1 E1_0
 + E2_10 E2_9 E2_8 E2_7 E2_6 E2_5 E2_4 E2_3 E2_2 E2_1 E2_0
 + OUTP OUTN
 
+* PD into VDDA (PDA) for the bias and the op-amp; pacel_clkdrv gates the clock with PD on VDDD
+xspd VDDA VDDD VSSA PD PDA pacel_ls
+
 * bias: VBN VBC for the cells, VSWH for the switch drivers, VOCM, bleed into the summing nodes
-xbias VDDA VSSA PD IREF VBN VBC VSWH VOCM SUMP SUMN IBOA pacel_bias
+xbias VDDA VSSA PDA IREF VBN VBC VSWH VOCM SUMP SUMN IBOA pacel_bias
 
 * clock driver and the 22 latches (VSWH reaches them through its wire, RWVSWH)
-xdrv VDDA VSSA VSWHL CLK PD
+xdrv VDDA VDDD VSSA VSWHL CLK PD
 + E1_0 E1_1 E1_2 E1_3 E1_4 E1_5 E1_6 E1_7 E1_8 E1_9 E1_10
 + E2_0 E2_1 E2_2 E2_3 E2_4 E2_5 E2_6 E2_7 E2_8 E2_9 E2_10
 + SWPA0 SWPA1 SWPA2 SWPA3 SWPA4 SWPA5 SWPA6 SWPA7 SWPA8 SWPA9 SWPA10
@@ -38,7 +44,7 @@ xarr VSSAR VBNR VBC
 + SUMP SUMN pacel_array
 
 * current-to-voltage stage: op-amp (INP = SUMN, INN = SUMP) and R_f || C_f each side
-xoa VDDA VSSA PD SUMN SUMP OUTP OUTN VOCM IBOA pacel_opamp
+xoa VDDA VSSA PDA SUMN SUMP OUTP OUTN VOCM IBOA pacel_opamp
 xfb VSSA SUMP OUTP SUMN OUTN pacel_fbnet
 
 * estimated wire loads at 0.1 fF/um (met2, with fringe) and 0.125 Ohm/sq; the array's own wiring is

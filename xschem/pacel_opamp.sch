@@ -7,7 +7,7 @@ E {}
 T {pacel_opamp: two-stage Miller, fully differential, for the PACEL current-to-voltage stage. OUTP - OUTN = A
 (INP - INN). Stage 1: lvt PMOS pair (n-well on its source), regular-Vt tail on its own low-density gate (TBG),
 regular-Vt PMOS cascodes gated at PDC, NMOS cascodes, NMOS loads set by the CMFB. Stage 2: class-A NMOS
-drivers, lvt PMOS sources; Miller C with nulling R. CMFB: resistive sense to VCMS, degenerated lvt pair with
+drivers, regular-Vt PMOS sources on their own diode (S2G); Miller C with nulling R. CMFB: resistive sense to VCMS, degenerated lvt pair with
 split tails on TBG against VOCM (a gate only), cascoded diode CMN mirrored into the loads; anti-latch
 detectors on the reference side (MCM) and, for power-up at slow and cold, on the sense side (MSD, MAL). All
 currents from the 10 uA the bias sinks from IBOA. PD = 1: every gate at its off rail, outputs at VSSA.
@@ -52,20 +52,22 @@ C {lab_pin.sym} 2280 0 0 1 {name=l13 lab=TBG}
 C {lab_pin.sym} 2320 30 0 0 {name=l14 lab=CTR}
 C {lab_pin.sym} 2320 0 0 0 {name=l15 lab=VDDA}
 T {CMFB tail, reference half: 72/1 um, 18 uA (tt), on TBG} 2360 -40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 0 0 0 {name=MS2P L=1 W=372 nf=62 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 0 0 0 {name=MS2P L=1 W=372 nf=62 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 -30 0 0 {name=l16 lab=VDDA}
-C {lab_pin.sym} 2980 0 0 1 {name=l17 lab=IBOA}
+C {lab_pin.sym} 2980 0 0 1 {name=l17 lab=S2G}
 C {lab_pin.sym} 3020 30 0 0 {name=l18 lab=OUTP}
 C {lab_pin.sym} 3020 0 0 0 {name=l19 lab=VDDA}
 T {stage-2 source P, 62 units = 332 uA: at codes 0/63 the far
-driver still carries 137 uA (41 %)} 3060 -40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3700 0 0 0 {name=MS2N L=1 W=372 nf=62 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+driver still carries 137 uA (41 %). Regular Vt on its own
+diode MB2D: in power-down it has the whole supply across it
+(outputs at VSSA) with V_SG = 0, where the lvt device leaked
+0.50 uA at ff 85 C 1.98 V (PACEL notes, op-amp power-down leak)} 3060 -40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3700 0 0 0 {name=MS2N L=1 W=372 nf=62 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3720 -30 0 0 {name=l20 lab=VDDA}
-C {lab_pin.sym} 3680 0 0 1 {name=l21 lab=IBOA}
+C {lab_pin.sym} 3680 0 0 1 {name=l21 lab=S2G}
 C {lab_pin.sym} 3720 30 0 0 {name=l22 lab=OUTN}
 C {lab_pin.sym} 3720 0 0 0 {name=l23 lab=VDDA}
-T {stage-2 source N, 62 units = 332 uA: at codes 0/63 the far
-driver still carries 137 uA (41 %)} 3760 -40 0 0 0.15 0.15 {}
+T {stage-2 source N, as MS2P: regular Vt on S2G} 3760 -40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 300 0 0 {name=MBC L=1 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 270 0 0 {name=l24 lab=VDDA}
 C {lab_pin.sym} 180 300 0 1 {name=l25 lab=IBOA}
@@ -424,3 +426,25 @@ C {lab_pin.sym} 5080 600 0 1 {name=l216 lab=VNC}
 C {lab_pin.sym} 5120 630 0 0 {name=l217 lab=CDR}
 C {lab_pin.sym} 5120 600 0 0 {name=l218 lab=VSSA}
 T {reference-side cascode, as MNDS} 5160 560 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5100 900 0 0 {name=MN2S L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5120 870 0 0 {name=l501 lab=S2G}
+C {lab_pin.sym} 5080 900 0 1 {name=l502 lab=VNC}
+C {lab_pin.sym} 5120 930 0 0 {name=l503 lab=VSSA}
+C {lab_pin.sym} 5120 900 0 0 {name=l504 lab=VSSA}
+T {stage-2 reference sink 2/8 um on VNC, twice MNB
+(1/8 um at MBC's 5 uA): 10 uA out of MB2D. Off in
+power-down (VNC at VSSA).} 5160 860 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5100 1200 0 0 {name=MB2D L=1 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5120 1170 0 0 {name=l505 lab=VDDA}
+C {lab_pin.sym} 5080 1200 0 1 {name=l506 lab=S2G}
+C {lab_pin.sym} 5120 1230 0 0 {name=l507 lab=S2G}
+C {lab_pin.sym} 5120 1200 0 0 {name=l508 lab=VDDA}
+T {stage-2 diode, 2 units regular Vt (12/1 um) at 10 uA:
+MS2P/MS2N mirror it 31:1 in the same device type, so
+the 332 uA holds at every corner as it did from IBOA} 5160 1160 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5100 1500 0 0 {name=MPU2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5120 1470 0 0 {name=l509 lab=VDDA}
+C {lab_pin.sym} 5080 1500 0 1 {name=l510 lab=PDB}
+C {lab_pin.sym} 5120 1530 0 0 {name=l511 lab=S2G}
+C {lab_pin.sym} 5120 1500 0 0 {name=l512 lab=VDDA}
+T {PD: stage-2 gates (S2G) to VDDA} 5160 1460 0 0 0.15 0.15 {}

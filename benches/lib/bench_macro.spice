@@ -7,7 +7,8 @@
 *                             and t_iref = 0 give both steady from the operating point on
 * The macro's SPICE levels and the bench's reference come in here (paths relative to this file).
 * Nodes for probes: OUTP OUTN (macro outputs), CLK (macro clock pin), clk_src, a_dp5..a_dp0 (the
-* ideal path's word D' as 0/vddd levels), vdda (the supply source, for i(vdda)).
+* ideal path's word D' as 0/vddd levels), vdda (the supply source, for i(vdda)), vdig (VDDD's
+* source, for i(vdig)).
 
 .param tclk=15.625n
 .include ../../spice/pacel_array.spice
@@ -19,6 +20,11 @@
 vdda vdda_src 0 pwl(0 {t_vdda > 0 ? 0 : vdd} {max(t_vdda, 1n)} {vdd})
 rvdda vdda_src VDDA 0.5
 cvdda VDDA 0 1n
+* ---- VDDD, the encoder's supply, which also feeds the macro's level shifters: through 0.5 ohm with
+* the SoC's decoupling; steady from the operating point on ----
+vdig vdig_src 0 {vddd}
+rvdig vdig_src VDDD 0.5
+cvdig VDDD 0 1n
 
 * ---- SoC reference: 10 uA from a PMOS mirror on VDDA ----
 xiref VDDA IREF bench_iref i0={t_iref > 0 ? 0 : 1} t_on={max(t_iref, 1n)}
@@ -66,7 +72,7 @@ re1_10 a_e1_10 E1_10 200
 re2_10 a_e2_10 E2_10 200
 
 * ---- the macro, loaded by the next stage: 5 pF per output, 20 kOhm differential ----
-xdut VDDA 0 CLK PD IREF
+xdut VDDA VDDD 0 CLK PD IREF
 + E1_10 E1_9 E1_8 E1_7 E1_6 E1_5 E1_4 E1_3 E1_2 E1_1 E1_0
 + E2_10 E2_9 E2_8 E2_7 E2_6 E2_5 E2_4 E2_3 E2_2 E2_1 E2_0
 + OUTP OUTN pacel_core
