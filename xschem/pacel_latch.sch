@@ -12,7 +12,7 @@ C {ipin.sym} -440 -220 0 0 {name=p5 lab=D}
 C {opin.sym} -440 -200 0 0 {name=p6 lab=SWP}
 C {opin.sym} -440 -180 0 0 {name=p7 lab=SWN}
 T {pacel_latch: data latch and low-swing switch driver for one element (PACEL architecture, Analog blocks)} -460 -520 0 0 0.35 0.35 {}
-T {Transparent while CK is low: the outputs move at the falling edge of CK. D (0/VDDA, from the encoder) changes ~1 ns after the rising edge} -460 -480 0 0 0.2 0.2 {}
+T {Transparent while CK is low: the outputs move at the falling edge of CK. D (0/VDDA, from its level shifter pacel_ls) changes ~1 ns after the rising edge} -460 -480 0 0 0.2 0.2 {}
 T {of CLK, while CK is high and the latch holds, and has settled ~6.8 ns before the next falling edge. With CK static low the outputs follow D at DC.} -460 -462 0 0 0.2 0.2 {}
 T {D = 1: SWP = VSWH, SWN = VSSA; D = 0: the reverse. Path: D -> DB and D -> DI -> DT (inverters) -> PMOS pass gates on CK -> Q, QB (weak keeper) -> buffers A, B} -460 -444 0 0 0.2 0.2 {}
 T {-> output stages on VSWH. Each output pull-down is in series with an interlock gated by the other output, so a falling gate waits until} -460 -426 0 0 0.2 0.2 {}
