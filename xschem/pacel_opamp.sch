@@ -274,12 +274,13 @@ C {lab_pin.sym} 2280 1500 0 1 {name=l124 lab=PD}
 C {lab_pin.sym} 2320 1530 0 0 {name=l125 lab=VSSA}
 C {lab_pin.sym} 2320 1500 0 0 {name=l126 lab=VSSA}
 T {PD inverter, minimum size} 2360 1460 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 1500 0 0 {name=MI1P L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 3000 1500 0 0 {name=MI1P L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 3020 1470 0 0 {name=l127 lab=VDDA}
 C {lab_pin.sym} 2980 1500 0 1 {name=l128 lab=PD}
 C {lab_pin.sym} 3020 1530 0 0 {name=l129 lab=PDB}
 C {lab_pin.sym} 3020 1500 0 0 {name=l130 lab=VDDA}
-T {PD inverter, minimum size} 3060 1460 0 0 0.15 0.15 {}
+T {PD inverter, minimum size; hvt: off in power-down with the
+whole supply across it (pfet_01v8 leaked 37 nA at ff 85 C)} 3060 1460 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3700 1500 0 0 {name=MI2N L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3720 1470 0 0 {name=l131 lab=PDC}
 C {lab_pin.sym} 3680 1500 0 1 {name=l132 lab=PDB}
