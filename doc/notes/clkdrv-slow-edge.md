@@ -11,3 +11,6 @@ drove ~130 fF (22 latch CK inputs with their Miller charge, 30 fF of wire) from 
 across VDDA), series NMOS 3 um, buffer 10 um hvt / 4 um. latch_tran: CLK to CKL 177 ps falling,
 169 ps rising; CKL 90-10% 0.12 ns, 10-90% 0.17 ns. The rising delay eats into the latches' hold
 margin: the data move ~1 ns after CLK rises, the latches close ~0.2 ns after it.
+
+**Later.** The NAND2 moved onto VDDD ahead of a level shifter (PACEL notes, VDDD-level inputs); the
+buffer's sizes stand, and CLK to CKL is now ~235 ps falling and ~340 ps rising at tt (first-cut deck).

@@ -1,4 +1,4 @@
-# Power-down current at ff 85 C: half of it is the op-amp's stage-2 sources
+# Power-down current at ff 85 C: half of it is the op-amp's stage-2 sources (fixed)
 
 **Seen.** tr_pd_current (at most 2 uA, ff_85C_1v98) reads 1.904 uA in the clean-clone CI run of
 2026-12-23 (commit 771d8a0): met, with 5% to spare. An operating point of a copy of the wakeup
@@ -30,3 +30,18 @@ The leak goes, but the mirrors from IBOA no longer give the currents the sizes w
 and the whole-circuit benches were not run on it. Taking it needs the mirror ratios set again for
 regular Vt and the whole circuit rerun at every corner, which was not done. The row is met as it
 stands; the margin is named among the datasheet's open points.
+
+**Fix (adopted).** MS2P and MS2N in regular Vt, sizes unchanged, on a gate of their own (S2G)
+rather than on IBOA: a regular-Vt diode of two units, MB2D (12/1 um), carries 10 uA from MN2S
+(2/8 um, twice the cascode-bias diode MNB on VNC, which MBC feeds with one unit from IBOA), and
+MS2P/MS2N mirror it 31:1 within one device type, so the stage-2 current keeps its ratio at every
+corner; the other lvt mirrors on IBOA keep their sizes and currents. In power-down VNC is at VSSA
+(MN2S off) and MPU2 pulls S2G to VDDA. The PD inverter's pull-up MI1P is hvt (standard Vt, off with
+the whole supply across it, it leaked 37 nA at ff 85 C). The stage adds 10 uA in operation.
+After (`signoff sim`, 2026-12-24, schematic leaves, extracted array; the level shifters of PACEL
+notes, VDDD-level inputs, in the same tree): an operating point of pd_current in power-down at
+ff_85C_1v98 has 0.32 nA in each of MPOP/MPON (the output clamps) against 0.50 uA before; the
+whole macro draws 0.907 uA (pd_current), of which 0.748 uA is the bias's MPL. loops: tr_pm_iv
+79.95 / 72.65 deg and tr_pm_cm 65.59 / 61.64 deg at tt / ff (79.6 / 72.8 and 66.0 / 62.0 before);
+settle: tr_tail_headroom 474 / 802 mV at tt / ff (474 / 802 before). The block benches (opamp_pd,
+opamp_ol) and the slow corner were not rerun on this change.
