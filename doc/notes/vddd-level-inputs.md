@@ -39,8 +39,8 @@ its spread between elements do not reach the switching instant.
 sources in regular Vt as well (PACEL notes, op-amp power-down leak):
 - pd_current, ff_85C_1v98: 0.907 uA with VDDD at 1.62 V and 0.907 uA at 1.98 V (VDDD itself
   0.005 uA), before the op-amp's PD inverter pull-up went hvt; of it, 0.748 uA flows in the bias's
-  MPL. wakeup at ff_85C_1v98 after that change: i_pd_ua 0.870 (VDDD = VDDA), t_wake_us 0.993
-  (1.176 before).
+  MPL. With the pull-up in hvt: 0.870 uA at both VDDD levels (0.122 uA besides MPL); wakeup at
+  ff_85C_1v98: i_pd_ua 0.870 (VDDD = VDDA), t_wake_us 0.993 (1.176 before).
 - latch_skew_mc, nominal draw: 0.52 / 1.05 / 1.06 ps at tt / ss / ff (0.60 / 1.45 / 1.28 before);
   30 samples at tt (run one at a time from the run folder's decks, seeds 1-30): 9.60-16.67 ps
   (9.63-17.08 before), no failed crossing. CKL to crossing 351 ps at tt, unchanged in kind: the
@@ -48,7 +48,9 @@ sources in regular Vt as well (PACEL notes, op-amp power-down leak):
 - settle: t_settle_ns 4.905 / 2.934, on_off_skew_ps 3.44 / 5.18 at tt / ff (4.82 / 2.86 and
   3.65 / 5.07 before): the sampling edge is ~60-100 ps later from the CLK pin.
 - sine, tt_27C_1v80: err_pct_fs 0.819 (0.824 before); i_vdda_ma 1.577 (1.543 before: the 10 uA of
-  the op-amp's stage-2 reference and the shifters' switching).
+  the op-amp's stage-2 reference and the shifters' switching). VDDA 1.98 V with VDDD 1.62 V:
+  err_pct_fs 0.724; VDDA 1.62 V with VDDD 1.98 V: 0.956 (the run folder's decks rerun by hand, the
+  measure as the bench's post line).
 
 Rows tr_pd_current_vddd (VDDD at both ends), tr_sine_vddd_low and tr_sine_vddd_high (VDDA and VDDD
 0.36 V apart, both ways) hold the split.
