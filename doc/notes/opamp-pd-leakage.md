@@ -45,7 +45,7 @@ whole macro draws 0.870 uA (pd_current, with MI1P in hvt), of which 0.748 uA is 
 79.95 / 72.65 deg and tr_pm_cm 65.59 / 61.64 deg at tt / ff (79.6 / 72.8 and 66.0 / 62.0 before);
 settle: tr_tail_headroom 474 / 802 mV at tt / ff (474 / 802 before). Block benches (`signoff sim
 benches/blocks.toml`, 2026-12-24, schematic): opamp_pd at ff_85C_1v98 i_pd_ua 0.052 (1.089 before;
-its PD input at VDDA levels, so its MI1P is now the bias-side figure's twin), i_on_ua 852.3 (846.9),
+the rest is the lvt mirrors on IBOA, MBC, MBT and MTS, and what MBT's leak sets in MNT), i_on_ua 852.3 (846.9),
 t_wake_ns 58.6 (150.8: IBOA no longer carries the 744 um of stage-2 gate); at tt_27C_1v80 i_pd_ua
 0.0003, i_on_ua 827.1 (813.6), t_wake_ns 80.2 (216.5); opamp_ol at ff_85C_1v98 a0_db 81.55 (80.30),
 gbw_mhz 31.84 (31.6), en_100k_nv 19.32 (19.32). The slow corner was not rerun on this change.
