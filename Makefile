@@ -16,7 +16,7 @@ SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 PYTHON     ?= python3
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-LEAVES     := pacel_unit pacel_latch pacel_clkdrv pacel_bias pacel_opamp pacel_fbnet
+LEAVES     := pacel_unit pacel_ls pacel_latch pacel_clkdrv pacel_bias pacel_opamp pacel_fbnet
 NETLISTS   := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 
 .PHONY: requirements all netlist cosim layout sim test block crossings encoder encoder_tb encoder_reset flow clean model model-records
