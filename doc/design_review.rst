@@ -371,6 +371,26 @@ CI prints.
      - tests of the measurement (an edge between samples, a ripple sampled unevenly, each run
        against changed copies of the code); settle bench at every corner (rows tr_on_off_skew,
        array_settle); wakeup and wakeup63 (rows tr_wakeup, tr_wakeup_stretch, tr_wakeup_d63)
+   * - R5-2
+     - Power-down drew 9.4 uA when VDDD was below VDDA. Every corner set VDDD equal to VDDA, while
+       the datasheet gives VDDD its own range. At ff_85C_1v98 in power-down with PD, CLK and E at
+       VDDD = 1.62 V: 9.409 uA from VDDA against 1.904 uA with VDDD at 1.98 V (pd_current on the
+       tree before the fix); crowbar current in the inverters on VDDA driven from VDDD levels
+       (pacel_bias MPI 3.27 uA, pacel_opamp MI1P 2.47 uA, pacel_clkdrv MPP 0.11 uA, 66 nA in each
+       latch's data inverter holding a high).
+     - high
+     - Every VDDD-level input reaches VDDA through a level shifter (pacel_ls: the complement from
+       an inverter on VDDD, true and complement into the NMOS of a cross-coupled hvt PMOS pair on
+       VDDA, two inverters on VDDA), one per data bit in pacel_drivers and one for PD in
+       pacel_core; pacel_clkdrv gates CLK with PD on VDDD ahead of its own shifter. pacel_core has
+       a VDDD pin, which the benches feed from {vddd} through 0.5 Ohm and 1 nF. The data shifter
+       copies the clock's closing-edge path so that data cannot overtake the latch's closing
+       (PACEL notes, inverters on VDDA driven from VDDD levels).
+     - pd_current at ff_85C_1v98 with VDDD at 1.62 and 1.98 V (project row tr_pd_current_vddd):
+       0.870 uA at both (VDDD itself 0.005 uA); sine at tt with VDDA 1.98 V and VDDD 1.62 V, and
+       the reverse (project rows tr_sine_vddd_low, tr_sine_vddd_high): 0.724 and 0.956% FS;
+       latch_skew_mc nominal 0.52 / 1.05 / 1.06 ps, 30 samples at tt 9.60-16.67 ps (``signoff
+       sim``, 2026-12-24; the CI run's figures are in the README)
    * - R5-5
      - The measurement tests let three of five changed copies of the measurement pass (53 tests):
        the latest of OUTP, OUTN and OUTP - OUTN taken from the first two only (wakeup63 would read
