@@ -1,5 +1,6 @@
 PACEL unit_mc: one unit's current (A element 0) against the array mean, bias and array at DC, fixed-seed mismatch draw
-* pacel_bias and pacel_array at DC. IREF comes from the SoC's PMOS mirror on VDDA (bench_iref: its
+* pacel_bias and pacel_array at DC. IREF comes from the SoC's PMOS mirror on VDDA, held at 10.0 uA at every
+* corner (bench_iref track = 0: the row judges the mirror from IREF = 10 uA; bench_iref: its
 * reference diode on a supply of its own, only the output device on VDDA). The summing nodes are held
 * at the bias's VOCM, where the I-V stage's common-mode loop puts them at the corner, through 0 V
 * ammeters on the array's IP and IN; the bleed sources BLP/BLN feed the same nodes. Switch gates from VSWH and VSSA: A element 0
@@ -15,7 +16,7 @@ PACEL unit_mc: one unit's current (A element 0) against the array mean, bias and
 
 vdda vdda_src 0 {vdd}
 rvdda vdda_src VDDA 0.5
-xiref VDDA IREF bench_iref
+xiref VDDA IREF bench_iref track=0
 vpd pd_src 0 0
 rpd pd_src PD 200
 
