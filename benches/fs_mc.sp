@@ -35,8 +35,8 @@ cln OUTN 0 5p
 rl OUTP OUTN 20k
 
 .dc vsel 0 1 1
-.meas dc vout0_v find v(OUTP,OUTN) at=0
-.meas dc vout63_v find v(OUTP,OUTN) at=1
+.meas dc vout0_v find par('v(OUTP) - v(OUTN)') at=0
+.meas dc vout63_v find par('v(OUTP) - v(OUTN)') at=1
 .meas dc fs_err_pct param='100 * ((vout63_v - vout0_v) / (63/64) - 1)'
 .meas dc i_iref_ua find par('1e6 * i(vmiref)') at=1
 .save v(OUTP) v(OUTN) i(vmiref) v(VSWH)
