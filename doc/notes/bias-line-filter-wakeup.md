@@ -26,4 +26,9 @@ VBND reaching the line through the bypass; bypasses lvt (MBY W=48, MBYC W=8, L=0
 VBC (its filter is four lvt halves in series instead); timer capacitor 1.25 pF (the bypass opens
 ~3.8 us after the release at ff, ~3.9 us at ss). Block transient after the fix: array current within
 1% of its final value 0.96 us after the release at ff_85C_1v98 and 1.04 us at ss_n40C_1v62; the
-opening moves the array current by +0.1 to +0.2% at ss and ff (left on the line for the filter's RC).
+opening of the bypass moves the array current by -0.15% at ss and +0.45% at ff (dummy of half the
+bypass width; a third gave +0.14% and +0.8%), and that step stays on the line for the filter's RC,
+which is seconds at tt: open. Not tried for want of time: a slow edge on BYG so that the line still
+follows VBND while the bypass turns off. The wakeup benches end 2.5 us after the release, before the
+bypass opens, so they do not see this step; nor does any DC or operating-point bench (the line sits
+at VBND there, within 30 nV at tt and ff).
