@@ -371,6 +371,27 @@ CI prints.
      - tests of the measurement (an edge between samples, a ripple sampled unevenly, each run
        against changed copies of the code); settle bench at every corner (rows tr_on_off_skew,
        array_settle); wakeup and wakeup63 (rows tr_wakeup, tr_wakeup_stretch, tr_wakeup_d63)
+   * - R5-1
+     - The bias noise that follows the code was not in model_sndr: the model injected the I-V
+       stage's .noise at code 32 only, where the units' shared current noise (VBN, VBC, the
+       reference chain) cancels between OUTP and OUTN. .noise at code 63, tt: 166.8 uV in-band
+       (10 Hz-500 kHz) against 23.9 uV at code 32; with a noiseless IREF still 152.7 uV, so
+       pacel_bias itself made it. As a gain noise it cost the model about 10 dB.
+     - high
+     - Model: the noise deck runs at codes 0, 32 and 63 at the corner, split per frequency into
+       the noise that does not follow the code and a relative noise shared by every element's
+       current (PACEL notes, model: the bias noise that follows the code); fixed-seed samples of
+       both go into the model. Circuit: the array's VBN and VBC lines behind GOhm pseudo-resistors
+       (lvt PMOS strings on the diode side), with a timed bypass closed in power-down and for
+       about 3.8 us after the release so that the wake-up keeps its rows (PACEL notes, bias: the
+       lines' filter and the wake-up). Left open: the bypass's opening steps the array current by
+       -0.15% (ss) to +0.45% (ff) for the filter's time constant (block transient; no bench's
+       window reaches it), and the filter lets VBN lag its diode under a fast temperature ramp.
+     - project row tr_noise_d63 (noise63 at every corner, a .noise estimate; at most 75 uV from
+       the noise budget); model bench at every corner (model_sndr with the gain noise in:
+       69.89 / 69.88 / 69.74 dB before the circuit's fix, ``signoff sim`` 2026-12-24; the CI
+       run's figures in the README); bias_noise block bench: 166.7 / 189.7 / 144.6 uV at code 63
+       before, 34.2 / 34.3 / 44.4 uV after at tt / ss / ff (2026-12-24)
    * - R5-2
      - Power-down drew 9.4 uA when VDDD was below VDDA. Every corner set VDDD equal to VDDA, while
        the datasheet gives VDDD its own range. At ff_85C_1v98 in power-down with PD, CLK and E at
@@ -391,6 +412,34 @@ CI prints.
        the reverse (project rows tr_sine_vddd_low, tr_sine_vddd_high): 0.724 and 0.956% FS;
        latch_skew_mc nominal 0.52 / 1.05 / 1.06 ps, 30 samples at tt 9.60-16.67 ps (``signoff
        sim``, 2026-12-24; the CI run's figures are in the README)
+   * - R5-3
+     - 92% of the power-down budget went to leaks the design made itself (ff_85C_1v98, equal
+       supplies, 1.904 of 2 uA): MPL in pacel_bias passed 0.748 uA (in power-down MUG pulled its
+       gate side to VDDA while MAP pulled its source to VSSA); MS2P and MS2N (lvt) in pacel_opamp
+       0.50 uA each into the output clamps; MPUT and MNT over TBG 29 nA.
+     - medium
+     - A regular-Vt series switch (MPLS) between A and MPL's source, open in power-down; the
+       op-amp's stage-2 sources in regular Vt on their own regular-Vt diode (the ratio stays
+       within one device type), its PD inverter's pull-up hvt. Not done: holding NRB in power-down
+       (MPUT, MNT and NRB sit in pacel_opamp; their 29 nA stays).
+     - pd_current at ff_85C_1v98 with VDDD at 1.62 and 1.98 V (tr_pd_current_vddd) and wakeup at
+       ff (tr_pd_current): aim at most 1.0 uA in both supply orders; 0.870 uA at both with the
+       op-amp's fix alone (0.748 of it MPL), 1.163 uA with MPL's alone (``signoff sim``,
+       2026-12-24, each on its own branch); the merged circuit's figure is the CI run's (README)
+   * - R5-4
+     - Full scale moved +10.3% (ss, -40 C, 1.98 V), -11.8% (ff, 85 C, 1.62 V), -17.6% and +17.9%
+       with the resistor corners, since IREF was a fixed 10 uA while R_f follows the poly corner;
+       tr_full_scale ran at tt alone. Under mismatch the mean unit current spread with sigma
+       2.76% (the reference chain's mismatch); the model's tone sat at -5.5 dBFS.
+     - high
+     - The datasheet's prescribed reference: VREF = 0.5 V forced across R_ref, 32 segments of
+       res_high_po in R_f's geometry (50.0 kOhm at tt), in the SoC beside the macro; the benches
+       model it in benches/lib/bench_iref.spice. The model plays its tone at -6 dBFS of its own
+       run's full scale. Not done: the reference chain sized for mismatch (PACEL attempts, full
+       scale's spread under mismatch).
+     - project rows tr_full_scale_corners (fs_mc at every corner, within 2%: -0.129 / -0.406 /
+       +0.101% at tt / ss / ff, ``signoff sim`` 2026-12-24) and tr_full_scale_sigma (30
+       samples at tt, at most 1%: 2.27%, missed, on the open items)
    * - R5-5
      - The measurement tests let three of five changed copies of the measurement pass (53 tests):
        the latest of OUTP, OUTN and OUTP - OUTN taken from the first two only (wakeup63 would read
