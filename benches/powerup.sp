@@ -6,18 +6,18 @@ PACEL powerup: whole circuit (transistors) as VDDA ramps with PD low and the ref
 * own time constants give. Run to 4.5 us (the wake-up at D = 63 takes up to ~1.6 us).
 * Figures (means over 4-4.5 us): ocm_err_mv, |(OUTP + OUTN)/2 - VOCM| (a start-up that latches the
 * op-amp with both outputs high leaves hundreds of mV); vout_v, OUTP - OUTN, and vout_err_mv, its
-* distance from the ideal: I_u (2D - 63) = 315 uA at D = 63 through the kit's own R_f (a second
+* distance from the ideal: I_u (2D - 63) at D = 63 (I_u = IREF / 2, 315 uA at 10 uA) through the kit's own R_f (a second
 * pacel_fbnet on ideal summing nodes, as in the sine bench), so a dead or latched macro that still
 * holds its common mode fails here while the resistor corner does not; vocm_v, VOCM itself.
 .param mode_hi=1 mode_lo=0 pd_start=0 t_release=1n t_vdda=1u t_iref=1.2u
 .model pacel_cosim d_cosim simulation="$ROOT/build/cosim/pacel_cosim.so"
 .include $ROOT/benches/lib/bench_macro.spice
 
-* ---- ideal path at D = 63: 5 uA * (63 - 31.5) out of each side's R_f || C_f ----
+* ---- ideal path at D = 63: I_u * (63 - 31.5) out of each side's R_f || C_f, I_u = IREF / 2 ----
 vsid_p sid_p 0 0.65
 vsid_n sid_n 0 0.65
-bidp 0 oid_p i=5u*31.5
-bidn 0 oid_n i=-5u*31.5
+bidp 0 oid_p i=0.5*i(viref)*31.5
+bidn 0 oid_n i=-0.5*i(viref)*31.5
 xfbid 0 sid_p oid_p sid_n oid_n pacel_fbnet
 
 eout vout 0 OUTP OUTN 1

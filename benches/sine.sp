@@ -2,7 +2,7 @@ PACEL sine: whole circuit (transistors) plays a -1 dBFS sine at fs/128 from the 
 * Whole macro pacel_core at the corner's {vdd}, with the encoder and the host's second-order
 * modulator in d_cosim (benches/lib/bench_macro.spice). 48 clocks at mid-scale after reset, then one
 * period of the sine (128 clocks), then mid-scale. The error is read at every rising clock edge
-* from 0.75 us on against the ideal path (PACEL design review, DR-4): I_u * (2D' - 63) into the
+* from 0.75 us on against the ideal path (PACEL design review, DR-4): I_u * (2D' - 63), I_u = IREF / 2, into the
 * kit's own R_f || C_f (a second pacel_fbnet) on ideal summing nodes, D' being D through the same
 * two rising-edge registers and one falling-edge register, inside the cosim.
 * Figures: err_pct_fs (largest error in % of 1 V full scale, benches/pacel_meas.py sine),
@@ -17,12 +17,13 @@ PACEL sine: whole circuit (transistors) plays a -1 dBFS sine at fs/128 from the 
 .model pacel_cosim d_cosim simulation="$ROOT/build/cosim/pacel_cosim.so"
 .include $ROOT/benches/lib/bench_macro.spice
 
-* ---- ideal path: I_u * (D' - 31.5) into each side of the kit's R_f || C_f on ideal summing nodes ----
+* ---- ideal path: I_u * (D' - 31.5) into each side of the kit's R_f || C_f on ideal summing nodes, ----
+* ---- I_u = IREF / 2 from the prescribed reference (i(viref), benches/lib/bench_macro.spice) ----
 bdp dpval 0 v=(32*v(a_dp5)+16*v(a_dp4)+8*v(a_dp3)+4*v(a_dp2)+2*v(a_dp1)+v(a_dp0))/vddd
 vsid_p sid_p 0 0.65
 vsid_n sid_n 0 0.65
-bidp 0 oid_p i=5u*(v(dpval)-31.5)
-bidn 0 oid_n i=5u*(31.5-v(dpval))
+bidp 0 oid_p i=0.5*i(viref)*(v(dpval)-31.5)
+bidn 0 oid_n i=0.5*i(viref)*(31.5-v(dpval))
 xfbid 0 sid_p oid_p sid_n oid_n pacel_fbnet
 
 * ---- probes: clock normalised to 0..1, differential output, ideal differential output ----

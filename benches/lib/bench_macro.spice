@@ -8,7 +8,9 @@
 * The macro's SPICE levels and the bench's reference come in here (paths relative to this file).
 * Nodes for probes: OUTP OUTN (macro outputs), CLK (macro clock pin), clk_src, a_dp5..a_dp0 (the
 * ideal path's word D' as 0/vddd levels), vdda (the supply source, for i(vdda)), vdig (VDDD's
-* source, for i(vdig)).
+* source, for i(vdig)), viref (the reference current into the IREF pin, for i(viref): the ideal
+* paths take their unit current from it, IREF / 2, so that they follow the prescribed reference as
+* the macro does).
 
 .param tclk=15.625n
 .include ../../spice/pacel_array.spice
@@ -26,8 +28,9 @@ vdig vdig_src 0 {vddd}
 rvdig vdig_src VDDD 0.5
 cvdig VDDD 0 1n
 
-* ---- SoC reference: 10 uA from a PMOS mirror on VDDA ----
-xiref VDDA IREF bench_iref i0={t_iref > 0 ? 0 : 1} t_on={max(t_iref, 1n)}
+* ---- SoC reference: VREF over R_ref (10 uA at tt) from a PMOS mirror on VDDA ----
+xiref VDDA IREFS bench_iref i0={t_iref > 0 ? 0 : 1} t_on={max(t_iref, 1n)}
+viref IREFS IREF 0
 
 * ---- clock and controls from the SoC: 100 ps edges, through 50 ohm (clock) and 1 kOhm ----
 vclk clk_src 0 pulse(0 {vddd} 0 100p 100p {tclk/2-100p} {tclk})
