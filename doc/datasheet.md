@@ -57,12 +57,12 @@ latches take them on the falling edge n+1.5; the output then follows through the
 | pin | direction | domain | description |
 |---|---|---|---|
 | VDDA, VSSA | supply | analog | 1.62-1.98 V; every analog block |
-| VDDD, VSSD | supply | digital | the encoder's standard cells, the same range as VDDA |
+| VDDD, VSSD | supply | digital | the encoder's standard cells and the low side of the level shifters that bring PD, CLK, E1 and E2 into VDDA; 1.62-1.98 V, independent of VDDA (either may be the higher) |
 | CLK | input | VDDD | 64 MHz sample clock; the encoder works on its rising edge, the latches on its falling edge |
 | RST_N | input | VDDD | asynchronous reset, low active: loop state, pointers and outputs to the mid-scale pattern |
 | PD | input | VDDD | power-down, high active; through a two-flop synchroniser; freezes E1/E2 at mid-scale and turns every analog bias off |
 | D[5:0] | input | VDDD | the host's word, 0-63, registered on the rising edge of CLK |
-| IREF | input (current) | VDDA | 10 uA into the pin from the SoC's reference (advised: a bandgap voltage over res_high_po, so that full scale tracks R_f) |
+| IREF | input (current) | VDDA | the SoC's reference current into the pin, as prescribed: VREF = 0.500 V forced across R_ref and mirrored into the pin (10.0 uA at tt; below, Reference) |
 | OUTP, OUTN | output | VDDA | differential output about VOCM (~0.65 V): OUTP - OUTN = R_f x 5 uA x (2D - 63) through the 2 MHz pole |
 
 Interface conditions: D and PD come from registers on CLK (the flow times them with 5.0 ns of
@@ -76,9 +76,21 @@ may float while PD is held (PACEL notes, encoder: the word at power-down entry).
 | VDDA, VDDD | 1.62 | 1.80 | 1.98 | V | |
 | temperature | -40 | 27 | 85 | C | |
 | CLK | | 64 | | MHz | 100 ps edges through 50 Ohm in the benches |
-| IREF | | 10 | | uA | the benches feed it from a cascoded PMOS mirror on VDDA |
+| IREF | 9.06 | 10.0 | 11.31 | uA | VREF / R_ref at ss -40 C / tt / ff 85 C; the benches model the SoC's source (VREF forced on R_ref, a cascoded PMOS mirror on VDDA) |
+| VREF | | 0.500 | | V | full scale follows it 1:1 |
 | load, each output | | 5 pF | | | and 20 kOhm between OUTP and OUTN (the next stage in every bench) |
 | host word | 0 | | 63 | | from a second-order modulator, OSR 64 for the 500 kHz band |
+
+### Reference
+
+Full scale is 64 units of IREF / 2 through 2 R_f, so it goes as VREF x R_f / R_ref: the prescribed
+source makes R_ref of R_f's own resistor so that the resistor corner and temperature cancel.
+R_ref is 32 segments of res_high_po, each W = 2.85 um L = 12.46 um (R_f's geometry in
+pacel_fbnet), in series: 50.0 kOhm at tt. Place it in the SoC beside the macro, at the same
+orientation as R_f. VREF = 0.500 V from the SoC's bandgap, forced across R_ref by an amplifier on
+the gate line of a cascoded PMOS mirror whose output feeds IREF; VREF's tolerance and the mirror's
+mismatch are the SoC's and add to full scale's error 1:1 (the benches' model of that mirror has
+1.36% sigma of its own; PACEL notes, bias: full scale's spread from mismatch).
 
 ## Parameters
 
