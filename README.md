@@ -96,7 +96,9 @@ build/sim/).
 The unit-cell array as drawn by layout/pacel_array.tcl (doc/array_layout.png, written by
 layout/plot_layout.py): 154 source halves in an 11 x 14 common-centroid matrix with a dummy ring,
 each drain on its own track to the channel below, and the 77 tail cells (cascode and switch pair)
-grouped by element along the bottom. The crossings of the ranges beyond the three corners are in
+grouped by element along the bottom; VSSA reaches every row through a met3/met4 mesh fed from
+met4 straps at both sides and a met4 pin rail below (the sources within 0.045 mV of each other,
+PACEL array: the VSSA drop). The crossings of the ranges beyond the three corners are in
 the crossings record (doc/crossings.md), and every fault found in the plan and in this circuit in
 the design review table (doc/design_review.rst).
 
