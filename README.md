@@ -8,13 +8,14 @@ each 64-level word between a segment of weight 1 and a segment of weight 6 so th
 between the segments is noise-shaped, and data-weighted averaging shapes the elements inside each.
 
 ```
- host 2nd-order ΔΣ    rtl/pacel_encoder.sv                                 spice/pacel_core.spice (transistors, VDDA)
- D[5:0] ──────────▶ y = D+7 ─▶ modular-quantizer loop ─▶ v1 ─▶ DWA(11) ─▶ E1[10:0] ─▶ 22 × pacel_latch ─▶ pacel_array: 11 × 1 unit ─┐ SUMP/SUMN
- CLK ──┬──────────▶ (rising edge)                     └▶ v2 ─▶ DWA(11) ─▶ E2[10:0] ─▶ (falling edge,        11 × 6 units ───────┤ ≈ 0.65 V
- PD ───┼──▶ two-flop synchroniser: E frozen at mid-scale                               VSWH swing)          (drawn, extracted)   │◀─ bleed 2 × 192.5 µA
-       └──▶ pacel_clkdrv (PD-gated clock) ──▶ latches                                                                            │
- IREF 10 µA ──▶ pacel_bias (cascode mirror, PD): VBN VBC VSWH VOCM, IBOA, bleed sources ────────────────────────────────────────┤
-                                          pacel_opamp + pacel_fbnet (R_f ∥ C_f each side, 2 MHz pole) ◀──────────────────────────┘──▶ OUTP, OUTN
+ host 2nd-order ΔΣ    rtl/pacel_encoder.sv (VDDD)                          spice/pacel_core.spice (transistors; VDDA, level shifters from VDDD)
+ D[5:0] ──────────▶ y = D+7 ─▶ modular-quantizer loop ─▶ v1 ─▶ DWA(11) ─▶ E1[10:0] ─▶ 22 × pacel_ls ─▶ 22 × pacel_latch ─▶ pacel_array: 11 × 1 unit ─┐ SUMP/SUMN
+ CLK ──┬──────────▶ (rising edge)                     └▶ v2 ─▶ DWA(11) ─▶ E2[10:0] ─▶ (VDDD→VDDA)    (falling edge,        11 × 6 units ───────┤ ≈ 0.65 V
+ PD ───┼──▶ two-flop synchroniser: E frozen at mid-scale                                             VSWH swing)          (drawn, extracted)   │◀─ bleed 2 × 192.5 µA
+       ├──▶ pacel_clkdrv (clock gated by PD on VDDD, then shifted) ──▶ latches                                                             │
+       └──▶ pacel_ls ──▶ PDA (VDDA level) ──▶ pacel_bias, pacel_opamp                                                                      │
+ IREF = VREF / R_ref ──▶ pacel_bias (cascode mirror, filtered VBN/VBC lines, PD): VBN VBC VSWH VOCM, IBOA, bleed sources ─────────────────────┤
+                                          pacel_opamp + pacel_fbnet (R_f ∥ C_f each side, 2 MHz pole) ◀───────────────────────────────────────┘──▶ OUTP, OUTN
 ```
 
 ## Results

@@ -40,13 +40,14 @@ tt_27C_1v80 (tt), ss_n40C_1v62 (ss: slow, -40 C, 1.62 V, high R and C) and ff_85
 ## Block diagram
 
 ```
- host 2nd-order ΔΣ    rtl/pacel_encoder.sv (VDDD)                          pacel_core (transistors, VDDA)
- D[5:0] ──────────▶ y = D+7 ─▶ modular-quantizer loop ─▶ v1 ─▶ DWA(11) ─▶ E1[10:0] ─▶ 22 × pacel_latch ─▶ pacel_array: 11 × 1 unit ─┐ SUMP/SUMN
- CLK ──┬──────────▶ (rising edge)                     └▶ v2 ─▶ DWA(11) ─▶ E2[10:0] ─▶ (falling edge,        11 × 6 units ───────┤ ≈ 0.65 V
- PD ───┼──▶ two-flop synchroniser: E frozen at mid-scale                               VSWH swing)          (drawn, extracted)   │◀─ bleed 2 × 192.5 µA
- RST_N ┘   └──▶ pacel_clkdrv (PD-gated clock) ──▶ latches                                                                        │
- IREF 10 µA ──▶ pacel_bias (cascode mirror, PD): VBN VBC VSWH VOCM, IBOA, bleed sources ────────────────────────────────────────┤
-                                          pacel_opamp + pacel_fbnet (R_f ∥ C_f each side, 2 MHz pole) ◀──────────────────────────┘──▶ OUTP, OUTN
+ host 2nd-order ΔΣ    rtl/pacel_encoder.sv (VDDD)                          spice/pacel_core.spice (transistors; VDDA, level shifters from VDDD)
+ D[5:0] ──────────▶ y = D+7 ─▶ modular-quantizer loop ─▶ v1 ─▶ DWA(11) ─▶ E1[10:0] ─▶ 22 × pacel_ls ─▶ 22 × pacel_latch ─▶ pacel_array: 11 × 1 unit ─┐ SUMP/SUMN
+ CLK ──┬──────────▶ (rising edge)                     └▶ v2 ─▶ DWA(11) ─▶ E2[10:0] ─▶ (VDDD→VDDA)    (falling edge,        11 × 6 units ───────┤ ≈ 0.65 V
+ PD ───┼──▶ two-flop synchroniser: E frozen at mid-scale                                             VSWH swing)          (drawn, extracted)   │◀─ bleed 2 × 192.5 µA
+       ├──▶ pacel_clkdrv (clock gated by PD on VDDD, then shifted) ──▶ latches                                                             │
+       └──▶ pacel_ls ──▶ PDA (VDDA level) ──▶ pacel_bias, pacel_opamp                                                                      │
+ IREF = VREF / R_ref ──▶ pacel_bias (cascode mirror, filtered VBN/VBC lines, PD): VBN VBC VSWH VOCM, IBOA, bleed sources ─────────────────────┤
+                                          pacel_opamp + pacel_fbnet (R_f ∥ C_f each side, 2 MHz pole) ◀───────────────────────────────────────┘──▶ OUTP, OUTN
 ```
 
 Latency: D is registered on rising edge n, E1/E2 leave the encoder on rising edge n+1, and the
