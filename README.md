@@ -20,71 +20,55 @@ between the segments is noise-shaped, and data-weighted averaging shapes the ele
 
 ## Results
 
-Figures of the clean-clone CI run of 2026-12-23 (`bash .ci/run` with an empty HOME, commit
-d10181e, on six of this machine's cores; each figure of this table reads as in the run at cf21c32): the leaves from their xschem schematics, the unit-cell array drawn and extracted
-(capacitance only), simulated in ngspice with the kit's models at tt_27C_1v80, ss_n40C_1v62 and
-ff_85C_1v98; the model with its parameters fitted from its own block runs at each corner; the
-encoder's RTL in cocotb and Icarus and through the stock OpenROAD flow. "Met" and "missed" are the
-sign-off's own verdicts. `.ci/run` exited 0; signoff/pacel.toml ended SIGNOFF PASS: 33 of 33 spec items and
-3 of 3 faults passed. The datasheet (doc/datasheet.md) has every
-figure with its source and the plots.
+Figures of the clean-clone CI run of 2026-12-24 (`bash .ci/run` with an empty HOME, commit babe1c1, held to six of this machine's cores), read from its run folders as its benches finished: the leaves from their xschem schematics, the unit-cell array drawn and extracted (capacitance only), simulated in ngspice with the kit's models at tt_27C_1v80, ss_n40C_1v62 and ff_85C_1v98; the model with its parameters fitted from its own block runs at each corner; the encoder's RTL in cocotb and Icarus and through the stock OpenROAD flow. That run does not end SIGNOFF PASS: the nominal unit_mc run and model_vs_tr's DC block run at tt found no operating point (every gmin and source stepping failed), so tr_unit_current reads a non-solution at tt and model_agreement has no figure, and tr_node_x (0.442 V at ss) and tr_full_scale_sigma (2.31%) are missed; all four now stand on the open items, which that run's configuration did not yet list for the first two. The encoder's rows: logic_bench_failures 0, logic_seg1_slope and logic_seg2_slope 20.84, logic_seg1_element_slope 21.11 and logic_seg2_element_slope 19.71 dB/dec, logic_reset_unknowns and logic_reset_state_unknowns 0, route violations 0, setup and hold slack +0.176 and +0.153 ns. The datasheet (doc/datasheet.md) has every figure with its source and the plots.
 
-| row | limit | tt_27C_1v80 | ss_n40C_1v62 | ff_85C_1v98 | source | state |
-|---|---|---|---|---|---|---|
-| model_sndr: in-band SNDR, -6 dBFS (stretch 72 dB) | at least 66 dB | 79.14 | 79.65 | 78.26 | model | met (stretch met) |
-| model_agreement: model against transistors, 128-clock ramp | at most 0.5% FS | 0.279 | | | model, transistors | met |
-| tr_sine_typical, tr_sine_corners: error against the ideal path | at most 2% FS | 0.824 | 0.953 | 0.766 | transistors | met |
-| tr_active_current | at most 1.6 mA (tt) | 1.543 | | | transistors | met |
-| tr_pd_current | at most 2 uA (ff) | | | 1.904 | transistors | met |
-| tr_wakeup (D = 32; stretch 1 us) | at most 2 us | 0.859 | 0.899 | 1.176 | transistors | met (stretch missed at ff) |
-| tr_wakeup_d63 (project row) | at most 2 us | 1.056 | 0.924 | 1.259 | transistors | met |
-| tr_pm_iv: differential margin, worst of codes 0/32/63 | at least 55 deg | 79.6 | 87.6 | 72.8 | transistors | met |
-| tr_pm_cm: common-mode margin | at least 45 deg | 66.0 | 70.3 | 62.0 | transistors | met |
-| mc_unit_sigma: 30 fixed-seed samples (tt) | at most 0.5% | 0.321 | | | schematic | met |
-| array_settle: element within 1% of its step | at most 6 ns | 4.82 | 4.83 | 2.86 | transistors, extracted array | met |
-| array_settle_alone: the drawn array alone (signoff/pacel_array.toml) | at most 6 ns | 0.880 | 0.961 | 0.687 | extracted | met |
-| tr_on_off_skew (project row) | at most 6 ps | 3.65 | 2.79 | 5.07 | transistors | met |
-| tr_node_x: lowest node X over the sine (project row) | at least 0.45 V | 0.489 | 0.455 | 0.510 | transistors | met |
-| tr_vswh_ripple: VSWH's settled excursion (project row) | at most 5 mV | 2.98 | 3.05 | 4.37 | transistors | met |
-| tr_pm_vswh: phase margin of the loop that holds VSWH (project row) | at least 60 deg | 68.7 | 77.8 | 72.2 | transistors | met |
-| tr_tail_headroom (project row) | at least 50 mV | 474 | 133 | 802 | transistors | met |
-| tr_unit_current (project row) | 4.95-5.05 uA | 4.996 | 4.982 | 5.012 | transistors | met |
-| tr_full_scale (project row, tt) | within 0.5% | -0.085 | | | transistors | met |
-| tr_opamp_offset: 30 samples (project row, tt) | at most 3 mV | 0.004-1.61 | | | schematic | met |
-| tr_latch_skew: 30 samples (project row, tt) | at most 30 ps | 9.63-17.08 | | | transistors | met |
-| tr_latch_skew_corners (project row) | at most 30 ps | 0.60 | 1.45 | 1.28 | transistors | met |
-| tr_powerup_ocm (project row) | at most 50 mV | 0.25 | 2.47 | 1.03 | transistors | met |
-| tr_powerup_vout (project row) | at most 10 mV | 2.18 | 4.27 | 0.55 | transistors | met |
-| tr_vocm_window_ss, tr_vocm_window (project rows) | 0.60-0.68 V (ss), 0.60-0.75 V | 0.664 | 0.648 | 0.673 | transistors | met |
-| logic_bench_failures; logic_seg1_slope, logic_seg2_slope | 0; 17-23 dB/dec | 0; 20.84, 20.84 | | | RTL (cocotb) | met |
-| logic_reset_unknowns | 0 bits | 0 | | | RTL (Icarus) | met |
-| logic_route_violations; logic_setup_slack, logic_hold_slack (slow and fast, 5% derate) | 0; at least 0 ns | 0; +0.176, +0.153 | | | flow | met |
+| row | limit | tt_27C_1v80 | ss_n40C_1v62 | ff_85C_1v98 | source |
+|---|---|---|---|---|---|
+| model_sndr: in-band SNDR, -6 dBFS, gain noise in (stretch 72 dB) | at least 66 dB | 76.64 | 76.52 | 76.80 | model |
+| model_agreement: model against transistors, 128-clock ramp | at most 0.5% FS | not measured (failed operating point) |  |  | model, transistors |
+| tr_sine_typical, tr_sine_corners: error against the ideal path | at most 2% FS | 0.819 | 0.926 | 0.758 | transistors |
+| tr_sine_vddd_low: the same, VDDA 1.98 V, VDDD 1.62 V (project row, tt) | at most 2% FS |  |  |  | transistors |
+| tr_sine_vddd_high: the same, VDDA 1.62 V, VDDD 1.98 V (project row, tt) | at most 2% FS |  |  |  | transistors |
+| tr_active_current | at most 1.6 mA (tt) | 1.571 |  |  | transistors |
+| tr_pd_current | at most 2 uA (ff) |  |  | 0.129 | transistors |
+| tr_pd_current_vddd: VDDD 1.62 / 1.98 V (project row, ff) | at most 2 uA |  |  | 0.130 / 0.129 | transistors |
+| tr_wakeup (D = 32; stretch 1 us) | at most 2 us | 0.665 | 1.056 | 0.905 | transistors |
+| tr_wakeup_d63 (project row) | at most 2 us | 0.853 | 1.112 | 1.057 | transistors |
+| tr_pm_iv: differential margin, worst of codes 0/32/63 | at least 55 deg | 80.1 | 86.2 | 73.8 | transistors |
+| tr_pm_cm: common-mode margin | at least 45 deg | 65.7 | 69.3 | 62.5 | transistors |
+| mc_unit_sigma: 30 fixed-seed samples (tt) | at most 0.5% | 0.287 |  |  | schematic |
+| array_settle: element within 1% of its step | at most 6 ns | 4.88 | 5.11 | 4.67 | transistors, extracted array |
+| tr_on_off_skew (project row) | at most 6 ps | 3.99 | 3.02 | 5.76 | transistors |
+| tr_node_x: lowest node X over the sine (project row) | at least 0.45 V | 0.487 | 0.442 | 0.523 | transistors |
+| tr_vswh_ripple: VSWH's settled excursion (project row) | at most 5 mV | 2.64 | 2.82 | 3.43 | transistors |
+| tr_pm_vswh: phase margin of the loop that holds VSWH (project row) | at least 60 deg | 73.5 | 78.2 | 76.3 | transistors |
+| tr_tail_headroom (project row) | at least 50 mV | 474 | 151 | 774 | transistors |
+| tr_unit_current: from IREF = 10 uA (project row) | 4.95-5.05 uA | 16.78 (failed operating point) | 4.980 | 5.010 | transistors |
+| tr_full_scale (project row, tt) | within 0.5% | -0.126 |  |  | transistors |
+| tr_full_scale_corners: prescribed reference (project row) | within 2% | -0.126 | -0.407 | 0.104 | transistors |
+| tr_full_scale_sigma: 30 samples (project row, tt) | at most 1% | 2.31 |  |  | schematic |
+| tr_noise_d63: output noise at D = 63, 10 Hz-500 kHz (project row) | at most 75 uV | 33.8 | 33.6 | 44.4 | .noise estimate |
+| tr_opamp_offset: 30 samples (project row, tt) | at most 3 mV | 0.02078 - 2.115 |  |  | schematic |
+| tr_latch_skew: 30 samples (project row, tt) | at most 30 ps | 8.62 - 20.94 |  |  | transistors |
+| tr_latch_skew_corners (project row) | at most 30 ps | 0.53 | 0.81 | 0.79 | transistors |
+| tr_powerup_ocm (project row) | at most 50 mV | 0.25 | 2.16 | 1.22 | transistors |
+| tr_powerup_vout (project row) | at most 10 mV | 2.14 | 3.63 | 1.05 | transistors |
+| tr_vocm_window_ss, tr_vocm_window (project rows) | 0.60-0.68 V (ss), 0.60-0.75 V | 0.664 | 0.638 | 0.687 | transistors |
 
 The drawn array passes Magic's and KLayout's DRC and matches its schematic (LVS) in
-signoff/pacel_array.toml, which ended SIGNOFF PASS with array_settle_alone 0.880 / 0.961 / 0.687 ns
-at tt / ss / ff (extracted; at most 6 ns). All four planted faults are caught by `signoff run`: a
-drain via on the wrong track in the layout script (LVS); a VBN diode stack left out of the bias
-(tr_unit_current, 5.69-5.73 uA); a latch pull-down drawn ten times too long (tr_latch_skew_corners,
-67.6-113.1 ps against 30, from the latches' short bench; the same slip moves the model's SNDR to
-65.8 / 55.6 / 57.8 dB at tt / ss / ff, CI run at cf21c32); segment B's DWA pointer advanced by segment A's count in the encoder
-(logic_bench_failures, 294,651 failed checks).
+signoff/pacel_array.toml, which ended SIGNOFF PASS in a `signoff run` of the same layout on 2026-12-24 (its part of the CI run at babe1c1 had not ended when this was written) with array_settle_alone 0.844 / 0.962 / 0.686 ns at tt / ss /
+ff (extracted; at most 6 ns). The planted faults are caught by `signoff run`: a drain via on the
+wrong track in the layout script (LVS); a VBN diode stack left out of the bias (tr_unit_current);
+a latch pull-down drawn ten times too long (tr_latch_skew_corners, from the latches' short bench);
+segment B's DWA pointer advanced by segment A's count in the encoder (logic_bench_failures).
 
-Open items (signoff/pending), neither of them a row of the sign-off: the op-amp's operating point
-is found only by ngspice's true gmin stepping. Every deck that holds pacel_opamp logs a failed
-dynamic gmin stepping at tt and ss before true gmin stepping completes (no source stepping, no
-fall-back to a transient operating point); the points found are the intended ones. The stepping
-starts in the op-amp's latched state, a DC solution only while every node has more than about
-1.5 uS to ground, and that branch folds; this counts as a design failure and stands as
-opamp_op_convergence, with three circuit changes tried and recorded, none adopted (PACEL notes,
-the op-amp's operating point; PACEL attempts, the op-amp's operating point without failed gmin
-stepping; design review R4-12). And CI's time: in the run at d10181e, started beside a second
-clean-clone run held to two cores, signoff/pacel.toml took 14,722 s of user CPU and 42 minutes on
-six cores (spec 41 minutes, faults 67 s, where the latch fault's three model runs had taken
-~1,500 CPU-s), signoff/pacel_array.toml 895 s and 5 minutes, the whole of `.ci/run` 49 minutes;
-the clean clone of the same commit held to two cores (`taskset -c 0,1 bash .ci/run`) ended rc 0
-with both configurations SIGNOFF PASS in 132 minutes (signoff/pacel.toml 14,148 s of user CPU in
-119 minutes, signoff/pacel_array.toml 1,061 s in 11), past CI's 120. CI's aim of 30 minutes on 8 cores and 90 on 2 is not met: the whole-circuit transients
-alone need about 12,000 CPU-s (pending as ci_time; PACEL attempts, CI's time, attempt 7).
+Open items (signoff/pending): tr_node_x is missed at ss_n40C_1v62 since the reference tracks R_f
+(IREF 9.06 uA there) and the VSWH loop's level follows it (PACEL attempts, node X at slow and cold);
+tr_full_scale_sigma is missed, the reference chain not yet sized for mismatch (PACEL attempts, full
+scale's spread under mismatch); the op-amp's operating point is found only by ngspice's true gmin
+stepping after its dynamic gmin stepping fails, in every deck that holds pacel_opamp (design review
+R4-12; PACEL attempts, the op-amp's operating point without failed gmin stepping); and CI's time:
+the clean-clone run at babe1c1 (2026-12-24, six cores) spent over 90 minutes on signoff/pacel.toml alone, the benches added by the power-down, reference, noise and split-supply repairs included; no two-core run was made this session (attempt 8) (PACEL attempts, CI's time, attempt 8).
 
 ![sine at typical](doc/sine_tt.png)
 

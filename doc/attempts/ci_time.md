@@ -355,4 +355,9 @@ setting sits nearest the finest run. In the sine, node X's lowest dip read 3.3 m
 rejected at 500 ps. Saved 17-33% a deck, but moved figures by more than their last printed digit
 (t_wake_us by 2 at ss, vout_err_mv by 5 in the fourth decimal, i_pd_ua by 0.07%); not kept.
 
-Result: see the clean-clone runs below.
+Result: the clean-clone `.ci/run` at babe1c1 (2026-12-24, empty HOME, `taskset -c 2-7`) carried
+this tree's new benches too (noise63, fs_mc with 30 samples, pd_current at two VDDD levels, the sine
+at two split supplies, the model's noise at three codes): signoff/pacel.toml's spec part ran from
+03:53 to past 05:30, the split-supply sines alone about 25 minutes each at the end, so the six-core
+run took over 100 minutes; the two-core run was not started, since it could not end within the
+session. CI's aim stays missed, further than before.
