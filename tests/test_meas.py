@@ -46,6 +46,12 @@ def run(*args):
     return p.returncode, figs, p.stderr
 
 
+def run_wake(path):
+    """The wake-up benches' post command on a three-signal file (OUTP, OUTN, OUTP - OUTN)."""
+    return run("settle", str(path), "--t-edge", "0.5e-6", "--band", "0.01", "--final-from", "2.5e-6",
+               "--signals", "3", "--name", "t_wake_us", "--scale", "1e6")
+
+
 # ---- crossings: a known clock, both edges ----
 def test_crossings_rise_and_fall_of_a_known_clock():
     t = np.linspace(0, 100e-9, 100001)
@@ -401,9 +407,7 @@ def test_settle_latest_of_several_signals(tmp_path, order):
     sig = [up[0], up[1], diff]
     f = tmp_path / "w.txt"
     write_wrdata(f, t, *[sig[k] for k in order])
-    rc, figs, err = run("settle", str(f), "--t-edge", "0.5e-6", "--band", "0.01",
-                        "--final-from", "2.5e-6", "--signals", "3", "--name", "t_wake_us",
-                        "--scale", "1e6")
+    rc, figs, err = run_wake(f)
     assert rc == 0, err
     assert figs["t_wake_us"] == pytest.approx(0.2 * np.log(63), rel=2e-3)      # 0.829 us
 
@@ -514,9 +518,7 @@ def test_settle_difference_settles_last(tmp_path, order):
     sig = wake_signals(t, 0.5e-6)
     f = tmp_path / "w.txt"
     write_wrdata(f, t, *[sig[k] for k in order])
-    rc, figs, err = run("settle", str(f), "--t-edge", "0.5e-6", "--band", "0.01",
-                        "--final-from", "2.5e-6", "--signals", "3", "--name", "t_wake_us",
-                        "--scale", "1e6")
+    rc, figs, err = run_wake(f)
     assert rc == 0, err
     assert figs["t_wake_us"] == pytest.approx(0.2 * np.log(50), rel=2e-3)       # 0.782 us
 
