@@ -214,7 +214,7 @@ def test_gain_noise_split_gives_back_its_parts():
     assert np.allclose(got_a, s_a, rtol=1e-9)
     assert np.allclose(got_c, c, rtol=1e-6)            # sign kept: a swapped cross term fails here
     assert np.allclose(got_e, s_e, rtol=1e-9)
-    # the brief's tt figures: 166.8 uV at codes 0 and 63 against 23.9 uV at 32 over 0.49 V each way
+    # the design review's tt figures (R5-1): 166.8 uV at codes 0 and 63 against 23.9 uV at 32 over 0.49 V each way
     # give a gain noise of sqrt(166.8^2 - 23.9^2) / 0.4918 = 335 ppm in band
     flat = np.array([[166.8e-6 ** 2], [23.9e-6 ** 2], [166.8e-6 ** 2]])
     a, cc, e = fit.gain_noise_split(flat, np.array([-0.4918, 0.0, 0.4918]))
