@@ -20,7 +20,7 @@ between the segments is noise-shaped, and data-weighted averaging shapes the ele
 
 ## Results
 
-Figures of the clean-clone CI run of 2026-12-24 (`bash .ci/run` with an empty HOME, commit babe1c1, held to six of this machine's cores), read from its run folders as its benches finished: the leaves from their xschem schematics, the unit-cell array drawn and extracted (capacitance only), simulated in ngspice with the kit's models at tt_27C_1v80, ss_n40C_1v62 and ff_85C_1v98; the model with its parameters fitted from its own block runs at each corner; the encoder's RTL in cocotb and Icarus and through the stock OpenROAD flow. That run does not end SIGNOFF PASS: the nominal unit_mc run and model_vs_tr's DC block run at tt found no operating point (every gmin and source stepping failed), so tr_unit_current reads a non-solution at tt and model_agreement has no figure, and tr_node_x (0.442 V at ss) and tr_full_scale_sigma (2.31%) are missed; all four now stand on the open items, which that run's configuration did not yet list for the first two. The encoder's rows: logic_bench_failures 0, logic_seg1_slope and logic_seg2_slope 20.84, logic_seg1_element_slope 21.11 and logic_seg2_element_slope 19.71 dB/dec, logic_reset_unknowns and logic_reset_state_unknowns 0, route violations 0, setup and hold slack +0.176 and +0.153 ns. The datasheet (doc/datasheet.md) has every figure with its source and the plots.
+Figures of the clean-clone CI run of 2026-12-24 (`bash .ci/run` with an empty HOME, commit babe1c1, held to six of this machine's cores), read from its run folders as its benches finished: the leaves from their xschem schematics, the unit-cell array drawn and extracted (capacitance only), simulated in ngspice with the kit's models at tt_27C_1v80, ss_n40C_1v62 and ff_85C_1v98; the model with its parameters fitted from its own block runs at each corner; the encoder's RTL in cocotb and Icarus and through the stock OpenROAD flow. That run's spec part passed 38 of 42 items in 6,048 s (101 minutes) and does not end SIGNOFF PASS: the nominal unit_mc run and model_vs_tr's DC block run at tt found no operating point (every gmin and source stepping failed), so tr_unit_current reads a non-solution at tt and model_agreement has no figure, and tr_node_x (0.442 V at ss) and tr_full_scale_sigma (2.31%) are missed; all four now stand on the open items, which that run's configuration did not yet list for the first two. The encoder's rows: logic_bench_failures 0, logic_seg1_slope and logic_seg2_slope 20.84, logic_seg1_element_slope 21.11 and logic_seg2_element_slope 19.71 dB/dec, logic_reset_unknowns and logic_reset_state_unknowns 0, route violations 0, setup and hold slack +0.176 and +0.153 ns. The datasheet (doc/datasheet.md) has every figure with its source and the plots.
 
 | row | limit | tt_27C_1v80 | ss_n40C_1v62 | ff_85C_1v98 | source |
 |---|---|---|---|---|---|

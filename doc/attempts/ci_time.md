@@ -359,5 +359,5 @@ Result: the clean-clone `.ci/run` at babe1c1 (2026-12-24, empty HOME, `taskset -
 this tree's new benches too (noise63, fs_mc with 30 samples, pd_current at two VDDD levels, the sine
 at two split supplies, the model's noise at three codes): signoff/pacel.toml's spec part ran from
 03:53 to past 05:30, the split-supply sines alone about 25 minutes each at the end, so the six-core
-run took over 100 minutes; the two-core run was not started, since it could not end within the
+run took over 100 minutes (its spec part 6,048 s, 38 of 42 items passed); the two-core run was not started, since it could not end within the
 session. CI's aim stays missed, further than before.
