@@ -46,6 +46,15 @@ def run(*args):
     return p.returncode, figs, p.stderr
 
 
+def run_skew_train(tmp_path, t, y, band_rel):
+    """The settle bench's steps command on a six-step pair train clocked every 40 ns."""
+    clk = np.where(((t - 10e-9) % 40e-9) >= 20e-9, 1.0, 0.0)
+    f = tmp_path / "s.txt"
+    write_wrdata(f, t, clk, y)
+    return run("steps", str(f), "--t0", "5e-9", "--t1", f"{t[-1] - 1e-12:.6e}", "--band-rel", band_rel,
+               "--settle-window", "20e-9", "--pairs", "1", "--expect", "6")
+
+
 def run_wake(path):
     """The wake-up benches' post command on a three-signal file (OUTP, OUTN, OUTP - OUTN)."""
     return run("settle", str(path), "--t-edge", "0.5e-6", "--band", "0.01", "--final-from", "2.5e-6",
@@ -248,11 +257,7 @@ def skew_train(skewed):
 def test_on_off_skew_cli_names_the_element_and_sign(tmp_path, skewed):
     # a seventh step only gives the sixth its closing edge
     t, y, edges = delayed_train(skew_train(skewed) + [(+1, 100e-12, 0.4e-9)])
-    clk = np.where(((t - 10e-9) % 40e-9) >= 20e-9, 1.0, 0.0)
-    f = tmp_path / "s.txt"
-    write_wrdata(f, t, clk, y)
-    rc, figs, err = run("steps", str(f), "--t0", "5e-9", "--t1", f"{t[-1] - 1e-12:.6e}", "--band-rel", "0.01",
-                        "--settle-window", "20e-9", "--pairs", "1", "--expect", "6")
+    rc, figs, err = run_skew_train(tmp_path, t, y, "0.01")
     assert rc == 0, err
     assert figs["steps"] == 6
     assert figs["skew_element"] == skewed
@@ -562,11 +567,7 @@ def test_step_level_before_the_edge_is_a_mean_through_ripple():
 def test_on_off_skew_cli_through_ripple(tmp_path):
     # the skew_train of the CLI test under ripple through every edge: element 0's 30 ps stays 30 ps
     t, y, edges = rippled_train(skew_train(0) + [(+1, 100e-12, 0.4e-9)])
-    clk = np.where(((t - 10e-9) % 40e-9) >= 20e-9, 1.0, 0.0)
-    f = tmp_path / "s.txt"
-    write_wrdata(f, t, clk, y)
-    rc, figs, err = run("steps", str(f), "--t0", "5e-9", "--t1", f"{t[-1] - 1e-12:.6e}", "--band-rel", "0.05",
-                        "--settle-window", "20e-9", "--pairs", "1", "--expect", "6")
+    rc, figs, err = run_skew_train(tmp_path, t, y, "0.05")
     assert rc == 0, err
     assert figs["skew_element"] == 0
     assert figs["skew_signed_ps"] == pytest.approx(-30.0, abs=1.5)
