@@ -34,7 +34,6 @@ ROOT = Path(__file__).resolve().parents[1]
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 # the whole circuit's operating point at tt_27C_1v80 (sine bench, CI run of 2026-12-23 at d10181e)
 VBN, VBC, VSUM, VSWH = 0.733172, 1.04699, 0.665, 1.37385
-NO_TAPS = True              # set by --taps: keep the substrate taps
 ELEMENTS = [f"a{i}" for i in range(11)] + [f"b{e}" for e in range(11)]
 
 MAGIC = """gds read {gds}
@@ -53,8 +52,8 @@ quit -noprompt
 """
 
 
-def extract(gds, out):
-    notaps = "box values -100um -100um 300um 100um\nerase psc\nerase psd\nselect top cell\n" if NO_TAPS else ""
+def extract(gds, out, taps=False):
+    notaps = "box values -100um -100um 300um 100um\nerase psc\nerase psd\nselect top cell\n" if not taps else ""
     (out / "rx.tcl").write_text(MAGIC.format(gds=Path(gds).resolve(), notaps=notaps))
     rc = PDK_ROOT / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
     with open(out / "rx.log", "w") as log:
@@ -63,7 +62,7 @@ def extract(gds, out):
     net = out / "pacel_array_rx.spice"
     if not net.is_file() or net.stat().st_size == 0:
         sys.exit("vssa_drop: magic wrote no resistance extraction")
-    if NO_TAPS:
+    if not taps:
         # without the taps the devices' bodies are the bare substrate (VSUBS): held at the pin
         text = net.read_text()
         if " VSUBS " not in text:
@@ -156,11 +155,9 @@ def main():
                     help="keep the rows' substrate taps (the extraction then joins the rows' buses through "
                          "the substrate: an optimistic reading)")
     a = ap.parse_args()
-    global NO_TAPS
-    NO_TAPS = not a.taps
     out = Path(a.out)
     out.mkdir(parents=True, exist_ok=True)
-    net = extract(a.gds, out)
+    net = extract(a.gds, out, a.taps)
     devs = source_devices(net)
     if len(devs) != 2 * 77:
         sys.exit(f"vssa_drop: {len(devs)} source halves found, 154 expected")
