@@ -5,8 +5,8 @@
 # make requirements   the Python packages the project imports (requirements.txt, pinned)
 # make sim       the whole circuit plays its sine at typical; writes build/sim/sine.png
 # make test      what CI runs: unit tests, then signoff run on each configuration in signoff/
-# make block B=opamp_ol [C=tt_27C_1v80]   one block bench (benches/blocks.toml), a design aid
-# make crossings the blocks' shortest benches at the crossings (benches/crossings.toml), outside CI
+# make block B=opamp_ol [C=tt_27C_1v80]   one block bench (benches/blocks/blocks.toml), a design aid
+# make crossings the blocks' shortest benches at the crossings (benches/crossings/crossings.toml), outside CI
 # make encoder   the encoder's cocotb bench and its Icarus reset test (tests/encoder), figures only
 # make flow     the encoder through the stock OpenROAD flow (sky130hd); route and slack figures
 # make model [C=tt_27C_1v80]   the real-number model bench at one corner (block runs, fit, SNDR)
@@ -77,13 +77,13 @@ test: all requirements
 # The main job: the whole circuit plays its sine at typical; a PNG of output against ideal.
 sim: all requirements
 	signoff sim signoff/pacel.toml sine --corner tt_27C_1v80
-	$(PYTHON) benches/plot_sine.py build/signoff/pacel.sim.sine/spec/sine/tt_27C_1v80/sine.txt build/sim/sine.png
+	$(PYTHON) benches/plots/plot_sine.py build/signoff/pacel.sim.sine/spec/sine/tt_27C_1v80/sine.txt build/sim/sine.png
 
-# One block bench at one corner (benches/blocks.toml: leaf blocks with bench stand-ins; not judged).
+# One block bench at one corner (benches/blocks/blocks.toml: leaf blocks with bench stand-ins; not judged).
 C ?= tt_27C_1v80
 block: all requirements
 	@test -n "$(B)" || { echo "make block B=BENCH [C=CORNER]"; exit 1; }
-	signoff sim benches/blocks.toml $(B) --corner $(C)
+	signoff sim benches/blocks/blocks.toml $(B) --corner $(C)
 
 # The crossings of the specification's ranges, each bench at each corner, one run at a time; every
 # run's output is kept in build/crossings/BENCH.CORNER.txt, failures too, and the target fails if any did.
@@ -92,7 +92,7 @@ CROSS_CORNERS := ss_n40C_1v98 ff_85C_1v62 ss_n40C_1v62_rclow ff_85C_1v98_rchigh
 crossings: all requirements
 	@mkdir -p build/crossings; rc=0; \
 	for b in $(CROSS_BENCHES); do for c in $(CROSS_CORNERS); do \
-	  echo "== $$b $$c"; signoff sim benches/crossings.toml $$b --corner $$c > build/crossings/$$b.$$c.txt 2>&1 || rc=1; \
+	  echo "== $$b $$c"; signoff sim benches/crossings/crossings.toml $$b --corner $$c > build/crossings/$$b.$$c.txt 2>&1 || rc=1; \
 	  cat build/signoff/pacel-crossings.sim.$$b/spec/$$b/$$c*/run.log 2>/dev/null \
 	    | grep -E "^[a-z_0-9]+ = |stepping failed|stepping completed|ransient op" >> build/crossings/$$b.$$c.txt; \
 	  grep -E "^$$b |stepping failed" build/crossings/$$b.$$c.txt; \

@@ -235,7 +235,7 @@ foreach c 0 32 63
   let tcm = q/(1-q)
   let cm_db = db(tcm)
   let cm_ph = 180/pi*cph(tcm)
-  * both loop gains of this code for the datasheet's plot (benches/plot_datasheet.py loops)
+  * both loop gains of this code for the datasheet's plot (benches/plots/plot_datasheet.py loops)
   wrdata loops_c{$c}.txt dm_db dm_ph cm_db cm_ph
   meas ac ugf_cm_hz_c$c when cm_db=0
   meas ac ph_cm_c$c find cm_ph when cm_db=0

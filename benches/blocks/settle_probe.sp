@@ -1,13 +1,11 @@
-PACEL settle_probe_fixed: settle_probe with bench stand-ins for pacel_bias and the I-V stage
-* As benches/settle_probe.sp, but with bench stand-ins for pacel_bias and the I-V stage: VBN, VBC
-* and VSWH from fixed sources at the levels pacel_bias gives at tt (VSWH through 50 ohm with 100 pF),
-* the summing nodes held at 0.65 V behind the 0 V ammeters. A figure that differs from
-* settle_probe's comes from the bias or the I-V stage, not from the latches or the array. Only three
-* elements move: B6 (starts off) flips 1 ns after rising edges 4, 6, 8 and 10, B0 (starts on) after
-* 12, 14, 16 and 18, A3 (starts off) after 20, 22, 24 and 26; every other element holds the mid-scale pattern (A0-A2, B0-B5 on).
+PACEL settle_probe: a cut-down settle bench, three elements flipped twice each, with the latch and unit nodes saved
+* As benches/settle.sp (pacel_bias, pacel_drivers, pacel_array, the I-V stage with its loads, 0 V
+* ammeters between the array's IP/IN and the summing nodes), but only three elements move: B6 (starts
+* off) flips 1 ns after rising edges 4, 6, 8 and 10, B0 (starts on) after 12, 14, 16 and 18, A3 (starts
+* off) after 20, 22, 24 and 26; every other element holds the mid-scale pattern (A0-A2, B0-B5 on).
 * Each element thus makes one pair of steps after a long hold (from t = 0) and one pair 31 ns after
 * its last step, so a change with the hold shows as a difference between its two pairs.
-* Figures (benches/probe_steps.py): t_eff of each of the 12 steps (effective delay, as
+* Figures (benches/blocks/probe_steps.py): t_eff of each of the 12 steps (effective delay, as
 * benches/pacel_meas.py steps), and per pair the delay towards P minus towards N (skew_pair<k>_ps).
 * The latch's interlock nodes N1/N2, Q, A, B, the switch gates and the unit's X and Y nodes of B6 and
 * A3 are saved for a look at the waveforms (probe.raw).
@@ -15,6 +13,7 @@ PACEL settle_probe_fixed: settle_probe with bench stand-ins for pacel_bias and t
 .param tclk=15.625n
 .include $ROOT/spice/pacel_array.spice
 .include $ROOT/spice/pacel_drivers.spice
+.include $ROOT/benches/lib/bench_iref.spice
 
 vdda vdda_src 0 {vdd}
 rvdda vdda_src VDDA 0.5
@@ -23,6 +22,7 @@ cvdda VDDA 0 1n
 vdig vdig_src 0 {vddd}
 rvdig vdig_src VDDD 0.5
 cvdig VDDD 0 1n
+xiref VDDA IREF bench_iref
 vclk clk_src 0 pulse(0 {vddd} 0 100p 100p {tclk/2-100p} {tclk})
 rclk clk_src CLK 50
 vpd PD 0 0
@@ -56,12 +56,8 @@ reb8 d0_s EB8 200
 reb9 d0_s EB9 200
 reb10 d0_s EB10 200
 
-* ---- drivers and array; bias and virtual grounds are stand-ins ----
-vbn VBN 0 0.7275
-vbc VBC 0 1.0302
-vsw vsw_src 0 1.3288
-rsw vsw_src VSWH 50
-csw VSWH 0 100p
+* ---- blocks as in pacel_core, with ammeters on the array's outputs ----
+xbias VDDA 0 PD IREF VBN VBC VSWH VOCM SUMP SUMN IBOA pacel_bias
 xdrv VDDA VDDD 0 VSWH CLK PD
 + EA0 EA1 EA2 EA3 EA4 EA5 EA6 EA7 EA8 EA9 EA10
 + EB0 EB1 EB2 EB3 EB4 EB5 EB6 EB7 EB8 EB9 EB10
@@ -78,8 +74,13 @@ xarr 0 VBN VBC
 + IPA INA pacel_array
 vmp SUMP IPA 0
 vmn SUMN INA 0
-vsump SUMP 0 0.65
-vsumn SUMN 0 0.65
+CWSUMP SUMP 0 15f
+CWSUMN SUMN 0 15f
+xoa VDDA 0 PD SUMN SUMP OUTP OUTN VOCM IBOA pacel_opamp
+xfb 0 SUMP OUTP SUMN OUTN pacel_fbnet
+cloadp OUTP 0 5p
+cloadn OUTN 0 5p
+rload OUTP OUTN 20k
 
 eclkn clkn 0 CLK 0 {1/vddd}
 .save v(clkn) i(vmp) i(vmn) v(VSWH) v(VBN) v(VBC) v(SUMP) v(SUMN) v(xdrv.ckl)

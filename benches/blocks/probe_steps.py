@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Per-step effective delays of a probe bench (benches/settle_probe*.sp), for a look step by step.
+"""Per-step effective delays of a probe bench (benches/blocks/settle_probe*.sp), for a look step by step.
 
     probe_steps.py FILE --t0 T0 --t1 T1 [--settle-window W] [--stride N]
 

@@ -73,7 +73,7 @@ the clean-clone run at babe1c1 (2026-12-24, six cores) spent over 90 minutes on 
 ![sine at typical](doc/sine_tt.png)
 
 The whole circuit playing its sine at tt_27C_1v80 against the ideal path (doc/sine_tt.png, written
-by benches/plot_sine.py from the CI run's sine bench; `make sim` writes the same plot to
+by benches/plots/plot_sine.py from the CI run's sine bench; `make sim` writes the same plot to
 build/sim/).
 
 ![the drawn array](doc/array_layout.png)
@@ -100,7 +100,7 @@ the design review table (doc/design_review.rst).
 `make netlist` writes the leaf netlists (xschem), `make layout` draws the unit-cell array (Magic,
 batch) and its LVS schematic, `make cosim` builds the encoder's shared library for ngspice's
 d_cosim (Verilator), and `make block B=opamp_ol C=tt_27C_1v80` runs one block bench
-(benches/blocks.toml: one leaf block with bench stand-ins, a design aid that nothing judges).
+(benches/blocks/blocks.toml: one leaf block with bench stand-ins, a design aid that nothing judges).
 
 Needed on the machine: ngspice (with d_cosim and vlnggen), xschem, Magic, Verilator, Icarus Verilog, the sky130A
 kit under PDK_ROOT, Python 3 with pip (the targets that run Python, `make sim` and `make test` among
@@ -119,7 +119,7 @@ stands on the pending list (signoff/pending), which CI prints.
 | rtl/ | the encoder (SystemVerilog) |
 | flow/ | the encoder's stock OpenROAD flow: config.mk, SDC, run.sh, its figure parser and layout picture |
 | model/ | the real-number model (SystemVerilog), its bench, its block decks, fit and records (Python) |
-| benches/ | the sign-off benches (plain ngspice decks), their measurement code (pacel_meas.py), the block benches (blocks.toml), the crossings (crossings.toml), the cosim top (cosim/) |
+| benches/ | the sign-off benches (plain ngspice decks) with their shared parts (lib/), their measurement code (pacel_meas.py) and the cosim top (cosim/); benches/blocks/ the block benches that nothing judges (blocks.toml); benches/crossings/ the crossings run outside CI; benches/plots/ the datasheet's plot scripts |
 | tests/ | tests of the measurement code; tests/encoder the encoder's cocotb bench, numpy reference and reset test; tests/cases holds inputs the project wrote, tests/faults the planted faults |
 | signoff/ | the two configurations (the macro, kind models; the drawn array, kind analog), the locked limits and the pending list |
 | doc/ | datasheet, model records, design review table, crossings record, design notes (doc/notes), attempts at missed limits (doc/attempts), plots |

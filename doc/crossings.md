@@ -3,8 +3,8 @@
 The specification's ranges allow corners beyond the three that CI runs: slow transistors cold at
 the high supply, fast transistors hot at the low supply, and the passives at the opposite corner
 to the transistors. `make crossings` runs each block's shortest bench once at each of them
-(benches/crossings.toml, outside signoff/, so CI does not run it). The table below was written by
-`benches/crossings_table.py build/crossings` from the run of 2026-12-23 on commit f898e68 with the
+(benches/crossings/crossings.toml, outside signoff/, so CI does not run it). The table below was written by
+`benches/crossings/crossings_table.py build/crossings` from the run of 2026-12-23 on commit f898e68 with the
 VSWH loop's bench added (the circuits as released: the flipped VSWH follower, PACEL attempts,
 tr_vswh_ripple, attempt 3), the leaves as schematics and the array extracted. Its 28 runs (seven
 benches at four corners) all ended with their figures; `make crossings` returned 0.

@@ -188,22 +188,22 @@ The model's output spectrum at tt_27C_1v80 (model/plot_spectrum.py, from a model
 ![sine against ideal](sine_tt.png)
 
 The whole circuit's sine against the ideal path, transistors, tt_27C_1v80, CI run
-(benches/plot_sine.py).
+(benches/plots/plot_sine.py).
 
 ![wake-up](wakeup_d63.png)
 
 Wake-up at D = 63 from PD release at the three corners, transistors, from the CI run's wakeup63
-bench (benches/plot_datasheet.py wake).
+bench (benches/plots/plot_datasheet.py wake).
 
 ![loop gains](loops_tt.png)
 
 Loop gain of the differential and the common-mode loop at codes 0, 32 and 63, transistors,
-tt_27C_1v80, CI run (benches/plot_datasheet.py loops).
+tt_27C_1v80, CI run (benches/plots/plot_datasheet.py loops).
 
 ![element settling](settle_tt.png)
 
 The settle bench's element steps into the I-V stage and the first one enlarged, transistors with
-the extracted array, tt_27C_1v80, CI run (benches/plot_datasheet.py settle).
+the extracted array, tt_27C_1v80, CI run (benches/plots/plot_datasheet.py settle).
 
 ![the drawn array](array_layout.png)
 
