@@ -9,9 +9,11 @@ step k (the charge it lost against an ideal step at its edge, over the step, as 
 step_s<k>_ua, and for each pair of steps (2k, 2k+1) skew_pair<k>_ps = t_P - t_N.
 """
 import argparse
+import os
 import sys
 
-import pacel_meas as pm
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+import pacel_meas as pm  # noqa: E402
 
 
 def main(argv=None):
