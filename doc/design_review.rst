@@ -387,6 +387,13 @@ CI prints.
        lines' filter and the wake-up). Left open: the bypass's opening steps the array current by
        -0.15% (ss) to +0.45% (ff) for the filter's time constant (block transient; no bench's
        window reaches it), and the filter lets VBN lag its diode under a fast temperature ramp.
+       The first filter (two V_SG = 0 channels in series) left VBN's only DC path near the
+       simulator's gmin: in the clean-clone CI run at babe1c1 unit_mc's nominal run and
+       model_vs_tr's DC block run at tt found no operating point (every gmin and source stepping
+       failed; i_unit_ua 16.78). VBN's filter is now one lvt channel whose V_SG is set by a
+       0.1 uA replica: 0.31 / 0.18 / 1.73 nS at tt / ss / ff, unit_mc's nominal runs converge
+       with no failed stepping at any corner, i_unit_ua 4.995 / 4.986 / 5.008 (``signoff sim``
+       2026-12-24; PACEL notes, unit_mc: no operating point at tt with the filtered bias lines).
      - project row tr_noise_d63 (noise63 at every corner, a .noise estimate; at most 75 uV from
        the noise budget); model bench at every corner (model_sndr with the gain noise in:
        69.89 / 69.88 / 69.74 dB before the circuit's fix, ``signoff sim`` 2026-12-24; the CI
