@@ -66,12 +66,15 @@ ramp namp ndiode 10meg
 cdec ndiode vrs 20p
 * 10 uA for the cascodes' gate line (its value does not set IREF)
 ibias_src ncg 0 pwl(0 {10u*i0} {t_on} {10u*i0} {t_on+0.2u} 10u)
-* wide-swing cascoded mirror, pfet_01v8 W=16 L=2: xmb at 1/6 of the width sets the cascodes' gate
-* ~0.37 V (tt) below the mirror's V_SG, which leaves xmd and xmo 0.19-0.23 V of V_SD; xmd's cascode
-* xmdc feeds R_ref (its top at VREF = 0.5 V), xmoc the IREF pin (0.75 to 1.1 V)
+* wide-swing cascoded mirror: the mirror pair xmd, xmo pfet_01v8 W=64 L=8 (512 um2 each, as the
+* datasheet prescribes for the SoC's mirror: its output current's sigma 0.37% over 30 draws, against
+* 1.36% at W=16 L=2; fs_mc at tt, 2026-12-24), cascodes xmdc, xmoc W=16 L=2; xmb (W=2.65 L=2, at 1/6
+* of the cascodes' W/L) sets the cascodes' gate ~0.37 V (tt) below the mirror's V_SG, which leaves
+* xmd and xmo 0.19-0.23 V of V_SD; xmdc feeds R_ref (its top at VREF = 0.5 V), xmoc the IREF pin
+* (0.75 to 1.1 V)
 xmb ncg ncg vrs vrs sky130_fd_pr__pfet_01v8 L=2 W=2.65 nf=1 ad=0.77 as=0.77 pd=6.88 ps=6.88 nrd=0.109 nrs=0.109 sa=0 sb=0 sd=0 mult=1 m=1
-xmd nd1 ndiode vrs vrs sky130_fd_pr__pfet_01v8 L=2 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0 mult=1 m=1
+xmd nd1 ndiode vrs vrs sky130_fd_pr__pfet_01v8 L=8 W=64 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 nrd=0.0045 nrs=0.0045 sa=0 sb=0 sd=0 mult=1 m=1
 xmdc nr ncg nd1 vrs sky130_fd_pr__pfet_01v8 L=2 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0 mult=1 m=1
-xmo nc ndiode VDDA VDDA sky130_fd_pr__pfet_01v8 L=2 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0 mult=1 m=1
+xmo nc ndiode VDDA VDDA sky130_fd_pr__pfet_01v8 L=8 W=64 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 nrd=0.0045 nrs=0.0045 sa=0 sb=0 sd=0 mult=1 m=1
 xmoc IREF ncg nc VDDA sky130_fd_pr__pfet_01v8 L=2 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0 mult=1 m=1
 .ends bench_iref
