@@ -20,3 +20,23 @@ devices at about 25 times the area, or the PMOS step taken out by taking the cur
 reference resistor inside the macro), and the prescription bounding the SoC's mirror at about 0.5%.
 Both move the bias's capacitance on VBP and NR, and so the wake-up, which must be run again at
 every corner; not done in this attempt. The row stays missed and on the open items.
+
+## Attempt 2: the chain in large devices, the array's PMOS step on its own line
+
+Each step of the chain at several times its area, without touching the bleeds' mirror: MR0/MR1 at
+the unit's area (W=L=9.5, was 4.75); a second NR copy MNPA (2 x W=L=9.5, 10 uA, cascode MNPAC) into
+a PMOS diode MPDA of 4 units W=8 L=4 on its own gate line VBPA (cascode MPDAC on VBPC, pulled to
+VDDA in power-down by MUPA); MPN on VBPA in 16 units W=8 L=4 (was 16 units W=2 L=1 on VBP). The
+datasheet's prescribed SoC mirror at 512 um2 a device (W=64 L=8, was W=16 L=2). fs_mc at
+tt_27C_1v80, 30 samples, schematic (`signoff sim`, 2026-12-24, worktree of the change):
+
+| change | sigma of full scale | i_iref sigma |
+|---|---|---|
+| none (clean-clone CI at babe1c1) | 2.31% | 1.36% |
+| SoC mirror at 512 um2 | 1.99% | 0.37% |
+| and the chain, MNPA 5 uA, MPDA 2 units | 0.92% | 0.37% |
+| and MNPA 10 uA, MPDA 4 units (built) | 0.78% | 0.37% |
+
+Met. tr_full_scale_corners at the nominal draw: -0.17 / -0.37 / -0.03% at tt / ss / ff; unit_mc's
+nominal unit current 4.992 / 4.982 / 5.004 uA with no failed stepping. The wake-up was run again at
+every corner (see the design review, R5-4).
