@@ -90,8 +90,10 @@ R_ref is 32 segments of res_high_po, each W = 2.85 um L = 12.46 um (R_f's geomet
 pacel_fbnet), in series: 50.0 kOhm at tt. Place it in the SoC beside the macro, at the same
 orientation as R_f. VREF = 0.500 V from the SoC's bandgap, forced across R_ref by an amplifier on
 the gate line of a cascoded PMOS mirror whose output feeds IREF; VREF's tolerance and the mirror's
-mismatch are the SoC's and add to full scale's error 1:1 (the benches' model of that mirror has
-1.36% sigma of its own; PACEL notes, bias: full scale's spread from mismatch).
+mismatch are the SoC's and add to full scale's error 1:1. Draw the mirror's two devices at 512 um2
+each or more (the benches: pfet_01v8 W = 64 um L = 8 um, 0.37% sigma of its output current over 30
+fixed-seed draws at tt; at W = 16 um L = 2 um it was 1.36%, which alone took full scale's sigma past
+1%; PACEL notes, bias: full scale's spread from mismatch).
 
 ## Parameters
 
@@ -134,8 +136,8 @@ CI run unless the source says otherwise.
 Full scale (1 V pp nominal, 63/64 V between D = 63 and D = 0) goes as VREF x R_f / R_ref with the
 prescribed reference, so the resistor corner and temperature cancel: tr_full_scale_corners in the
 table gives it at each corner. Under mismatch it spreads with the reference chain inside pacel_bias
-and the SoC's mirror: tr_full_scale_sigma in the table, missed (PACEL attempts, full scale's spread
-under mismatch). The power-down current is the same with VDDD at either end of its range against
+and the SoC's mirror: tr_full_scale_sigma in the table (30 fixed-seed draws at tt, the schematic,
+with the SoC's mirror as prescribed above). The power-down current is the same with VDDD at either end of its range against
 VDDA (tr_pd_current_vddd), since every VDDD-level input reaches VDDA through a level shifter.
 
 ## Noise and what segment shaping buys (model)
