@@ -81,7 +81,7 @@ end
 let drv_q = (idp + idn)/2
 let drv_min_pct = 100*drv_min/drv_q
 let i_opamp_ua = -1e6*i(vdda)
-let i_stage2_ua = 1e6*(@m.xoa.xms2p.msky130_fd_pr__pfet_01v8_lvt[id]+@m.xoa.xms2n.msky130_fd_pr__pfet_01v8_lvt[id])
+let i_stage2_ua = 1e6*(@m.xoa.xms2p.msky130_fd_pr__pfet_01v8[id]+@m.xoa.xms2n.msky130_fd_pr__pfet_01v8[id])
 let i_stage1_ua = 1e6*(@m.xoa.xmt.msky130_fd_pr__pfet_01v8[id]+@m.xoa.xmbc.msky130_fd_pr__pfet_01v8_lvt[id]+@m.xoa.xmbt.msky130_fd_pr__pfet_01v8_lvt[id]+@m.xoa.xmtb.msky130_fd_pr__pfet_01v8[id])
 let i_cmfb_ua = 1e6*(@m.xoa.xmcts.msky130_fd_pr__pfet_01v8[id]+@m.xoa.xmctr.msky130_fd_pr__pfet_01v8[id]+@m.xoa.xmth.msky130_fd_pr__pfet_01v8_lvt[id])
 let v_iboa_v = v(IBOA)
