@@ -20,7 +20,8 @@ PACEL loops: loop gain of the current-to-voltage stage (differential and common-
 * (_c0, _c32, _c63): pm_dm_deg, ugf_dm_mhz, a0_dm_db (loop gain at 10 Hz), pm_cm_deg, ugf_cm_mhz,
 * and v_sump (summing node, V) and vout (OUTP - OUTN, V) from the operating point; fs_err_pct, full
 * scale (vout at D = 63 minus D = 0) against 63/64 V in %; vsum_ocm_mv, the summing nodes' largest
-* distance from VOCM; the measures print ugf_dm_hz, ph_dm,
+* distance from VOCM; pair_vsd_mv (and _c0, _c32, _c63), the input pair's V_SD less V_dsat at the
+* operating point, lower half, lowest of the codes; the measures print ugf_dm_hz, ph_dm,
 * ugf_cm_hz, ph_cm (Hz, deg) on the way. A margin outside 0-180 deg at any code is undecided:
 * undecided_dm and undecided_cm count them, and the loop's worst figure (pm_dm_deg or pm_cm_deg) is
 * then not printed, so its row fails for want of a value. The common-mode figure's phase at DC is not
@@ -154,6 +155,23 @@ foreach c 0 32 63
 end
 let vsum_ocm_mv = vso*1e3
 echo "vsum_ocm_mv = $&vsum_ocm_mv"
+* the input pair's headroom at the operating point: V_SD less V_dsat (the kit's PMOS report both as
+* magnitudes), the lower half at each code and the lowest of the three codes
+let vpm = 1e3
+foreach c 0 32 63
+  let vp = 1e3*(@m.xoa{$c}.xm1p.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xoa{$c}.xm1p.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let vn = 1e3*(@m.xoa{$c}.xm1n.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xoa{$c}.xm1n.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let vpc = vp
+  if vn < vpc
+    let vpc = vn
+  end
+  echo "pair_vsd_mv_c$c = $&vpc"
+  if vpc < vpm
+    let vpm = vpc
+  end
+end
+let pair_vsd_mv = vpm
+echo "pair_vsd_mv = $&pair_vsd_mv"
 * ac1: differential voltage injection at the output pins
 foreach c 0 32 63
   alter vzp$c acmag=0.5

@@ -6,7 +6,7 @@ S {}
 E {}
 T {pacel_opamp: two-stage Miller, fully differential, for the PACEL current-to-voltage stage. OUTP - OUTN = A
 (INP - INN). Stage 1: lvt PMOS pair (n-well on its source), regular-Vt tail on its own low-density gate (TBG),
-regular-Vt PMOS cascodes gated at PDC, NMOS cascodes, NMOS loads set by the CMFB. Stage 2: class-A NMOS
+regular-Vt PMOS cascodes gated at PDC with n-wells on their sources, NMOS cascodes, NMOS loads set by the CMFB. Stage 2: class-A NMOS
 drivers, regular-Vt PMOS sources on their own diode (S2G); Miller C with nulling R. CMFB: resistive sense to VCMS, degenerated lvt pair with
 split tails on TBG against VOCM (a gate only), cascoded diode CMN mirrored into the loads; anti-latch
 detectors on the reference side (MCM) and, for power-up at slow and cold, on the sense side (MSD, MAL). All
@@ -100,12 +100,16 @@ C {sky130_fd_pr/pfet_01v8.sym} 3000 300 0 0 {name=MKP L=0.5 W=240 nf=24 mult=1 a
 C {lab_pin.sym} 3020 270 0 0 {name=l40 lab=DP}
 C {lab_pin.sym} 2980 300 0 1 {name=l41 lab=PDC}
 C {lab_pin.sym} 3020 330 0 0 {name=l42 lab=XP}
-C {lab_pin.sym} 3020 300 0 0 {name=l43 lab=TAIL}
-T {PMOS cascode 240/0.5 um, regular Vt, gate at PDC (0 V in operation):
-holds the pair's drain 0.17-0.25 V below TAIL; at ff 85 C it and the pair
-share 0.36 V between TAIL and X and set stage 1's output resistance,
-so L=0.5 for gm/gds and W=240 for V_dsat (120/0.35 gave 73 dB and
-168/0.5 gave 20.9 nV/rtHz there, opamp_loops and opamp_ol)} 3060 260 0 0 0.15 0.15 {}
+C {lab_pin.sym} 3020 300 0 0 {name=l43 lab=DP}
+T {PMOS cascode 240/0.5 um, regular Vt, gate at PDC (0 V in operation),
+n-well on its own source (DP): with no reverse body bias its V_SG is
+~50 mV lower than with the well on TAIL, so the pair keeps 57 mV over
+V_dsat at ff 85 C (14 mV before; 135 at tt, 218 at ss) and the gain is
+within 1 dB of the best fixed cascode gate at each corner (gate sweep).
+At ff it and the pair share 0.36 V between TAIL and X: L=0.5 for gm/gds,
+W=240 for V_dsat (120/0.35 gave 73 dB and 168/0.5 gave 20.9 nV/rtHz
+there, opamp_loops and opamp_ol). A gate tracking TAIL would need to sit
+below VSSA at ff; lvt cascodes, which allow it, lost 5-13 dB of gain} 3060 260 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3700 300 0 0 {name=MNCP L=0.5 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3720 270 0 0 {name=l44 lab=XP}
 C {lab_pin.sym} 3680 300 0 1 {name=l45 lab=VNC}
@@ -132,12 +136,16 @@ C {sky130_fd_pr/pfet_01v8.sym} 1600 600 0 0 {name=MKN L=0.5 W=240 nf=24 mult=1 a
 C {lab_pin.sym} 1620 570 0 0 {name=l56 lab=DN}
 C {lab_pin.sym} 1580 600 0 1 {name=l57 lab=PDC}
 C {lab_pin.sym} 1620 630 0 0 {name=l58 lab=XN}
-C {lab_pin.sym} 1620 600 0 0 {name=l59 lab=TAIL}
-T {PMOS cascode 240/0.5 um, regular Vt, gate at PDC (0 V in operation):
-holds the pair's drain 0.17-0.25 V below TAIL; at ff 85 C it and the pair
-share 0.36 V between TAIL and X and set stage 1's output resistance,
-so L=0.5 for gm/gds and W=240 for V_dsat (120/0.35 gave 73 dB and
-168/0.5 gave 20.9 nV/rtHz there, opamp_loops and opamp_ol)} 1660 560 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1620 600 0 0 {name=l59 lab=DN}
+T {PMOS cascode 240/0.5 um, regular Vt, gate at PDC (0 V in operation),
+n-well on its own source (DN): with no reverse body bias its V_SG is
+~50 mV lower than with the well on TAIL, so the pair keeps 57 mV over
+V_dsat at ff 85 C (14 mV before; 135 at tt, 218 at ss) and the gain is
+within 1 dB of the best fixed cascode gate at each corner (gate sweep).
+At ff it and the pair share 0.36 V between TAIL and X: L=0.5 for gm/gds,
+W=240 for V_dsat (120/0.35 gave 73 dB and 168/0.5 gave 20.9 nV/rtHz
+there, opamp_loops and opamp_ol). A gate tracking TAIL would need to sit
+below VSSA at ff; lvt cascodes, which allow it, lost 5-13 dB of gain} 1660 560 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 600 0 0 {name=MNCN L=0.5 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320 570 0 0 {name=l60 lab=XN}
 C {lab_pin.sym} 2280 600 0 1 {name=l61 lab=VNC}
