@@ -196,3 +196,83 @@ the note's table). The variant with the cascodes' wells on VDDA: opamp_dc, opamp
 the three corners. Hand-run copies as listed above. Not run: powerup at tt and ff; opamp_offset, its
 mismatch samples and the sine, wakeup, model and ramp decks with the change; the variant with the
 cascodes' wells on VDDA in the whole-circuit decks; the MWS change outside the hand-run copies.
+
+## Attempt 4: a common-mode loop with authority outside the input pair (2026-12-24)
+
+### Before, on 2026-12-24 (signoff sim, schematic at fdaa663 with the opamp_dc bench's model name mended)
+
+| deck | tt_27C_1v80 | ss_n40C_1v62 | ff_85C_1v98 |
+|---|---|---|---|
+| opamp_dc | 3 of 3 | 3 of 3 | 0 of 3 |
+| opamp_ol | 3 of 3 | 3 of 3 | 0 of 3 |
+| opamp_loops | 7 of 7 | 7 of 7 | 0 of 7 |
+| loops | 7 of 7 | 7 of 7 | 7 of 7 |
+| noise63 | 3 of 3 | 3 of 3 | 3 of 3 |
+
+loops at ff now fails as well (0 of 7 on 2026-12-23); noise63 was not counted before.
+
+### Why a loop on stage 1 alone cannot be monotonic
+
+With the outputs above VOCM the CMFB's sense half loses current at its degenerated slope, about
+21 uS (38 kOhm, 2 x 17.5 uA tails), and each load loses twice that, 42 uS a side. Once the input
+tail leaves saturation it loses current at its triode conductance, ~70 uA over its 0.08 V of
+V_dsat, which with the pair's gm in series is about 540 uS in all, 270 uS a side. The current into
+X then falls six times faster than the loads let go, so the loop through the summing nodes has a
+positive gain above 1 there, whatever the CMFB's sizes, and only a path that does not depend on
+the pair's current can hold X up. The four tries below each add such a path.
+
+### Tried (hand-run copies of the block decks' run folders, signoff's start-up file, schematic
+cells with the op-amp's subcircuit edited; figures as "failed points" of opamp_dc at tt and ss)
+
+1. CMFB on stage 2: the stage-2 diode S2G fed from a mirror of CMN (5/6 um, cascode on VNC) in
+   place of MN2S, or half of it: 3 of 3 and 3 of 3, or 2 of 3 and 2 of 3. Under the stepping's
+   conductance the S2G node's own G sets a few uA in the diode, 31 times that in MS2P/N.
+2. A complementary CMFB: the reference half's current (CMR) mirrored into X by PMOS sources
+   (k = 0.5, 1 or 2 times its 17.5 uA, with and without a cascode on VNC, loads widened to keep the
+   balance): 3 of 3 at tt and ss in every copy. At the fold (k = 2, tt, G = 1.966 uS) TAIL sits at
+   1.74 V and MT gives 61 uA, of which the pair takes 2.3 uA a side: the rest goes to the stepping's
+   conductance on TAIL and the body nodes of the four devices whose n-wells are on it. The
+   reference half carries 10 of its 21 uA (the rest to the body nodes on CTR and CTS), the new
+   sources give X 11.9 uA, X sits at 0.67 V, M2P sinks 243 uA against MS2P's 263 uA and the outputs
+   stay at 1.34 V. With G near 2 uS the pair is dead whatever the common-mode loop does.
+3. VNC stiffer (MBC and MNB four times as wide, 20 uA): no change.
+4. The tail bypass of attempt 3 into the pair's drains, lvt 50/1.5 um, VB from its replica (RVB
+   28 kOhm, MVB 3.8/1.5 um, MVS 2/2 um on NRB), n-wells on VDDA, with the cascodes' wells on their
+   sources (the change now in the schematic, PACEL notes, op-amp input pair headroom) and the
+   pair's wells left on TAIL: opamp_dc, opamp_ol, opamp_loops 0, 0, 0 at tt and at ff; 2 of 3,
+   0 of 3, 7 of 7 at ss. At ss (codes 0 and 63) the dynamic stepping folds at 1.3685 uS: VB has
+   sagged from 0.737 to 0.40 V under the stepping, the bypass takes the tail (17 uA a side), TAIL
+   is held at 1.27 V and the pair is off. In operation at ss the bypass takes 0.70 uA a side and
+   GBW falls 2.7%. A replica at 10 uA (4x wider, a quarter of the resistor) made it worse: 1-2 of
+   3 at ss and 1-2 of 3 at tt, with opamp_loops failing 7 of 7 at both; 38 and 48 kOhm of RVB left
+   ss at 2 of 3 and 7 of 7 (48 kOhm put tt at 2 of 3).
+5. A regular-Vt bypass with its gate on VOCM (no replica; higher threshold than the lvt pair, so
+   it takes 3 nA at ss in operation), 150 to 900 um wide: the counts came and went with the width
+   (opamp_dc at ss and tt, opamp_loops at ss and tt: 150 um 1, 3, 0, 7; 300 and 450 um 2, 2, 7, 7;
+   600 um 0, 0, 7, 0; 900 um 1, 1, 7, 0; 600/1 um 0, 0, 7, 7), the sign of a fold that single steps
+   land past by chance, not of a loop without one.
+
+### The whole circuit
+
+The loops deck's operating point at ff (before, hand-run copy, `set ngdebug`): the dynamic
+stepping folds at 4.03 uS. At G = 4.1 uS (`option gshunt`) the outputs of the code-32 copy sit at
+1.905 V with VOCM from the bias at 0.38 V; at 3.9 uS they sit at 0.03 V with VOCM at 0.25 V. The
+path crosses from one rail to the other with the bias's outputs sagged, so the whole-circuit
+decks need the bias's outputs (VOCM, the bleeds' gates) to hold under the stepping as well as an
+op-amp without a fold.
+
+### Result
+
+Not adopted: none of the five removes the fold at ss in the block decks, and none was taken to
+the whole-circuit decks. What the runs add for a next attempt: at G of 1-4 uS the stepping's
+conductance on nodes that carry many device bodies (TAIL: the pair's and the cascodes' n-wells;
+DP and DN once the cascodes' wells sit there; CTR and CTS) takes most of their current, and every
+bias node below ~10 uA (VB, VNC, PCI, VOCM in the whole circuit) sags by tenths of a volt. A path
+that is to hold X or the outputs through the fold needs its own currents well above n x G x V
+(n the node's count of body nodes) at G of a few uS, from nodes that do not sag.
+
+### Run and not run
+
+Run: the before table (signoff sim, 2026-12-24); the hand-run copies above at tt and ss, with ff
+checked for the bypass copies (0 failed points in opamp_dc, opamp_ol, opamp_loops for the copy of
+item 4). Not run: any of the five in the whole-circuit decks, settle or powerup.
