@@ -64,3 +64,16 @@ with the earlier op-amp cells (the copies reproduce the after runs' figures exac
 cells). The cascodes' margin is the loops deck's operating point in hand-run copies. The failed
 gmin stepping is unchanged by this change (PACEL attempts, the op-amp's operating point without
 failed gmin stepping, attempt 4).
+
+Whole-circuit confirmation with the change (signoff sim, schematic, 2026-12-24):
+
+| deck, corner | figures | before |
+|---|---|---|
+| settle tt_27C_1v80 | tail_headroom_mv 475.7, t_settle_ns 4.75, on_off_skew_ps 3.92, node_x_v 0.557 | 473.8 and 4.82 on 2026-12-23 (not rerun) |
+| settle ss_n40C_1v62 | tail_headroom_mv 152.8, t_settle_ns 5.03, on_off_skew_ps 2.96, node_x_v 0.511 | 151.7, 5.12, 3.02, 0.511 (hand-run copy of the after run folder with the earlier op-amp cells) |
+| powerup ss_n40C_1v62 | ocm_err_mv 2.02, vout_err_mv 2.93, VOCM 0.638 V; dynamic gmin stepping completed | 2.51 and 4.26 on 2026-12-23 (not rerun) |
+| opamp_offset tt_27C_1v80, 30 samples | out_offset_mv worst 2.459 (sample 22), vos sigma 1.10 mV | not rerun |
+| opamp_offset, nominal draw, tt / ss / ff | out_offset_mv 0.0005 / 0.0002 / 0.0019 | 0.0006 / 0.0002 / 0.0021 on 2026-12-23 |
+
+Not run with the change: sine, wakeup, wakeup63, the model's decks, settle and powerup at ff,
+powerup at tt.
