@@ -23,7 +23,7 @@ NETLISTS   := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 .NOTPARALLEL:
 all: netlist cosim layout
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/netlist/pacel_bias_brk.spice
 
 # One xschem run at a time (known trap: parallel runs can exit 1 or cut a netlist);
 # HOME may be empty in CI, so the .xschem folder is made first.
@@ -37,6 +37,16 @@ build/netlist/%.spice: xschem/%.sch
 build/netlist/pacel_array.spice: build/netlist/pacel_unit.spice spice/pacel_array.spice
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
 	cat spice/pacel_array.spice >> $@
+
+# vswh_loop's loop break: pacel_bias's netlist with the shunt MSH's gate on a port of its own (DFG)
+# beside DF, nothing else changed, so that the bench can cut the wire between them (Tian's double
+# injection at a true break). Fails unless exactly one gate was moved.
+build/netlist/pacel_bias_brk.spice: build/netlist/pacel_bias.spice
+	sed -e 's/^\*\*\.subckt pacel_bias \(.*\)$$/.subckt pacel_bias_brk \1 DF DFG/' -e 's/^\*\*\.ends/.ends/' \
+	  -e '/^\.end$$/d' -e 's/^XMSH VSWH DF VDDA VDDA /XMSH VSWH DFG VDDA VDDA /' $< > $@
+	@test "$$(grep -c '^XMSH VSWH DFG VDDA VDDA ' $@)" = 1 && test "$$(grep -c ' DFG' $@)" = 2 \
+	  && test "$$(grep -c '^\.subckt pacel_bias_brk .* DF DFG$$' $@)" = 1 \
+	  || { echo "MSH's gate was not split from DF in $@"; rm -f $@; exit 1; }
 
 # The drawn array: one Magic Tcl script, run in batch with the kit's set-up.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
