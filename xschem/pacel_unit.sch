@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {pacel_unit: one 5 uA cascoded nfet_01v8 current cell with its NMOS switch pair (PACEL architecture, Analog blocks)} -400 -260 0 0 0.3 0.3 {}
-T {Operating point from pacel_bias, tt 27 C 1.8 V: VBN 0.73 V, VBC 1.03 V, VSWH 1.29 V; Y (source drain) 0.30 V, X (switches' common source) 0.49 V, IP/IN at VOCM 0.65 V} -400 -225 0 0 0.2 0.2 {}
+T {Operating point from pacel_bias, tt 27 C 1.8 V (settle's operating point, unit A0, 2026-12-24): VBN 0.73 V, VBC 1.05 V, VSWH 1.375 V; Y (source drain) 0.32 V, X (switches' common source) 0.56 V, IP/IN at VOCM 0.66 V} -400 -225 0 0 0.2 0.2 {}
 T {Headroom at ss -40 C 1.62 V, summing nodes 0.60 V: source V_DS >= 0.25 V, cascode >= 0.15 V, switch >= 0.10 V, so X >= 0.45 V} -400 -205 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -160 0 0 {name=p1 lab=VSSA}
 C {ipin.sym} -400 -140 0 0 {name=p2 lab=VBN}
@@ -19,7 +19,7 @@ C {lab_pin.sym} -120 -30 0 0 {name=l8 lab=IP}
 C {lab_pin.sym} -160 0 0 0 {name=l9 lab=SWP}
 C {lab_pin.sym} -120 30 0 0 {name=l10 lab=X}
 C {lab_pin.sym} -120 0 0 0 {name=l11 lab=VSSA}
-T {MSP: switch to IP, W=2 L=0.15 (final size): V_GS 0.80 V at 5 uA with its source at 0.47-0.49 V (body effect), so VSWH ~1.29 V tt, ~1.38 V ss -40 C, under 1.62 V with the follower's headroom; W=0.5 needs 1.40 V tt, 1.49 V ss; ~3 fF of gate; minimum L for a fast node X (step settles in 0.5 ns)} -80 -25 0 0 0.2 0.2 {}
+T {MSP: switch to IP, W=2 L=0.15 (final size): V_GS 0.82 V at 5 uA with its source at X 0.56 V (body effect) at tt, 0.89 V at ss -40 C (X 0.52 V), so VSWH 1.375 V tt, 1.405 V ss (settle's operating point, 2026-12-24), under 1.62 V with the shunt's headroom; at the first cut's X (0.47-0.49 V) W=0.5 needed ~0.11 V more than W=2; ~3 fF of gate; minimum L for a fast node X (step settles in 0.5 ns)} -80 -25 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 140 0 0 0 {name=MSN L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 160 -30 0 0 {name=l12 lab=IN}
 C {lab_pin.sym} 120 0 0 0 {name=l13 lab=SWN}
@@ -31,7 +31,7 @@ C {lab_pin.sym} 20 110 0 0 {name=l16 lab=X}
 C {lab_pin.sym} -20 140 0 0 {name=l17 lab=VBC}
 C {lab_pin.sym} 20 170 0 0 {name=l18 lab=Y}
 C {lab_pin.sym} 20 140 0 0 {name=l19 lab=VSSA}
-T {MC: cascode, W=4 L=0.5: V_dsat 0.08 V at 5 uA, saturated with the 0.18-0.19 V across it (0.18 V at ss -40 C); gm*ro ~40 on the source's 1.5 MOhm; 1.2 um2 of drain on node X} 60 115 0 0 0.2 0.2 {}
+T {MC: cascode, W=4 L=0.5: V_dsat 0.08 V at 5 uA, saturated with the 0.23-0.26 V across it (0.23 V at ss -40 C, 0.24 V tt, 0.26 V ff 85 C; settle's operating point, unit A0, 2026-12-24); gm*ro ~40 on the source's 1.5 MOhm; 1.2 um2 of drain on node X} 60 115 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 280 0 0 {name=MS0 L=9.5 W=4.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 250 0 0 {name=l20 lab=Y}
 C {lab_pin.sym} -20 280 0 0 {name=l21 lab=VBN}
