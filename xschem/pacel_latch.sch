@@ -16,11 +16,11 @@ T {Transparent while CK is low: the outputs move at the falling edge of CK. D (0
 T {of CLK, while CK is high and the latch holds, and has settled ~6.8 ns before the next falling edge. With CK static low the outputs follow D at DC.} -460 -462 0 0 0.2 0.2 {}
 T {D = 1: SWP = VSWH, SWN = VSSA; D = 0: the reverse. Path: D -> DB and D -> DI -> DT (inverters) -> PMOS pass gates on CK -> Q, QB (weak keeper) -> buffers A, B} -460 -444 0 0 0.2 0.2 {}
 T {-> output stages on VSWH. Each output pull-down is in series with an interlock gated by the other output, so a falling gate waits until} -460 -426 0 0 0.2 0.2 {}
-T {the rising one is near VSWH: the pair crosses high (~1.0 V at VSWH 1.15 V) and the unit cell always has a switch on.} -460 -408 0 0 0.2 0.2 {}
+T {the rising one is near VSWH: the pair crosses high (1.21-1.24 V at VSWH 1.375 V, tt: latch_tran, 2026-12-24) and the unit cell always has a switch on.} -460 -408 0 0 0.2 0.2 {}
 T {PMOS on VDDA are pfet_01v8_hvt: ~0.1 nA/um off leakage at ff 85 C against ~57 nA/um for pfet_01v8 (power-down budget 0.6 uA for 22 latches} -460 -390 0 0 0.2 0.2 {}
 T {and the clock). The pass gates and output pull-ups are pfet_01v8: the pass gates have equal levels on both ends when CK rests low,} -460 -372 0 0 0.2 0.2 {}
 T {and the pull-ups are held off by a gate at VDDA, above their source at VSWH. Output-stage n-wells on VSWH.} -460 -354 0 0 0.2 0.2 {}
-T {Load: a segment B element, six unit switch gates (nfet_01v8 W=2 L=0.15) and ~10 fF of wire; A elements get four dummy gates in pacel_drivers.} -460 -336 0 0 0.2 0.2 {}
+T {Load: a segment B element, six unit switch gates (nfet_01v8 W=2 L=0.15) and ~10 fF of wire; A elements get seven dummy gates (one W=14 nf=7 device) in pacel_drivers.} -460 -336 0 0 0.2 0.2 {}
 T {Data inverters: DB = not D, DI = not D, DT = not DI = D} 0 -80 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 60 0 0 0 {name=MPD1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 80 -30 0 1 {name=l8 sig_type=std_logic lab=VDDA}
@@ -141,11 +141,11 @@ C {lab_pin.sym} 80 1010 0 1 {name=l64 sig_type=std_logic lab=VSWH}
 C {lab_pin.sym} 80 1070 0 1 {name=l65 sig_type=std_logic lab=SWP}
 C {lab_pin.sym} 40 1040 0 0 {name=l66 sig_type=std_logic lab=B}
 C {lab_pin.sym} 80 1040 0 1 {name=l67 sig_type=std_logic lab=VSWH}
-T {SWP pull-up from VSWH. |VGS| = VSWH ~1.15 V gives
-~42 uA/um: 6 um takes ~28 fF (six switch gates and
-wire) past the crossing in ~0.2 ns. Off with its
-gate at VDDA, 0.65 V above its source: no leakage
-from VSWH. nf=2 halves the drain on SWP.} 150 1000 0 0 0.16 0.16 {}
+T {SWP pull-up from VSWH. |VGS| = VSWH, 1.36-1.41 V over
+the corners (vswh_loop, 2026-12-24), gives ~64 uA/um at
+tt (drain at VSWH/2): 6 um drive ~28 fF (six switch
+gates and wire). Off with its gate at VDDA, 0.21-0.62
+V above its source (ss-ff): no leakage from VSWH. nf=2 halves the drain on SWP.} 150 1000 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 580 1040 0 0 {name=MNO1 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 600 1010 0 1 {name=l68 sig_type=std_logic lab=SWP}
 C {lab_pin.sym} 600 1070 0 1 {name=l69 sig_type=std_logic lab=N1}
@@ -159,8 +159,8 @@ C {lab_pin.sym} 1120 1010 0 1 {name=l72 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 1120 1070 0 1 {name=l73 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 1080 1040 0 0 {name=l74 sig_type=std_logic lab=SWN}
 C {lab_pin.sym} 1120 1040 0 1 {name=l75 sig_type=std_logic lab=VSSA}
-T {Interlock: SWP falls only once SWN has risen to ~0.9
-V, so the pair crosses near 1.0 V (above VSWH/2) and
+T {Interlock: SWP falls only once SWN has risen most of
+the way, so the pair crosses at 0.88-0.90 of VSWH and
 the unit always has a switch on. 3 um so that it is
 not the slower of the pair at VSWH-level gate drive.} 1190 1000 0 0 0.16 0.16 {}
 T {SWN output stage on VSWH, pull-down interlocked by SWP} 0 1220 0 0 0.25 0.25 {}
