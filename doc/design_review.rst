@@ -471,6 +471,43 @@ CI prints.
        R3-2) run against them on 2026-12-24: every copy fails at least one (the table in the
        file's docstring); model bench at tt: 22.68 uV counted against 21.93 estimated over the
        band and 24.54 from 10 Hz (``signoff sim``, 2026-12-24)
+   * - R5-6
+     - Every deck holding pacel_opamp logs "Dynamic gmin stepping failed" before true gmin stepping
+       finds the intended point (opamp_dc, opamp_ol, opamp_loops at tt and ss; loops and noise63 at
+       every corner): the common-mode latched state exists while each node has ~1-4 uS to ground,
+       and the guard rests on ratio detectors.
+     - high
+     - Not fixed. Attempt 4 (common-mode feedback on stage 2, a complementary common-mode loop,
+       a stiffer VNC bias, a tail bypass with the cascodes' wells on their sources, a regular-Vt
+       bypass on VOCM) cleared the block decks at tt and ff at best, never at ss; under the
+       stepping the body nodes on TAIL, DP/DN, CTR/CTS and every bias node under ~10 uA sag, and
+       in the whole circuit the bias's VOCM sags to 0.25-0.38 V (PACEL attempts, the op-amp's
+       operating point without failed gmin stepping, attempt 4). The power-up cases at three ramp
+       times, the PD pulse with the outputs held high and IREF's drop-out were not run.
+     - open item opamp_op_convergence (hand-run copies and ``signoff sim`` of the block decks,
+       2026-12-24)
+   * - R5-7
+     - Headroom where a bias does not track the corner. The input pair at ff_85C_1v98 sat 38 mV
+       over V_dsat (loops deck), costing ~3 dB of gain and 8-11% of GBW against the best cascode
+       gate. The VSWH shunt MSH (regular-Vt W=20 L=0.25) sat in triode at ss_n40C_1v62: V_SD
+       0.23 V under V_dsat 0.26 V with 120 uA of latch load (vswh_loop); its comment named ff as
+       binding. tr_pm_vswh read the node pair's return ratio, not a loop break. Stale reasons in
+       pacel_unit (VSWH 1.29 V, X 0.49 V at tt; VSWH 1.38 V at ss) and pacel_latch (VSWH about
+       1.15 V, four dummy gates).
+     - medium
+     - The op-amp's PMOS cascodes MKP, MKN with their n-wells on their own sources (DP, DN), gate
+       still at VSSA: a gate that tracks TAIL needs lvt cascodes, which lost 5-13 dB of gain in
+       copies (PACEL notes, op-amp input pair headroom). MSH hvt W=60 L=0.25, saturated at ss; MNS
+       21 reference units on NR, so MPF's current follows IREF; RZ 8 kOhm, CZ 7.2 pF for the margin
+       (PACEL notes, bias shunt headroom). vswh_loop breaks the wire from DF to MSH's gate
+       (pacel_bias_brk, made by ``make netlist``) and reads Tian's double injection there: the
+       break reads 1-5 deg under the node pair (PACEL notes, VSWH loop at a true break). The
+       comments corrected from settle's and vswh_loop's operating points.
+     - project rows tr_pair_headroom (loops, at least 45 mV: 143.6 mV at tt, ``signoff sim``
+       2026-12-24, this tree; 148.6 / 207.6 / 89.2 mV at tt / ss / ff on the op-amp's branch) and
+       tr_msh_headroom (vswh_loop, at least 50 mV: 270.2 / 69.6 / 458.5 mV); tr_pm_vswh at the
+       break 71.6 / 70.2 / 73.7 deg (``signoff sim`` 2026-12-24, this tree); the CI run's figures
+       in the README
    * - R5-8
      - Each matrix row's VSSA bus was 0.70 um of metal1 fed from its left end into one 0.8 um
        metal1 strap; each row carries 35 uA, the array 385 uA. The drop curved across the matrix
