@@ -442,15 +442,17 @@ CI prints.
      - The datasheet's prescribed reference: VREF = 0.5 V forced across R_ref, 32 segments of
        res_high_po in R_f's geometry (50.0 kOhm at tt), in the SoC beside the macro; the benches
        model it in benches/lib/bench_iref.spice. The model plays its tone at -6 dBFS of its own
-       run's full scale. The reference chain sized for mismatch: MR0/MR1 at the unit's area, the
-       array's PMOS step on its own line VBPA (MNPA 10 uA, diode MPDA and MPN in W=8 L=4 units),
+       run's full scale. The reference chain sized for mismatch: the array's PMOS step on its own
+       line VBPA (MNPA, 2 x 5 uA in the NR copies' geometry; diode MPDA and MPN in W=8 L=4 units),
+       with every feed of a replica the array's levels follow (VBC, P1, A, YG) on it too and only
        the bleeds left on VBP; the prescription bounds the SoC's mirror at 512 um2 a device (PACEL
-       attempts, full scale's spread under mismatch, attempt 2). It costs 10 uA from VDDA; the
-       wake-up at D = 32 moved to 0.759 / 1.071 / 0.843 us at tt / ss / ff (``signoff sim``
-       2026-12-24; 0.665 / 1.056 / 0.905 in the CI run at babe1c1).
+       attempts, full scale's spread under mismatch, attempt 2). It costs 10 uA from VDDA. MR0/MR1
+       at the unit's area gave 0.78% but moved every NR copy by -14% at ss, so they keep the
+       copies' geometry.
      - project rows tr_full_scale_corners (fs_mc at every corner, within 2%: -0.172 / -0.369 /
        -0.027% at tt / ss / ff, ``signoff sim`` 2026-12-24) and tr_full_scale_sigma (30
-       samples at tt, at most 1%: 2.27% before, 0.78% after, ``signoff sim`` 2026-12-24)
+       samples at tt, at most 1%: 2.27% before, 0.92% after, ``signoff sim`` 2026-12-24; the CI
+       run's figures in the README)
    * - R5-5
      - The measurement tests let three of five changed copies of the measurement pass (53 tests):
        the latest of OUTP, OUTN and OUTP - OUTN taken from the first two only (wakeup63 would read

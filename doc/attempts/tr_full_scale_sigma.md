@@ -35,8 +35,15 @@ tt_27C_1v80, 30 samples, schematic (`signoff sim`, 2026-12-24, worktree of the c
 | none (clean-clone CI at babe1c1) | 2.31% | 1.36% |
 | SoC mirror at 512 um2 | 1.99% | 0.37% |
 | and the chain, MNPA 5 uA, MPDA 2 units | 0.92% | 0.37% |
-| and MNPA 10 uA, MPDA 4 units (built) | 0.78% | 0.37% |
+| and MNPA 10 uA, MPDA 4 units | 0.78% | 0.37% |
+| MR0/MR1 and MNPA back in the NR copies' geometry (W=L=4.75), VBC's, P1's, A's and YG's feeds also on VBPA (built) | 0.92% | 0.37% |
 
-Met. tr_full_scale_corners at the nominal draw: -0.17 / -0.37 / -0.03% at tt / ss / ff; unit_mc's
-nominal unit current 4.992 / 4.982 / 5.004 uA with no failed stepping. The wake-up was run again at
-every corner (see the design review, R5-4).
+Met (0.92% as built). MR0/MR1 at W=L=9.5 gave the lowest sigma but every NR copy in W=L=4.75
+(the VBP diode's MNP0/MNP1, IBOA's MNI0/MNI1, MNS, MYS) then carried 4.28 instead of 5 uA at
+ss_n40C_1v62 (unit_mc's operating point: the bleeds at 165 instead of 192.5 uA), a systematic shift
+of the whole bias; two series W=L=4.75 devices in place of one W=L=9.5 (a composite of the copies'
+own device) left the copies +3.8% at ss; so the reference keeps the copies' geometry. With only MPN
+on VBPA the replicas fed from VBP no longer followed VBND and noise63 at tt rose from 34.5 to 44.9
+uV; with the feeds of VBC, P1, A and YG on VBPA 32.2 uV. tr_full_scale_corners at the nominal
+draw: -0.13 / -0.23 / -0.03% at tt / ss / ff; unit_mc's nominal unit current 4.994 / 4.987 / 5.002
+uA with no failed stepping (`signoff sim`, 2026-12-24).

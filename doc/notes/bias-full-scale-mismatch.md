@@ -11,12 +11,10 @@ tr_full_scale_sigma's 1%. The reference current itself (i_iref_ua) 9.688-10.226 
 stacks, and each mirror's offset is a gain error of the whole array; the PMOS units, sized small for
 the wake-up (~3 pF on VBP), lead. In the prescribed source the SoC's own mirror (W=16 L=2) adds 1.36%.
 
-**Fix (2026-12-24).** The array's PMOS step has its own line: NR -> MNPA (2 x W=L=9.5, 10 uA) ->
-the diode MPDA (4 units W=8 L=4, 128 um2) on VBPA -> MPN (16 units W=8 L=4, 512 um2) -> the VBN
-diode stacks; the bleeds and every other PMOS copy stay on VBP with their small units, so their
-ratio and VBP's capacitance are unchanged. MR0/MR1 are at the unit's area (W=L=9.5). The datasheet
-prescribes the SoC's mirror at 512 um2 a device (the benches: pfet_01v8 W=64 L=8), 0.37% sigma of
-its own. fs_mc at tt, 30 draws (`signoff sim`, 2026-12-24, schematic): the SoC mirror alone enlarged
-1.99%; with the chain as above but MNPA at 5 uA and MPDA 2 units 0.92%; as built 0.78%. It costs
-10 uA from VDDA (the VBPA diode) and ~1,100 um2 of gate. Recorded as attempt 2 (PACEL attempts, full
-scale's spread under mismatch).
+**Fix (2026-12-24).** The array's PMOS step has its own line: NR -> MNPA (2 x W=L=4.75, 10 uA,
+the NR copies' geometry) -> the diode MPDA (4 units W=8 L=4, 128 um2) on VBPA -> MPN (16 units W=8
+L=4, 512 um2) -> the VBN diode stacks; the feeds of VBC, P1, A and YG are on VBPA too (so that the
+replicas keep following VBND), and only the bleeds stay on VBP with their small units. The
+datasheet prescribes the SoC's mirror at 512 um2 a device (the benches: pfet_01v8 W=64 L=8), 0.37%
+sigma of its own. fs_mc at tt, 30 draws (`signoff sim`, 2026-12-24, schematic): 0.92% as built
+(PACEL attempts, full scale's spread under mismatch, attempt 2). It costs 10 uA from VDDA.
