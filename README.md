@@ -20,40 +20,42 @@ between the segments is noise-shaped, and data-weighted averaging shapes the ele
 
 ## Results
 
-Figures of the clean-clone CI run of 2026-12-24 (`bash .ci/run` with an empty HOME, commit babe1c1, held to six of this machine's cores), read from its run folders as its benches finished: the leaves from their xschem schematics, the unit-cell array drawn and extracted (capacitance only), simulated in ngspice with the kit's models at tt_27C_1v80, ss_n40C_1v62 and ff_85C_1v98; the model with its parameters fitted from its own block runs at each corner; the encoder's RTL in cocotb and Icarus and through the stock OpenROAD flow. That run's spec part passed 38 of 42 items in 6,048 s (101 minutes) and does not end SIGNOFF PASS: the nominal unit_mc run and model_vs_tr's DC block run at tt found no operating point (every gmin and source stepping failed), so tr_unit_current reads a non-solution at tt and model_agreement has no figure, and tr_node_x (0.442 V at ss) and tr_full_scale_sigma (2.31%) are missed; all four now stand on the open items, which that run's configuration did not yet list for the first two. The encoder's rows: logic_bench_failures 0, logic_seg1_slope and logic_seg2_slope 20.84, logic_seg1_element_slope 21.11 and logic_seg2_element_slope 19.71 dB/dec, logic_reset_unknowns and logic_reset_state_unknowns 0, route violations 0, setup and hold slack +0.176 and +0.153 ns. The datasheet (doc/datasheet.md) has every figure with its source and the plots.
+Figures of the clean-clone CI run of 2026-12-24 (`bash .ci/run` with an empty HOME, commit 7e9d366, on this machine's eight cores: 5,369 s, exit 0), read from its run folders: the leaves from their xschem schematics, the unit-cell array drawn and extracted (capacitance only), simulated in ngspice with the kit's models at tt_27C_1v80, ss_n40C_1v62 and ff_85C_1v98; the model with its parameters fitted from its own block runs at each corner; the encoder's RTL in cocotb and Icarus and through the stock OpenROAD flow. signoff/pacel.toml ends SIGNOFF OPEN: its spec part passed 43 of 44 items in 4,854 s, the one miss being tr_node_x at ss_n40C_1v62 (0.4496 V against 0.45), which stands on the open items; the faults part caught all three planted faults; signoff/pacel_array.toml ends SIGNOFF PASS. The wake-up in that run is slower than before the bias's replica feeds moved to VBPA (tr_wakeup 1.196-1.698 us, tr_wakeup_d63 up to 1.869 us at ff, against 0.665-1.112 us in the run at babe1c1): both rows are met (at most 2 us), the 1 us stretch is missed at every corner (PACEL notes, bias: the VBPA line's wake-up). The encoder's rows: logic_bench_failures 0, logic_seg1_slope and logic_seg2_slope 20.84, logic_seg1_element_slope 21.11 and logic_seg2_element_slope 19.71 dB/dec, logic_reset_unknowns and logic_reset_state_unknowns 0, route violations 0, setup and hold slack +0.176 and +0.153 ns. The datasheet (doc/datasheet.md) has every figure with its source and the plots.
 
 | row | limit | tt_27C_1v80 | ss_n40C_1v62 | ff_85C_1v98 | source |
 |---|---|---|---|---|---|
-| model_sndr: in-band SNDR, -6 dBFS, gain noise in (stretch 72 dB) | at least 66 dB | 76.64 | 76.52 | 76.80 | model |
-| model_agreement: model against transistors, 128-clock ramp | at most 0.5% FS | not measured (failed operating point) |  |  | model, transistors |
-| tr_sine_typical, tr_sine_corners: error against the ideal path | at most 2% FS | 0.819 | 0.926 | 0.758 | transistors |
-| tr_sine_vddd_low: the same, VDDA 1.98 V, VDDD 1.62 V (project row, tt) | at most 2% FS |  |  |  | transistors |
-| tr_sine_vddd_high: the same, VDDA 1.62 V, VDDD 1.98 V (project row, tt) | at most 2% FS |  |  |  | transistors |
-| tr_active_current | at most 1.6 mA (tt) | 1.571 |  |  | transistors |
-| tr_pd_current | at most 2 uA (ff) |  |  | 0.129 | transistors |
-| tr_pd_current_vddd: VDDD 1.62 / 1.98 V (project row, ff) | at most 2 uA |  |  | 0.130 / 0.129 | transistors |
-| tr_wakeup (D = 32; stretch 1 us) | at most 2 us | 0.665 | 1.056 | 0.905 | transistors |
-| tr_wakeup_d63 (project row) | at most 2 us | 0.853 | 1.112 | 1.057 | transistors |
-| tr_pm_iv: differential margin, worst of codes 0/32/63 | at least 55 deg | 80.1 | 86.2 | 73.8 | transistors |
-| tr_pm_cm: common-mode margin | at least 45 deg | 65.7 | 69.3 | 62.5 | transistors |
-| mc_unit_sigma: 30 fixed-seed samples (tt) | at most 0.5% | 0.287 |  |  | schematic |
-| array_settle: element within 1% of its step | at most 6 ns | 4.88 | 5.11 | 4.67 | transistors, extracted array |
-| tr_on_off_skew (project row) | at most 6 ps | 3.99 | 3.02 | 5.76 | transistors |
-| tr_node_x: lowest node X over the sine (project row) | at least 0.45 V | 0.487 | 0.442 | 0.523 | transistors |
-| tr_vswh_ripple: VSWH's settled excursion (project row) | at most 5 mV | 2.64 | 2.82 | 3.43 | transistors |
-| tr_pm_vswh: phase margin of the loop that holds VSWH (project row) | at least 60 deg | 73.5 | 78.2 | 76.3 | transistors |
-| tr_tail_headroom (project row) | at least 50 mV | 474 | 151 | 774 | transistors |
-| tr_unit_current: from IREF = 10 uA (project row) | 4.95-5.05 uA | 16.78 (failed operating point) | 4.980 | 5.010 | transistors |
-| tr_full_scale (project row, tt) | within 0.5% | -0.126 |  |  | transistors |
-| tr_full_scale_corners: prescribed reference (project row) | within 2% | -0.126 | -0.407 | 0.104 | transistors |
-| tr_full_scale_sigma: 30 samples (project row, tt) | at most 1% | 2.31 |  |  | schematic |
-| tr_noise_d63: output noise at D = 63, 10 Hz-500 kHz (project row) | at most 75 uV | 33.8 | 33.6 | 44.4 | .noise estimate |
-| tr_opamp_offset: 30 samples (project row, tt) | at most 3 mV | 0.02078 - 2.115 |  |  | schematic |
-| tr_latch_skew: 30 samples (project row, tt) | at most 30 ps | 8.62 - 20.94 |  |  | transistors |
-| tr_latch_skew_corners (project row) | at most 30 ps | 0.53 | 0.81 | 0.79 | transistors |
-| tr_powerup_ocm (project row) | at most 50 mV | 0.25 | 2.16 | 1.22 | transistors |
-| tr_powerup_vout (project row) | at most 10 mV | 2.14 | 3.63 | 1.05 | transistors |
-| tr_vocm_window_ss, tr_vocm_window (project rows) | 0.60-0.68 V (ss), 0.60-0.75 V | 0.664 | 0.638 | 0.687 | transistors |
+| model_sndr: in-band SNDR, -6 dBFS, gain noise in (stretch 72 dB) | at least 66 dB | 77.13 | 77.11 | 77.26 | model |
+| model_agreement: model against transistors, 128-clock ramp | at most 0.5% FS | 0.203 |  |  | model, transistors |
+| tr_sine_typical, tr_sine_corners: error against the ideal path | at most 2% FS | 0.802 | 0.871 | 0.759 | transistors |
+| tr_sine_vddd_low: the same, VDDA 1.98 V, VDDD 1.62 V (project row, tt) | at most 2% FS | 0.718 |  |  | transistors |
+| tr_sine_vddd_high: the same, VDDA 1.62 V, VDDD 1.98 V (project row, tt) | at most 2% FS | 0.926 |  |  | transistors |
+| tr_active_current | at most 1.6 mA (tt) | 1.584 |  |  | transistors |
+| tr_pd_current | at most 2 uA (ff) |  |  | 0.127 | transistors |
+| tr_pd_current_vddd: VDDD 1.62 / 1.98 V (project row, ff) | at most 2 uA |  |  | 0.128 / 0.127 | transistors |
+| tr_wakeup (D = 32; stretch 1 us) | at most 2 us | 1.392 | 1.196 | 1.698 | transistors |
+| tr_wakeup_d63 (project row) | at most 2 us | 1.618 | 1.196 | 1.869 | transistors |
+| tr_pm_iv: differential margin, worst of codes 0/32/63 | at least 55 deg | 79.0 | 85.2 | 72.6 | transistors |
+| tr_pm_cm: common-mode margin | at least 45 deg | 70.1 | 73.3 | 66.9 | transistors |
+| mc_unit_sigma: 30 fixed-seed samples (tt) | at most 0.5% | 0.364 |  |  | schematic |
+| array_settle: element within 1% of its step | at most 6 ns | 4.74 | 5.04 | 2.66 | transistors, extracted array |
+| tr_on_off_skew (project row) | at most 6 ps | 4.02 | 3.14 | 5.52 | transistors |
+| tr_node_x: lowest node X over the sine (project row) | at least 0.45 V | 0.4835 | 0.4496 (missed, open item) | 0.5123 | transistors |
+| tr_vswh_ripple: VSWH's settled excursion (project row) | at most 5 mV | 2.64 | 2.33 | 3.73 | transistors |
+| tr_pm_vswh: phase margin of the loop that holds VSWH (project row) | at least 60 deg | 71.6 | 70.2 | 73.7 | transistors |
+| tr_tail_headroom (project row) | at least 50 mV | 481 | 154 | 785 | transistors |
+| tr_pair_headroom: op-amp input pair's V_SD less V_dsat (project row) | at least 45 mV | 143.6 | 206.0 | 81.1 | transistors |
+| tr_msh_headroom: VSWH shunt's V_SD less V_dsat, worst load (project row) | at least 50 mV | 270.2 | 69.6 | 458.5 | transistors |
+| tr_unit_current: from IREF = 10 uA (project row) | 4.95-5.05 uA | 4.994 | 4.987 | 5.002 | transistors |
+| tr_full_scale (project row, tt) | within 0.5% | -0.125 |  |  | transistors |
+| tr_full_scale_corners: prescribed reference (project row) | within 2% | -0.125 | -0.229 | -0.025 | transistors |
+| tr_full_scale_sigma: 30 samples (project row, tt) | at most 1% | 0.91 |  |  | schematic |
+| tr_noise_d63: output noise at D = 63, 10 Hz-500 kHz (project row) | at most 75 uV | 34.7 | 34.2 | 47.4 | .noise estimate |
+| tr_opamp_offset: 30 samples (project row, tt) | at most 3 mV | worst 2.04 of 30 | | | schematic |
+| tr_latch_skew: 30 samples (project row, tt) | at most 30 ps | worst 16.45 of 30 | | | transistors |
+| tr_latch_skew_corners (project row) | at most 30 ps | 0.45 | 0.87 | 1.03 | transistors |
+| tr_powerup_ocm (project row) | at most 50 mV | 0.18 | 2.00 | 1.35 | transistors |
+| tr_powerup_vout (project row) | at most 10 mV | 2.12 | 2.75 | 1.63 | transistors |
+| tr_vocm_window_ss, tr_vocm_window (project rows) | 0.60-0.68 V (ss), 0.60-0.75 V | 0.658 | 0.637 | 0.679 | transistors |
 
 The drawn array passes Magic's and KLayout's DRC and matches its schematic (LVS) in
 signoff/pacel_array.toml, which ended SIGNOFF PASS in a `signoff run` of the same layout on 2026-12-24 (its part of the CI run at babe1c1 had not ended when this was written) with array_settle_alone 0.844 / 0.962 / 0.686 ns at tt / ss /
