@@ -449,10 +449,12 @@ CI prints.
        attempts, full scale's spread under mismatch, attempt 2). It costs 10 uA from VDDA. MR0/MR1
        at the unit's area gave 0.78% but moved every NR copy by -14% at ss, so they keep the
        copies' geometry.
-     - project rows tr_full_scale_corners (fs_mc at every corner, within 2%: -0.172 / -0.369 /
-       -0.027% at tt / ss / ff, ``signoff sim`` 2026-12-24) and tr_full_scale_sigma (30
-       samples at tt, at most 1%: 2.27% before, 0.92% after, ``signoff sim`` 2026-12-24; the CI
-       run's figures in the README)
+       The feeds on VBPA slowed the wake-up (1.196-1.869 us in the CI run at 7e9d366, rows met,
+       the 1 us stretch missed at every corner): open item wakeup_vbpa (PACEL notes, bias: the
+       array's own PMOS line).
+     - project rows tr_full_scale_corners (fs_mc at every corner, within 2%: -0.125 / -0.229 /
+       -0.025% at tt / ss / ff) and tr_full_scale_sigma (30 samples at tt, at most 1%: 2.27%
+       before, 0.91% after), both from the clean-clone CI run at 7e9d366
    * - R5-5
      - The measurement tests let three of five changed copies of the measurement pass (53 tests):
        the latest of OUTP, OUTN and OUTP - OUTN taken from the first two only (wakeup63 would read

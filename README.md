@@ -20,7 +20,7 @@ between the segments is noise-shaped, and data-weighted averaging shapes the ele
 
 ## Results
 
-Figures of the clean-clone CI run of 2026-12-24 (`bash .ci/run` with an empty HOME, commit 7e9d366, on this machine's eight cores: 5,369 s, exit 0), read from its run folders: the leaves from their xschem schematics, the unit-cell array drawn and extracted (capacitance only), simulated in ngspice with the kit's models at tt_27C_1v80, ss_n40C_1v62 and ff_85C_1v98; the model with its parameters fitted from its own block runs at each corner; the encoder's RTL in cocotb and Icarus and through the stock OpenROAD flow. signoff/pacel.toml ends SIGNOFF OPEN: its spec part passed 43 of 44 items in 4,854 s, the one miss being tr_node_x at ss_n40C_1v62 (0.4496 V against 0.45), which stands on the open items; the faults part caught all three planted faults; signoff/pacel_array.toml ends SIGNOFF PASS. The wake-up in that run is slower than before the bias's replica feeds moved to VBPA (tr_wakeup 1.196-1.698 us, tr_wakeup_d63 up to 1.869 us at ff, against 0.665-1.112 us in the run at babe1c1): both rows are met (at most 2 us), the 1 us stretch is missed at every corner (PACEL notes, bias: the VBPA line's wake-up). The encoder's rows: logic_bench_failures 0, logic_seg1_slope and logic_seg2_slope 20.84, logic_seg1_element_slope 21.11 and logic_seg2_element_slope 19.71 dB/dec, logic_reset_unknowns and logic_reset_state_unknowns 0, route violations 0, setup and hold slack +0.176 and +0.153 ns. The datasheet (doc/datasheet.md) has every figure with its source and the plots.
+Figures of the clean-clone CI run of 2026-12-24 (`bash .ci/run` with an empty HOME, commit 7e9d366, on this machine's eight cores: 5,369 s, exit 0), read from its run folders: the leaves from their xschem schematics, the unit-cell array drawn and extracted (capacitance only), simulated in ngspice with the kit's models at tt_27C_1v80, ss_n40C_1v62 and ff_85C_1v98; the model with its parameters fitted from its own block runs at each corner; the encoder's RTL in cocotb and Icarus and through the stock OpenROAD flow. signoff/pacel.toml ends SIGNOFF OPEN: its spec part passed 43 of 44 items in 4,854 s, the one miss being tr_node_x at ss_n40C_1v62 (0.4496 V against 0.45), which stands on the open items; the faults part caught all three planted faults; signoff/pacel_array.toml ends SIGNOFF PASS. The wake-up in that run is slower than before the bias's replica feeds moved to VBPA (tr_wakeup 1.196-1.698 us, tr_wakeup_d63 up to 1.869 us at ff, against 0.665-1.112 us in the run at babe1c1): both rows are met (at most 2 us), the 1 us stretch is missed at every corner (PACEL notes, bias: the array's own PMOS line, its wake-up). The encoder's rows: logic_bench_failures 0, logic_seg1_slope and logic_seg2_slope 20.84, logic_seg1_element_slope 21.11 and logic_seg2_element_slope 19.71 dB/dec, logic_reset_unknowns and logic_reset_state_unknowns 0, route violations 0, setup and hold slack +0.176 and +0.153 ns. The datasheet (doc/datasheet.md) has every figure with its source and the plots.
 
 | row | limit | tt_27C_1v80 | ss_n40C_1v62 | ff_85C_1v98 | source |
 |---|---|---|---|---|---|

@@ -1,4 +1,4 @@
-# bias: the array's own PMOS line (VBPA): two failures on the way
+# bias: the array's own PMOS line (VBPA)
 
 **Seen (1).** With MR0/MR1 at the unit's area (W=L=9.5) for full scale's mismatch, every NR copy
 drawn in W=L=4.75 (MNP0/MNP1 for VBP, MNI0/MNI1 for IBOA, MNC, MYS, MQT) carried 4.28 instead of
