@@ -5,7 +5,7 @@ This table keeps every fault found in the plan and in what landed, with the case
 severity, the fix (or why there is none) and the bench or run that covers it. DR-1 to DR-6 come
 from the review of the plan before any circuit existed, R2-1 and R2-2 from its second reading, and
 R3-1 to R3-12 from the review of the first landing. R3-13 to R3-19 were found by that round's own
-runs, and R4-1 onwards by the runs of the model, the encoder's logic checks and its flow. R5-1 onwards come from the review of the landing at ef3d20a. Severity: *high* breaks a binding row or the function, *medium* hides or misreads a figure,
+runs, and R4-1 onwards by the runs of the model, the encoder's logic checks and its flow. R5-1 onwards come from the review of the landing at ef3d20a, R6-1 from power-up runs of the circuit of 7e9d366. Severity: *high* breaks a binding row or the function, *medium* hides or misreads a figure,
 *low* costs margin or time.
 
 Figures name the run that made them. "CI run" is the clean-clone ``bash .ci/run`` of 2026-12-22
@@ -564,3 +564,9 @@ CI prints.
        (tests/test_encoder_props.py), each run against changed copies (windows of one clock only,
        the bound read at a run's last clock only, the mean's part left in the element error, the
        mean spectrum taken from the first draw only): every copy fails a test.
+   * - R6-1
+     - PD low through a slow supply ramp: the bypass timer ends early, leaving full scale several
+       percent low until PD cycles.
+     - high
+     - Datasheet: hold PD high until VDDA, VDDD and IREF are final.
+     - Not in CI (powerup ramps VDDA in 1 us).

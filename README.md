@@ -7,6 +7,11 @@ wake-up. Its technique is segment-mismatch shaping by a modular quantizer: a fir
 each 64-level word between a segment of weight 1 and a segment of weight 6 so that a mismatch
 between the segments is noise-shaped, and data-weighted averaging shapes the elements inside each.
 
+PD must be held high while VDDA, VDDD and IREF come up, and released only once all three are final.
+The wake-up then runs as specified. If PD stays low through a supply ramp slower than the power-up
+rows' (VDDA in 1 us), the bias's bypass timer can end before the supplies are final, and full scale
+then stays several percent low until PD is cycled (PACEL datasheet, Operating conditions).
+
 ```
  host 2nd-order ΔΣ    rtl/pacel_encoder.sv (VDDD)                          spice/pacel_core.spice (transistors; VDDA, level shifters from VDDD)
  D[5:0] ──────────▶ y = D+7 ─▶ modular-quantizer loop ─▶ v1 ─▶ DWA(11) ─▶ E1[10:0] ─▶ 22 × pacel_ls ─▶ 22 × pacel_latch ─▶ pacel_array: 11 × 1 unit ─┐ SUMP/SUMN
@@ -26,10 +31,10 @@ Figures of the clean-clone CI run of 2026-12-24 (`bash .ci/run` with an empty HO
 |---|---|---|---|---|---|
 | model_sndr: in-band SNDR, -6 dBFS, gain noise in (stretch 72 dB) | at least 66 dB | 77.13 | 77.11 | 77.26 | model |
 | model_agreement: model against transistors, 128-clock ramp | at most 0.5% FS | 0.203 |  |  | model, transistors |
-| tr_sine_typical, tr_sine_corners: error against the ideal path | at most 2% FS | 0.802 | 0.871 | 0.759 | transistors |
+| tr_sine_typical, tr_sine_corners: error against the ideal path, read at each rising clock edge (half a clock after the latches switch) | at most 2% FS | 0.802 | 0.871 | 0.759 | transistors |
 | tr_sine_vddd_low: the same, VDDA 1.98 V, VDDD 1.62 V (project row, tt) | at most 2% FS | 0.718 |  |  | transistors |
 | tr_sine_vddd_high: the same, VDDA 1.62 V, VDDD 1.98 V (project row, tt) | at most 2% FS | 0.926 |  |  | transistors |
-| tr_active_current | at most 1.6 mA (tt) | 1.584 |  |  | transistors |
+| tr_active_current: VDDA's mean current over the sine (the analog blocks, the level shifters' VDDA side and IREF, which the benches' reference mirror draws from VDDA); the encoder's VDDD current is not included and was not measured | at most 1.6 mA (tt) | 1.584 |  |  | transistors |
 | tr_pd_current | at most 2 uA (ff) |  |  | 0.127 | transistors |
 | tr_pd_current_vddd: VDDD 1.62 / 1.98 V (project row, ff) | at most 2 uA |  |  | 0.128 / 0.127 | transistors |
 | tr_wakeup (D = 32; stretch 1 us) | at most 2 us | 1.392 | 1.196 | 1.698 | transistors |
@@ -53,8 +58,8 @@ Figures of the clean-clone CI run of 2026-12-24 (`bash .ci/run` with an empty HO
 | tr_opamp_offset: 30 samples (project row, tt) | at most 3 mV | worst 2.04 of 30 | | | schematic |
 | tr_latch_skew: 30 samples (project row, tt) | at most 30 ps | worst 16.45 of 30 | | | transistors |
 | tr_latch_skew_corners (project row) | at most 30 ps | 0.45 | 0.87 | 1.03 | transistors |
-| tr_powerup_ocm (project row) | at most 50 mV | 0.18 | 2.00 | 1.35 | transistors |
-| tr_powerup_vout (project row) | at most 10 mV | 2.12 | 2.75 | 1.63 | transistors |
+| tr_powerup_ocm: VDDA ramped in 1 us with PD low (project row) | at most 50 mV | 0.18 | 2.00 | 1.35 | transistors |
+| tr_powerup_vout: VDDA ramped in 1 us with PD low (project row) | at most 10 mV | 2.12 | 2.75 | 1.63 | transistors |
 | tr_vocm_window_ss, tr_vocm_window (project rows) | 0.60-0.68 V (ss), 0.60-0.75 V | 0.658 | 0.637 | 0.679 | transistors |
 
 The drawn array passes Magic's and KLayout's DRC and matches its schematic (LVS) in
@@ -64,19 +69,23 @@ wrong track in the layout script (LVS); a VBN diode stack left out of the bias (
 a latch pull-down drawn ten times too long (tr_latch_skew_corners, from the latches' short bench);
 segment B's DWA pointer advanced by segment A's count in the encoder (logic_bench_failures).
 
-Open items (signoff/pending): tr_node_x is missed at ss_n40C_1v62 since the reference tracks R_f
-(IREF 9.06 uA there) and the VSWH loop's level follows it (PACEL attempts, node X at slow and cold);
-tr_full_scale_sigma is missed, the reference chain not yet sized for mismatch (PACEL attempts, full
-scale's spread under mismatch); the op-amp's operating point is found only by ngspice's true gmin
-stepping after its dynamic gmin stepping fails, in every deck that holds pacel_opamp (design review
-R4-12; PACEL attempts, the op-amp's operating point without failed gmin stepping); and CI's time:
-the clean-clone run at babe1c1 (2026-12-24, six cores) spent over 90 minutes on signoff/pacel.toml alone, the benches added by the power-down, reference, noise and split-supply repairs included; no two-core run was made this session (attempt 8) (PACEL attempts, CI's time, attempt 8).
+Open items (signoff/pending):
+
+- tr_node_x at ss_n40C_1v62 (above): the reference tracks R_f (IREF 9.06 uA there) and the VSWH
+  loop's level follows it (PACEL attempts, node X at slow and cold).
+- The wake-up's 1 us stretch, missed at every corner since the bias's replica feeds moved to VBPA
+  (above).
+- The op-amp's operating point is found only by ngspice's true gmin stepping after its dynamic gmin
+  stepping fails, in every deck that holds pacel_opamp (design review R4-12; PACEL attempts, the
+  op-amp's operating point without failed gmin stepping).
+- CI's time: the run above took 89.5 minutes on eight cores against the aim of 30, and the last run
+  held to two cores (at d10181e) took 132 minutes against 90 (PACEL attempts, CI's time).
 
 ![sine at typical](doc/sine_tt.png)
 
 The whole circuit playing its sine at tt_27C_1v80 against the ideal path (doc/sine_tt.png, written
-by benches/plots/plot_sine.py from the CI run's sine bench; `make sim` writes the same plot to
-build/sim/).
+by benches/plots/plot_sine.py from the sine bench of the clean-clone run at 771d8a0; `make sim`
+writes the same plot to build/sim/).
 
 ![the drawn array](doc/array_layout.png)
 

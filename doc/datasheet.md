@@ -30,10 +30,9 @@ Every figure below names its source and its run:
 - **flow**: the encoder through the kit's stock OpenROAD flow (sky130hd), routed and RC-extracted
   by the flow.
 
-"CI run" is the clean-clone `bash .ci/run` with an empty HOME of 2026-12-23 at commit d10181e,
-whose rows' figures (values.csv of both configurations) read as in the run at cf21c32 to their
-printed digits; the model bench's other printed figures in this datasheet come from cf21c32's run
-and were not compared again (`signoff run signoff/pacel.toml` and `signoff run signoff/pacel_array.toml`); its corners are
+"CI run" is the clean-clone `bash .ci/run` with an empty HOME of 2026-12-24 at commit 7e9d366
+(`signoff run signoff/pacel.toml` and `signoff run signoff/pacel_array.toml`); the model's noise
+table and the plots name their own runs. Its corners are
 tt_27C_1v80 (tt), ss_n40C_1v62 (ss: slow, -40 C, 1.62 V, high R and C) and ff_85C_1v98 (ff: fast,
 85 C, 1.98 V, low R and C). "Met" and "missed" are the sign-off's verdicts.
 
@@ -61,7 +60,7 @@ latches take them on the falling edge n+1.5; the output then follows through the
 | VDDD, VSSD | supply | digital | the encoder's standard cells and the low side of the level shifters that bring PD, CLK, E1 and E2 into VDDA; 1.62-1.98 V, independent of VDDA (either may be the higher) |
 | CLK | input | VDDD | 64 MHz sample clock; the encoder works on its rising edge, the latches on its falling edge |
 | RST_N | input | VDDD | asynchronous reset, low active: loop state, pointers and outputs to the mid-scale pattern |
-| PD | input | VDDD | power-down, high active; through a two-flop synchroniser; freezes E1/E2 at mid-scale and turns every analog bias off |
+| PD | input | VDDD | power-down, high active; through a two-flop synchroniser; freezes E1/E2 at mid-scale and turns every analog bias off. Hold it high while VDDA, VDDD and IREF come up, and release it only once all three are final (Operating conditions, Power-up) |
 | D[5:0] | input | VDDD | the host's word, 0-63, registered on the rising edge of CLK |
 | IREF | input (current) | VDDA | the SoC's reference current into the pin, as prescribed: VREF = 0.500 V forced across R_ref and mirrored into the pin (10.0 uA at tt; below, Reference) |
 | OUTP, OUTN | output | VDDA | differential output about VOCM (~0.65 V): OUTP - OUTN = R_f x 5 uA x (2D - 63) through the 2 MHz pole |
@@ -81,6 +80,17 @@ may float while PD is held (PACEL notes, encoder: the word at power-down entry).
 | VREF | | 0.500 | | V | full scale follows it 1:1 |
 | load, each output | | 5 pF | | | and 20 kOhm between OUTP and OUTN (the next stage in every bench) |
 | host word | 0 | | 63 | | from a second-order modulator, OSR 64 for the 500 kHz band |
+
+### Power-up
+
+PD must be held high while VDDA, VDDD and IREF come up, and released only once all three are final.
+The wake-up then runs as specified, from PD's release (tr_wakeup, tr_wakeup_d63). The bias holds the
+filtered VBN and VBC lines on their diodes through the wake-up by a bypass, and a timer opens the
+bypass once its capacitor has charged. That timer starts as soon as the bias runs, so with PD low
+through a supply ramp slower than the power-up rows' (VDDA in 1 us) it can end before the supplies
+are final. The bypass then opens while VBN's diode side is still rising, the filtered line keeps the
+lower level for the filter's long time constant, and full scale stays several percent low until PD
+is cycled. A PD pin tied low, or driven from a register that resets to 0, gives that case.
 
 ### Reference
 
@@ -104,10 +114,10 @@ CI run unless the source says otherwise.
 |---|---|---|---|---|---|
 | model_sndr: in-band SNDR, -6 dBFS, gain noise in (stretch 72 dB) | at least 66 dB | 77.13 | 77.11 | 77.26 | model |
 | model_agreement: model against transistors, 128-clock ramp | at most 0.5% FS | 0.203 |  |  | model, transistors |
-| tr_sine_typical, tr_sine_corners: error against the ideal path | at most 2% FS | 0.802 | 0.871 | 0.759 | transistors |
+| tr_sine_typical, tr_sine_corners: error against the ideal path, read at each rising clock edge (half a clock after the latches switch) | at most 2% FS | 0.802 | 0.871 | 0.759 | transistors |
 | tr_sine_vddd_low: the same, VDDA 1.98 V, VDDD 1.62 V (project row, tt) | at most 2% FS | 0.718 |  |  | transistors |
 | tr_sine_vddd_high: the same, VDDA 1.62 V, VDDD 1.98 V (project row, tt) | at most 2% FS | 0.926 |  |  | transistors |
-| tr_active_current | at most 1.6 mA (tt) | 1.584 |  |  | transistors |
+| tr_active_current: VDDA's mean current over the sine (the analog blocks, the level shifters' VDDA side and IREF, which the benches' reference mirror draws from VDDA); the encoder's VDDD current is not included and was not measured | at most 1.6 mA (tt) | 1.584 |  |  | transistors |
 | tr_pd_current | at most 2 uA (ff) |  |  | 0.127 | transistors |
 | tr_pd_current_vddd: VDDD 1.62 / 1.98 V (project row, ff) | at most 2 uA |  |  | 0.128 / 0.127 | transistors |
 | tr_wakeup (D = 32; stretch 1 us) | at most 2 us | 1.392 | 1.196 | 1.698 | transistors |
@@ -131,8 +141,8 @@ CI run unless the source says otherwise.
 | tr_opamp_offset: 30 samples (project row, tt) | at most 3 mV | worst 2.04 of 30 | | | schematic |
 | tr_latch_skew: 30 samples (project row, tt) | at most 30 ps | worst 16.45 of 30 | | | transistors |
 | tr_latch_skew_corners (project row) | at most 30 ps | 0.45 | 0.87 | 1.03 | transistors |
-| tr_powerup_ocm (project row) | at most 50 mV | 0.18 | 2.00 | 1.35 | transistors |
-| tr_powerup_vout (project row) | at most 10 mV | 2.12 | 2.75 | 1.63 | transistors |
+| tr_powerup_ocm: VDDA ramped in 1 us with PD low (project row) | at most 50 mV | 0.18 | 2.00 | 1.35 | transistors |
+| tr_powerup_vout: VDDA ramped in 1 us with PD low (project row) | at most 10 mV | 2.12 | 2.75 | 1.63 | transistors |
 | tr_vocm_window_ss, tr_vocm_window (project rows) | 0.60-0.68 V (ss), 0.60-0.75 V | 0.658 | 0.637 | 0.679 | transistors |
 
 Full scale (1 V pp nominal, 63/64 V between D = 63 and D = 0) goes as VREF x R_f / R_ref with the
@@ -144,7 +154,7 @@ VDDA (tr_pd_current_vddd), since every VDDD-level input reaches VDDA through a l
 
 ## Noise and what segment shaping buys (model)
 
-The table below is from the model bench of the CI run at d10181e, before the model carried the
+The table below is from the model bench of the clean-clone run at d10181e, before the model carried the
 bias chain's gain noise, the tracking reference and the drawn array's wiring errors; the present
 model_sndr, with all three, is in the Parameters table. Each corner with its own block runs: a -6 dBFS sine on bin 63 of 65,536 samples (61.5 kHz), 500 kHz band, Hann window.
 
@@ -191,23 +201,24 @@ The model's output spectrum at tt_27C_1v80 (model/plot_spectrum.py, from a model
 
 ![sine against ideal](sine_tt.png)
 
-The whole circuit's sine against the ideal path, transistors, tt_27C_1v80, CI run
-(benches/plots/plot_sine.py).
+The whole circuit's sine against the ideal path, transistors, tt_27C_1v80, clean-clone run at
+771d8a0 (benches/plots/plot_sine.py).
 
 ![wake-up](wakeup_d63.png)
 
-Wake-up at D = 63 from PD release at the three corners, transistors, from the CI run's wakeup63
-bench (benches/plots/plot_datasheet.py wake).
+Wake-up at D = 63 from PD release at the three corners, transistors, from the wakeup63 bench of
+the clean-clone run at 771d8a0 (benches/plots/plot_datasheet.py wake).
 
 ![loop gains](loops_tt.png)
 
 Loop gain of the differential and the common-mode loop at codes 0, 32 and 63, transistors,
-tt_27C_1v80, CI run (benches/plots/plot_datasheet.py loops).
+tt_27C_1v80, clean-clone run at 771d8a0 (benches/plots/plot_datasheet.py loops).
 
 ![element settling](settle_tt.png)
 
 The settle bench's element steps into the I-V stage and the first one enlarged, transistors with
-the extracted array, tt_27C_1v80, CI run (benches/plots/plot_datasheet.py settle).
+the extracted array, tt_27C_1v80, clean-clone run at 771d8a0 (benches/plots/plot_datasheet.py
+settle).
 
 ![the drawn array](array_layout.png)
 
@@ -221,11 +232,10 @@ bench of 2026-12-22).
 
 ## Open items
 
-- tr_node_x is missed at ss_n40C_1v62 (0.442 V against at least 0.45 V, CI run): the tracking
-  reference gives 9.06 uA at ss and the VSWH loop's level follows it (PACEL attempts, node X at slow
-  and cold).
-- tr_full_scale_sigma is missed (2.31% against 1%): the reference chain is not yet sized for
-  mismatch (PACEL attempts, full scale's spread under mismatch).
+- tr_node_x is missed at ss_n40C_1v62 (Parameters): the tracking reference gives 9.06 uA at ss
+  and the VSWH loop's level follows it (PACEL attempts, node X at slow and cold).
+- The wake-up misses its 1 us stretch at every corner (Parameters) since the bias's replica feeds
+  moved to the array's PMOS line VBPA (PACEL notes, bias: the array's own PMOS line, its wake-up).
 - The wake-up bypass of the filtered VBN and VBC lines opens about 3.8 us after the release; its
   opening steps the array current by -0.15% (ss) to +0.45% (ff) for the lines' time constant (block
   transient, 2026-12-24), after every bench's window; and the filtered lines lag their diodes under
