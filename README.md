@@ -73,8 +73,7 @@ Open items (signoff/pending):
 
 - tr_node_x at ss_n40C_1v62 (above): the reference tracks R_f (IREF 9.06 uA there) and the VSWH
   loop's level follows it (PACEL attempts, node X at slow and cold).
-- The wake-up's 1 us stretch, missed at every corner since the bias's replica feeds moved to VBPA
-  (above).
+- The wake-up's 1 us stretch (above).
 - The op-amp's operating point is found only by ngspice's true gmin stepping after its dynamic gmin
   stepping fails, in every deck that holds pacel_opamp (design review R4-12; PACEL attempts, the
   op-amp's operating point without failed gmin stepping).
